@@ -1,0 +1,57 @@
+PYTHON    ?= python3
+STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CTRL      := build/ctrl
+GMID      := build/gmid
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS   := typ slow_hot slow_cold fast_cold
+GMID_DEPS := lna/gmid.py lna/ngspice.py lna/raw.py signoff/lna.limits.toml
+BENCHES   := rf testpath power startup top_rx top_test
+
+export TMPDIR ?= /tmp
+
+.PHONY: all build tables sizing ctrl typ test check clean
+
+all: build typ
+
+build: tables ctrl
+
+# GM/ID TABLES
+tables: $(CORNERS:%=$(GMID)/%.npz)
+
+$(GMID)/%.npz: $(GMID_DEPS)
+	$(PYTHON) -m lna.gmid --out $(GMID) --corner $*
+
+# FIREFLY SIZING, rewrites the committed result
+sizing: tables
+	$(PYTHON) -m lna.search --tables $(GMID) --out sizing/lna_sizes.json
+
+# CONTROL LOGIC
+ctrl: $(CTRL)/lna_ctrl.sp $(CTRL)/lna_ctrl_cosim.vvp $(CTRL)/cells_icarus.v
+
+$(CTRL)/lna_ctrl_syn.v $(CTRL)/lna_ctrl_syn.json: rtl/lna_ctrl.sv scripts/synth_ctrl.tcl
+	mkdir -p $(CTRL)
+	CTRL_OUT=$(CTRL) yosys -q -c scripts/synth_ctrl.tcl -l $(CTRL)/synth.log
+
+$(CTRL)/lna_ctrl.sp: $(CTRL)/lna_ctrl_syn.json scripts/ctrl_spice.py
+	$(PYTHON) scripts/ctrl_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+$(CTRL)/cells_icarus.v: scripts/icarus_cells.py
+	mkdir -p $(CTRL)
+	$(PYTHON) scripts/icarus_cells.py $(STDCELL)/verilog/sg13g2_stdcell.v $@
+
+$(CTRL)/lna_ctrl_cosim.vvp: benches/ctrl_cosim.v $(CTRL)/lna_ctrl_syn.v $(CTRL)/cells_icarus.v
+	iverilog -g2012 -s lna_ctrl_cosim -o $@ $^ $(STDCELL)/verilog/sg13g2_udp.v
+
+# TYPICAL RESULTS
+typ: build
+	@for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner typ || exit 1; done
+
+# TESTS AND SIGN-OFF
+test: build
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+* rf: S-parameters and noise figure of lna_rf in receive and test mode
+.include $ROOT/spice/lna_rf.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param test=0
+
+* SUPPLY AND BENCH TEMPERATURE
+vsup vdd 0 {vdd}
+btemp temp_c 0 v=temper
+
+* PORTS
+* Port 2 terminates in a noiseless 50 ohm, so the noise figure counts the LNA's own noise alone.
+v1 src1 0 dc 0 ac 1
+rport1 src1 rfin 50
+v2 src2 0 dc 0 ac 0
+rport2 src2 rfout 50 noisy=0
+cmixer rfout 0 150f
+
+* ANALOG TEST PAD
+cpad atp 0 0.2p
+cprobe atp 0 2p
+rtester atp 0 10meg
+
+* CONTROL PINS THROUGH KIT BUFFERS
+vpd_core pd_core_in 0 0
+vpd_test pd_test_in 0 {vdd*(1-test)}
+vsel_pad sel_pad_in 0 {vdd*test}
+xbuf_pd_core pd_core pd_core_in vdd 0 sg13g2_buf_1
+xbuf_pd_test pd_test pd_test_in vdd 0 sg13g2_buf_1
+xbuf_sel_pad sel_pad sel_pad_in vdd 0 sg13g2_buf_1
+
+xdut rfin rfout atp pd_core pd_test sel_pad vdd 0 lna_rf
+
+.control
+set num_threads=1
+
+* RECEIVE MODE
+op
+write rf_rx_op.raw v(temp_c) i(vsup) v(pd_core) v(pd_test) v(sel_pad)
+ac lin 399 0.1e9 20e9
+write rf_rx_port1.raw v(rfin) v(rfout) v(src1) v(src2)
+alter v1 acmag=0
+alter v2 acmag=1
+ac lin 399 0.1e9 20e9
+write rf_rx_port2.raw v(rfin) v(rfout) v(src1) v(src2)
+alter v1 acmag=1
+alter v2 acmag=0
+noise v(rfout) v1 lin 1 6.5e9 6.5e9 1
+write rf_rx_noise.raw all
+
+* TEST MODE
+alterparam test=1
+reset
+op
+write rf_test_op.raw v(temp_c) i(vsup) v(pd_core) v(pd_test) v(sel_pad)
+ac lin 399 0.1e9 20e9
+write rf_test_port1.raw v(rfin) v(rfout) v(src1) v(src2)
+alter v1 acmag=0
+alter v2 acmag=1
+ac lin 399 0.1e9 20e9
+write rf_test_port2.raw v(rfin) v(rfout) v(src1) v(src2)
+.endc
+.end

@@ -1,0 +1,85 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lna import raw, rfnet  # noqa: E402
+
+F0 = 6.5e9
+BAND = (6.25e9, 6.75e9)
+SPAN = (0.1e9, 20e9)
+MODES = {"rx": dict(pd_core=0, pd_test=1, sel_pad=0), "test": dict(pd_core=0, pd_test=0, sel_pad=1)}
+
+# Output-noise groups by instance name in lna_rf and lna_core
+GROUPS = {"lg": (".rlg",), "ls": (".rls",), "ld": (".rld",), "m1": (".xcore.xm1",), "m2": (".xcore.xm2",),
+          "r2": (".xcore.xr2",), "bias": (".xbias.",), "source": ("rport1",)}
+
+
+def check_mode(folder, mode):
+    plot = raw.plot(folder / f"rf_{mode}_op.raw")
+    levels = {pin: float(plot.vector(f"v({pin})")[0]) for pin in MODES[mode]}
+    high = max(levels.values())
+    for pin, wanted in MODES[mode].items():
+        if wanted and levels[pin] < 0.9 * high or not wanted and levels[pin] > 0.1 * high:
+            raise rfnet.ReductionError(f"{mode}: {pin} sits at {levels[pin]:.3f} V, not {'high' if wanted else 'low'}")
+
+
+def reduce(folder):
+    folder = Path(folder)
+    figures = {}
+    check_mode(folder, "rx")
+    check_mode(folder, "test")
+    receive = rfnet.network(raw.plot(folder / "rf_rx_port1.raw"), raw.plot(folder / "rf_rx_port2.raw"))
+    test = rfnet.network(raw.plot(folder / "rf_test_port1.raw"), raw.plot(folder / "rf_test_port2.raw"))
+
+    # RECEIVE MODE
+    f0 = rfnet.at(receive, F0)
+    for edge in BAND:
+        rfnet.at(receive, edge)
+    band = rfnet.span(receive, *BAND)
+    s_db = rfnet.db(receive.s)
+    figures["s21_db"] = s_db[f0, 1, 0]
+    figures["s11_db"] = s_db[band, 0, 0].max()
+    figures["s22_db"] = s_db[band, 1, 1].max()
+    figures["s12_db"] = s_db[band, 0, 1].max()
+    figures["k_min"], figures["delta_max"] = rfnet.stability(receive, *SPAN)
+
+    # NOISE AT 6.5 GHZ, SOURCE AT 290 K
+    temp_c = rfnet.bench_temperature(raw.plot(folder / "rf_rx_op.raw"))
+    noise = raw.plot(folder / "rf_rx_noise.raw")
+    frequency = noise.scale
+    if len(frequency) != 1 or abs(frequency[0] - F0) > 1:
+        raise rfnet.ReductionError(f"{noise.path}: .noise is not at {F0:g} Hz alone")
+    figures["nf_db"] = float(rfnet.noise_figure(noise.vector("inoise_spectrum")[0], temp_c))
+    figures["bench_temp_c"] = temp_c
+
+    # TEST MODE
+    figures["s21_test_db"] = rfnet.db(test.s)[rfnet.at(test, F0), 1, 0]
+    figures["k_min_test"], figures["delta_max_test"] = rfnet.stability(test, *SPAN)
+
+    # SHARES OF THE OUTPUT NOISE
+    shares = rfnet.shares(noise, GROUPS)
+    figures["rg_share"] = rfnet.part_share(noise, "_rgate")
+    for group, share in shares.items():
+        figures[f"{group}_share"] = share
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "."))
+    try:
+        figures = reduce(folder)
+    except (raw.RawError, rfnet.ReductionError, OSError) as error:
+        print(f"rf_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not rfnet.is_finite(value):
+            print(f"rf_post: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {float(value):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

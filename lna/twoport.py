@@ -1,0 +1,344 @@
+import numpy as np
+
+from lna import rfnet
+from lna.gmid import M1_FINGERS, M1_INSTANCES, M2_FINGERS, M2_INSTANCES, Tables
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+# OPERATING POINT AND LOADS
+F0 = 6.5e9
+CORE_CURRENT = 4.5e-3
+Z0 = 50.0
+Q_INDUCTOR = 10.0
+C_WIRE_IN = 10e-15  # as in lna_rf
+C_WIRE_DRAIN = 15e-15  # as in lna_rf
+C_MIXER = 150e-15
+CIN = 2e-12  # DC block, ten or more times the gate of M1
+CMIM_SERIES_OHM = 0.055  # series resistor of the kit's cap_cmim
+BAND = (6.25e9, 6.75e9)
+STABILITY_SPAN = (0.1e9, 20e9)
+
+# Estimated input of the test buffer: 20 fF with 100 kohm when it is off, and 20 fF with -100 kohm
+# when it runs, since a source follower with a capacitive load shows a negative input resistance.
+BUFFER = {"receive": (20e-15, 1e-5), "test": (20e-15, -1e-5)}
+
+# LIMITS ENTERED AS PENALTIES
+S11_MAX_DB = -10.0
+S22_MAX_DB = -10.0
+S12_MAX_DB = -30.0
+K_MIN = 1.2
+DELTA_MAX = 0.999
+PENALTY_PER_DB = 0.5
+PENALTY_PER_UNIT = 10.0
+
+# SEARCH RANGES OF W1, W2, LG, LS, LD AND R2
+LOWER = np.array([40e-6, 20e-6, 0.5e-9, 0.1e-9, 0.5e-9, 2e3])
+UPPER = np.array([300e-6, 300e-6, 8e-9, 1.5e-9, 5e-9, 20e3])
+
+# NODES
+RFIN, IN, GATE, GATE_INNER, SOURCE, MID, CASCODE_GATE, DRAIN, OUT = range(9)
+NODES = 9
+
+
+def _stamp(matrix, a, b, admittance):
+    """Adds a two-terminal admittance between nodes a and b (None is ground), broadcasting over candidates."""
+    if a is not None:
+        matrix[..., a, a] += admittance
+    if b is not None:
+        matrix[..., b, b] += admittance
+    if a is not None and b is not None:
+        matrix[..., a, b] -= admittance
+        matrix[..., b, a] -= admittance
+
+
+def _stamp_device(matrix, nodes, y):
+    for row, node_row in enumerate(nodes):
+        for column, node_column in enumerate(nodes):
+            matrix[..., node_row, node_column] += y[..., row, column]
+
+
+def _inductor(omega, inductance):
+    resistance = 2 * np.pi * F0 * inductance / Q_INDUCTOR
+    return resistance, 1 / (resistance + 1j * omega * inductance)
+
+
+def _cmim(omega, capacitance):
+    return 1 / (CMIM_SERIES_OHM + 1 / (1j * omega * capacitance))
+
+
+class Corner:
+    """One corner's tables with the core biased: M1 at a current or, for a constant-gm bias, at a gm."""
+
+    def __init__(self, tables, indices):
+        self.tables = tables
+        self.indices = np.asarray(indices)
+        self.freq = tables.freq[self.indices]
+        self.temp_k = tables.temp_c + 273.15
+        self.y = {group: tables[f"{group}_y"][:, :, self.indices] for group in ("m1", "m2")}
+
+    def bias(self, w1, w2, current=None, gm1=None):
+        tables = self.tables
+        scale1, scale2 = w1 * 1e6, w2 * 1e6
+        finger1 = scale1 / (M1_INSTANCES * M1_FINGERS)
+        finger2 = scale2 / (M2_INSTANCES * M2_FINGERS)
+        if current is None:
+            current = self.current_for_gm(finger1, gm1 / scale1) * scale1
+        j1, j2 = current / scale1, current / scale2
+        return dict(current=current, finger1=finger1, finger2=finger2,
+                    gm1=tables.at("m1", finger1, j1, "gm") * scale1,
+                    sid1=tables.at("m1", finger1, j1, "sid") * scale1,
+                    sid2=tables.at("m2", finger2, j2, "sid") * scale2,
+                    rg1=tables.rg_instance("m1", finger1) / M1_INSTANCES,
+                    rg2=tables.rg_instance("m2", finger2) / M2_INSTANCES,
+                    y1=tables.at("m1", finger1, j1, "y", self.y["m1"]) * scale1[:, None, None, None],
+                    y2=tables.at("m2", finger2, j2, "y", self.y["m2"]) * scale2[:, None, None, None])
+
+    def current_for_gm(self, finger1, gm_per_um):
+        """Current density of M1 that gives gm_per_um, on the rising side of gm against vgs."""
+        density = self.tables.rows("m1", finger1, "id")
+        gm = self.tables.rows("m1", finger1, "gm")
+        rising = np.arange(gm.shape[1])[None, :] <= np.argmax(gm, axis=1)[:, None]
+        if np.any(gm_per_um > gm.max(axis=1)) or np.any(gm_per_um < gm[:, 0]):
+            raise ValueError(f"{self.tables.corner}: gm of M1 outside the table")
+        upper = np.clip(np.sum(rising & (gm < gm_per_um[:, None]), axis=1), 1, gm.shape[1] - 1)
+        picked = np.arange(len(upper))
+        share = (gm_per_um - gm[picked, upper - 1]) / (gm[picked, upper] - gm[picked, upper - 1])
+        logs = np.log(density)
+        return np.exp(logs[picked, upper - 1] * (1 - share) + logs[picked, upper] * share)
+
+
+def admittance(bias, x, omega, buffer, cout, cmim_scale=1.0, r2_scale=1.0, with_output=True):
+    """Nodal admittance matrices (candidates, frequencies, nodes, nodes) with both ports in 50 ohm."""
+    count = x.shape[0]
+    omega = np.asarray(omega)[None, :]
+    matrix = np.zeros((count, omega.shape[1], NODES, NODES), complex)
+    lg, ls, ld, r2 = (x[:, index, None] for index in range(2, 6))
+    c_buffer, g_buffer = BUFFER[buffer]
+
+    # INPUT
+    _stamp(matrix, RFIN, None, 1 / Z0)
+    _stamp(matrix, RFIN, IN, _inductor(omega, lg)[1])
+    _stamp(matrix, IN, None, 1j * omega * C_WIRE_IN)
+    _stamp(matrix, IN, GATE, _cmim(omega, CIN * cmim_scale))
+    _stamp(matrix, GATE, None, 1 / (r2 * r2_scale))
+    _stamp(matrix, GATE, GATE_INNER, 1 / bias["rg1"][:, None])
+
+    # CORE
+    _stamp_device(matrix, (GATE_INNER, MID, SOURCE), bias["y1"])
+    _stamp(matrix, SOURCE, None, _inductor(omega, ls)[1])
+    _stamp(matrix, CASCODE_GATE, None, 1 / bias["rg2"][:, None])
+    _stamp_device(matrix, (CASCODE_GATE, DRAIN, MID), bias["y2"])
+
+    # DRAIN AND OUTPUT
+    _stamp(matrix, DRAIN, None, _inductor(omega, ld)[1])
+    _stamp(matrix, DRAIN, None, 1j * omega * (C_WIRE_DRAIN + c_buffer) + g_buffer)
+    if with_output:
+        _stamp(matrix, DRAIN, OUT, _cmim(omega, np.asarray(cout)[:, None] * cmim_scale))
+        _stamp(matrix, OUT, None, 1j * omega * C_MIXER + 1 / Z0)
+    else:
+        _stamp(matrix, OUT, None, 1 / Z0)
+    return matrix
+
+
+def sparameters(matrix):
+    drive = np.zeros(matrix.shape[:-1] + (2,), complex)
+    drive[..., RFIN, 0] = 1 / Z0
+    drive[..., OUT, 1] = 1 / Z0
+    voltages = np.linalg.solve(matrix, drive)
+    s = np.empty(matrix.shape[:-2] + (2, 2), complex)
+    s[..., 0, 0] = 2 * voltages[..., RFIN, 0] - 1
+    s[..., 1, 0] = 2 * voltages[..., OUT, 0]
+    s[..., 0, 1] = 2 * voltages[..., RFIN, 1]
+    s[..., 1, 1] = 2 * voltages[..., OUT, 1] - 1
+    return s
+
+
+def output_match(corner, bias, x, buffer="receive"):
+    """Cout that tunes out the drain's susceptance at F0 through the series-C, 150 fF and 50 ohm load.
+
+    Returns Cout and the residual mismatch (0 when a positive Cout tunes the drain exactly)."""
+    omega = np.array([2 * np.pi * F0])
+    index = [int(np.argmin(abs(corner.freq - F0)))]
+    local = dict(bias, y1=bias["y1"][:, index], y2=bias["y2"][:, index])
+    matrix = admittance(local, x, omega, buffer, None, with_output=False)[:, 0]
+    unit = np.zeros(matrix.shape[:-1], complex)
+    unit[:, DRAIN] = 1
+    y_drain = 1 / np.linalg.solve(matrix, unit[..., None])[:, DRAIN, 0]
+    b_drain = y_drain.imag
+
+    # Series form of the load, then the reactance X that the load branch needs: X / (R^2 + X^2) = B_drain.
+    y_load = 1 / Z0 + 1j * omega[0] * C_MIXER
+    z_load = 1 / y_load
+    r_load, x_load = z_load.real, z_load.imag
+    discriminant = 1 - 4 * b_drain ** 2 * r_load ** 2
+    roots = []
+    with np.errstate(invalid="ignore", divide="ignore"):
+        root = np.sqrt(np.maximum(discriminant, 0))
+        for sign in (1, -1):
+            reactance = (1 + sign * root) / (2 * b_drain)
+            reactance = np.where(b_drain == 0, -np.inf if sign > 0 else 0.0, reactance)
+            roots.append(reactance)
+    best_cout = np.full(len(b_drain), np.nan)
+    best_mismatch = np.full(len(b_drain), np.inf)
+    for reactance in roots:
+        series = x_load - reactance  # reactance of Cout, 1 / (omega C)
+        valid = (discriminant >= 0) & (series > 0) & np.isfinite(series)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            cout = 1 / (omega[0] * series)
+            y_branch = 1 / (r_load + 1j * reactance)
+        mismatch = np.abs(y_branch.real - y_drain.real) / (y_branch.real + abs(y_drain.real))
+        better = valid & (mismatch < best_mismatch)
+        best_cout = np.where(better, cout, best_cout)
+        best_mismatch = np.where(better, mismatch, best_mismatch)
+    feasible = np.isfinite(best_cout)
+
+    # No positive Cout tunes the drain: take the Cout that comes closest and charge the susceptance left.
+    trial = np.geomspace(5e-15, 20e-12, 200)
+    z_trial = z_load + 1 / (1j * omega[0] * trial)
+    residual = np.abs(b_drain[:, None] + (1 / z_trial).imag[None, :]) * Z0
+    closest = trial[np.argmin(residual, axis=1)]
+    cout = np.where(feasible, best_cout, closest)
+    residual = np.where(feasible, 0.0, residual.min(axis=1))
+    return cout, residual
+
+
+def noise(corner, bias, x, cout, buffer="receive", cmim_scale=1.0, r2_scale=1.0):
+    """Noise factor at F0 (source at 290 K) and each source's share of the added noise."""
+    omega = 2 * np.pi * F0
+    index = [int(np.argmin(abs(corner.freq - F0)))]
+    local = dict(bias, y1=bias["y1"][:, index], y2=bias["y2"][:, index])
+    matrix = admittance(local, x, np.array([omega]), buffer, cout, cmim_scale, r2_scale)[:, 0]
+    unit = np.zeros(matrix.shape[:-1], complex)
+    unit[:, OUT] = 1
+    transfer = np.linalg.solve(np.swapaxes(matrix, -1, -2), unit[..., None])[..., 0]  # row OUT of the impedance matrix
+    lg, ls, ld, r2 = x[:, 2:].T
+    kt = 4 * BOLTZMANN * corner.temp_k
+
+    def through(a, b=None):
+        value = transfer[:, a] - (transfer[:, b] if b is not None else 0)
+        return np.abs(value) ** 2
+
+    def series(inductance):
+        resistance, admittance_value = _inductor(omega, inductance)
+        return kt * resistance * np.abs(admittance_value) ** 2
+
+    parts = {
+        "lg": series(lg) * through(RFIN, IN),
+        "r2": kt / (r2 * r2_scale) * through(GATE),
+        "rg1": kt / bias["rg1"] * through(GATE, GATE_INNER),
+        "m1": bias["sid1"] * through(MID, SOURCE),
+        "ls": series(ls) * through(SOURCE),
+        "rg2": kt / bias["rg2"] * through(CASCODE_GATE),
+        "m2": bias["sid2"] * through(DRAIN, MID),
+        "ld": series(ld) * through(DRAIN),
+        "buffer": kt * abs(BUFFER[buffer][1]) * through(DRAIN),
+    }
+    source = 4 * BOLTZMANN * T0 / Z0 * through(RFIN)
+    added = sum(parts.values())
+    factor = 1 + added / source
+    shares = {name: value / source for name, value in parts.items()}
+    return factor, shares
+
+
+class Evaluator:
+    """Candidates (rows of W1, W2, Lg, Ls, Ld, R2 in SI units) as two-ports from the gm/ID tables."""
+
+    def __init__(self, folder, typical="typ", stability="fast_cold", stride=4):
+        self.typical = Tables(folder, typical)
+        self.fast = Tables(folder, stability)
+        freq = self.typical.freq
+        band = np.nonzero((freq >= BAND[0] - 1) & (freq <= BAND[1] + 1))[0]
+        span = np.nonzero((freq >= STABILITY_SPAN[0] - 1) & (freq <= STABILITY_SPAN[1] + 1))[0]
+        self.span = np.union1d(span[::stride], np.r_[span[-1], band])
+        self.typ_corner = Corner(self.typical, band)
+        self.fast_corner = Corner(self.fast, self.span)
+        self.typ_every = None
+        self.cmim_fast = float(self.fast["cmim_density"] / self.typical["cmim_density"])
+        self.r2_fast = float(self.fast["rppd_ohm"] / self.typical["rppd_ohm"])
+
+    def evaluate(self, x, full=False, cout=None):
+        x = np.atleast_2d(np.asarray(x, float))
+        w1, w2 = x[:, 0], x[:, 1]
+        typ = self.typ_corner
+        if full:
+            if self.typ_every is None:
+                self.typ_every = Corner(self.typical, np.arange(len(self.typical.freq)))
+            typ = self.typ_every
+        current = np.full(len(x), CORE_CURRENT)
+        bias = typ.bias(w1, w2, current=current)
+        cout_match, residual = output_match(typ, bias, x)
+        cout = cout_match if cout is None else np.broadcast_to(np.asarray(cout, float), cout_match.shape)
+        result = dict(cout=cout, residual=residual, cin=np.full(len(x), CIN), gm1=bias["gm1"],
+                      rg1=bias["rg1"], rg2=bias["rg2"], finger1=bias["finger1"], finger2=bias["finger2"])
+
+        # TYPICAL, BOTH BUFFER STATES
+        omega = 2 * np.pi * typ.freq
+        at_f0 = int(np.argmin(abs(typ.freq - F0)))
+        in_band = (typ.freq >= BAND[0] - 1) & (typ.freq <= BAND[1] + 1)
+        for state in BUFFER:
+            s = sparameters(admittance(bias, x, omega, state, cout))
+            result[f"s_{state}"] = s
+            db = rfnet.db(s)
+            result[f"s21_{state}"] = db[:, at_f0, 1, 0]
+            result[f"s11_{state}"] = db[:, in_band, 0, 0].max(axis=1)
+            result[f"s22_{state}"] = db[:, in_band, 1, 1].max(axis=1)
+            result[f"s12_{state}"] = db[:, in_band, 0, 1].max(axis=1)
+        factor, shares = noise(typ, bias, x, cout)
+        result["nf"] = 10 * np.log10(factor)
+        result["shares"] = shares
+        result["freq"] = typ.freq
+
+        # FAST AND COLD: THE CONSTANT-GM BIAS RAISES GM AS THE POLY RESISTOR FALLS
+        fast = self.fast_corner
+        fast_bias = fast.bias(w1, w2, gm1=bias["gm1"] / self.r2_fast)
+        omega = 2 * np.pi * fast.freq
+        k_min, delta_max = np.full(len(x), np.inf), np.zeros(len(x))
+        for state in BUFFER:
+            s = sparameters(admittance(fast_bias, x, omega, state, cout, self.cmim_fast, self.r2_fast))
+            k, delta = rfnet.rollett(s)
+            k_min = np.minimum(k_min, k.min(axis=1))
+            delta_max = np.maximum(delta_max, np.abs(delta).max(axis=1))
+        result["k_min"] = k_min
+        result["delta_max"] = delta_max
+        result["fast_current"] = fast_bias["current"]
+        return result
+
+
+def cost_of(result):
+    penalty = np.zeros(len(result["nf"]))
+    for state in BUFFER:
+        penalty += PENALTY_PER_DB * np.maximum(0, result[f"s11_{state}"] - S11_MAX_DB)
+        penalty += PENALTY_PER_DB * np.maximum(0, result[f"s22_{state}"] - S22_MAX_DB)
+        penalty += PENALTY_PER_DB * np.maximum(0, result[f"s12_{state}"] - S12_MAX_DB)
+    penalty += PENALTY_PER_UNIT * np.maximum(0, K_MIN - result["k_min"])
+    penalty += PENALTY_PER_UNIT * np.maximum(0, result["delta_max"] - DELTA_MAX)
+    penalty += PENALTY_PER_UNIT * result["residual"]
+    return result["nf"] + penalty
+
+
+# ANALYTICAL NOISE FACTOR
+# Abi and Benhala, "Low Noise Amplifier Design via Hybrid DE-ACO Optimization Algorithm", Section 4.1,
+# equations 9 to 11, with their noise parameters. gamma gd0 is the channel noise of the tables, P is 1
+# (no capacitor beside Cgs) and Rout is the parallel loss resistance of Ld.
+ANALYTIC_GAMMA = 1.05
+ANALYTIC_BETA = 3.8
+ANALYTIC_C = 0.2
+
+
+def analytical_noise_factor(tables, x, current=CORE_CURRENT):
+    x = np.atleast_2d(np.asarray(x, float))
+    w1, ld = x[:, 0], x[:, 4]
+    scale = w1 * 1e6
+    finger, density = scale / (M1_INSTANCES * M1_FINGERS), current / scale
+    gm = tables.at("m1", finger, density, "gm") * scale
+    cgs = tables.at("m1", finger, density, "cgs") * scale
+    channel = tables.at("m1", finger, density, "sid") * scale / (4 * BOLTZMANN * (tables.temp_c + 273.15))
+    omega = 2 * np.pi * F0
+    gd0 = channel / ANALYTIC_GAMMA
+    quality = 1 / (2 * omega * Z0 * cgs)
+    share = 1.0
+    r_out = Q_INDUCTOR * omega * ld
+    numerator = (ANALYTIC_GAMMA * gd0 / 4 + gm ** 2 * share ** 2 * (quality ** 2 + 0.25) * ANALYTIC_BETA / (5 * gd0)
+                 + gm * ANALYTIC_C * share * np.sqrt(ANALYTIC_GAMMA * ANALYTIC_BETA / 20) + 1 / r_out)
+    return 1 + numerator / (gm ** 2 * Z0 * quality ** 2)
