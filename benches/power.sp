@@ -35,21 +35,21 @@ xdut rfin rfout atp clk rst_n pd test_mode test_ready vdd 0 lna_top
 
 .control
 save v(vdd) v(xdut.pd_core) v(xdut.pd_test) i(vdd)
-tran 50p 900n
+tran 1n 740n
 let half = v(vdd)[0] / 2
-let window_start = 880n - 8 * 26.0417n
+let window_start = 740n - 8 * 26.0417n
 
 * CHECKS
 meas tran t_wake when v(xdut.pd_core)=$&half fall=1
-meas tran pd_test_level find v(xdut.pd_test) at=880n
-meas tran core_level find v(xdut.pd_core) at=880n
+meas tran pd_test_level find v(xdut.pd_test) at=740n
+meas tran core_level find v(xdut.pd_core) at=740n
 if pd_test_level < half or core_level > half
   echo "power: receive mode was not reached"
   quit 1
 end
 
 * POWER
-meas tran supply_avg avg i(vdd) from=$&window_start to=880n
+meas tran supply_avg avg i(vdd) from=$&window_start to=740n
 let power_mw = -supply_avg * v(vdd)[0] * 1e3
 echo "power_mw = $&power_mw"
 .endc

@@ -3,7 +3,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Trapezoidal integration keeps the 6.5 GHz amplitude at the 10 ps step that this run can afford.
-* Gear damped it by 3 to 8 %, and the detector reads the square of it.
+* Gear damped it by 3 to 6 % at 5 to 10 ps steps, and the detector reads the square of it.
 .option method=trap reltol=1e-3
 
 * SUPPLY
@@ -11,10 +11,10 @@ vsup vdd 0 {vdd}
 
 * TONE
 * Available power from 50 ohm is emf^2 / (8 R). The second source adds the step to -30 dBm on a zero
-* crossing, after exactly 650 periods.
+* crossing, after exactly 585 periods.
 .param f0=6.5e9 emf40={2*sqrt(2*50*1e-7)} emf30={2*sqrt(2*50*1e-6)}
 vtone40 tone_low 0 sin(0 {emf40} {f0})
-vtone30 tone tone_low sin(0 {emf30-emf40} {f0} 100n)
+vtone30 tone tone_low sin(0 {emf30-emf40} {f0} 90n)
 rport1 tone rfin 50
 
 * LOADS
@@ -43,18 +43,19 @@ save v(atp) v(vdd) v(xdut.det_out)
 
 * OFFSET
 * The switch is still open at the operating point, so the offset is read on det_out, the level that
-* the pad settles to with no tone. It is taken against vdd/3, the level at which the divider load
+* the pad settles to with no tone. It is taken against vdd/5, the level at which the divider load
 * rests with no current.
 op
-let offset_mv = (v(xdut.det_out) - v(vdd) / 3) * 1e3
+let offset_mv = (v(xdut.det_out) - v(vdd) / 5) * 1e3
 echo "offset_mv = $&offset_mv"
 
 * RISE
-* Each level is averaged over its last 20 periods. The pad settles from vdd in about 90 ns and from
-* each step in about 50 ns at the slow corners.
-tran 10p 150n 0 10p
-meas tran pad40 avg v(atp) from=96.9231n to=100n
-meas tran pad30 avg v(atp) from=146.9231n to=150n
+* Each level is averaged over its last 20 periods. At slow_cold the -40 dBm reading, taken 89 ns
+* after the switch closes on the precharged pad, is within 0.03 mV of its final value, and the
+* -30 dBm reading, 65 ns after the step, within 0.1 mV.
+tran 10p 155n 0 10p
+meas tran pad40 avg v(atp) from=86.9231n to=90n
+meas tran pad30 avg v(atp) from=151.9231n to=155n
 let rise_mv = (pad30 - pad40) * 1e3
 echo "rise_mv = $&rise_mv"
 .endc

@@ -38,7 +38,7 @@ xdut rfin rfout atp clk rst_n pd test_mode test_ready vdd 0 lna_top
 
 .control
 save v(vdd) v(rf_src) v(rfout) v(xdut.pd_core) v(xdut.pd_test)
-tran 10p 640n
+tran 1n 640n
 let half = v(vdd)[0] / 2
 let period = 1 / 6.5e9
 let window_end = 640n

@@ -7,7 +7,7 @@
 .param tck=26.0417n tedge=100p
 .param f_tone=6.5e9 p_tone_dbm=-40
 .param v_tone={2*sqrt(2*50*1e-3*pwr(10,p_tone_dbm/10))}
-.param t_test=600n t_stop=1800n
+.param t_test=600n t_step=1450n
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -23,9 +23,15 @@ xrst rst_n rst_src vdrv 0 sg13g2_buf_1
 xpd pd pd_src vdrv 0 sg13g2_buf_1
 xtm test_mode tm_src vdrv 0 sg13g2_buf_1
 
+* Trapezoidal integration keeps the 6.5 GHz amplitude that the detector squares, where gear damps it,
+* and reltol 1e-3 as in testpath keeps the run within its CPU budget.
+.option method=trap reltol=1e-3
+
 * RF PORTS AND PAD
-* The tone starts with the test request, before pd_test falls, as a tester would apply it.
-Vrf rf_src 0 sin(0 {v_tone} {f_tone} {t_test} 0 0)
+* The tone is at -40 dBm from the test request and steps to -30 dBm on a zero crossing at t_step,
+* after the pad has been read at test_ready and has settled at -40 dBm, as a tester would do it.
+Vrf40 rf_low 0 sin(0 {v_tone} {f_tone} {t_test} 0 0)
+Vrf30 rf_src rf_low sin(0 {v_tone*(sqrt(10)-1)} {f_tone} {t_step} 0 0)
 Rsrc rf_src rfin 50
 Cmixer rfout 0 150f
 Rload rfout 0 50
@@ -38,38 +44,25 @@ xdut rfin rfout atp clk rst_n pd test_mode test_ready vdd 0 lna_top
 
 .control
 save v(vdd) v(atp) v(test_ready) v(xdut.pd_test)
-let pad_ready = vector(2)
-let pad_final = vector(2)
-let levels = vector(2)
-let levels[0] = -40
-let levels[1] = -30
-let run = 0
-while run < 2
-  alterparam p_tone_dbm = $&levels[$&run]
-  reset
-  tran 10p 1800n
-  let half = v(vdd)[0] / 2
+tran 1n 1650n
+let half = v(vdd)[0] / 2
 
-  * CHECKS
-  meas tran t_test_on when v(xdut.pd_test)=$&half fall=1
-  meas tran t_ready when v(test_ready)=$&half rise=1
-  if t_ready < t_test_on or t_ready > 1700n
-    echo "top_test: test_ready did not rise in the run"
-    quit 1
-  end
-
-  * PAD AT test_ready AND SETTLED
-  meas tran pad_at_ready find v(atp) at=$&t_ready
-  meas tran pad_end avg v(atp) from=1780n to=1800n
-  let pad_ready[run] = pad_at_ready
-  let pad_final[run] = pad_end
-  let run = run + 1
+* CHECKS
+meas tran t_test_on when v(xdut.pd_test)=$&half fall=1
+meas tran t_ready when v(test_ready)=$&half rise=1
+if t_ready < t_test_on or t_ready > 1400n
+  echo "top_test: test_ready did not rise before the pad was read"
+  quit 1
 end
 
-let pad_rise_mv = (pad_ready[1] - pad_ready[0]) * 1e3
-let error_low = abs(pad_ready[0] - pad_final[0]) * 1e3
-let error_high = abs(pad_ready[1] - pad_final[1]) * 1e3
-let ready_error_mv = max(error_low, error_high)
+* PAD READINGS
+meas tran pad_at_ready find v(atp) at=$&t_ready
+meas tran pad_low avg v(atp) from=1420n to=1440n
+meas tran pad_high avg v(atp) from=1630n to=1650n
+
+* FIGURES
+let pad_rise_mv = (pad_high - pad_at_ready) * 1e3
+let ready_error_mv = abs(pad_at_ready - pad_low) * 1e3
 let ready_ns = (t_ready - t_test_on) * 1e9
 echo "ready_after_pd_test_ns = $&ready_ns"
 echo "pad_rise_mv = $&pad_rise_mv"

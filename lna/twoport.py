@@ -19,9 +19,9 @@ CMIM_SERIES_OHM = 0.055  # series resistor of the kit's cap_cmim
 BAND = (6.25e9, 6.75e9)
 STABILITY_SPAN = (0.1e9, 20e9)
 
-# Estimated input of the test buffer: 20 fF with 100 kohm when it is off, and 20 fF with -100 kohm
-# when it runs, since a source follower with a capacitive load shows a negative input resistance.
-BUFFER = {"receive": (20e-15, 1e-5), "test": (20e-15, -1e-5)}
+# Input of the test buffer as measured on lna_buf at typ: 11.5 fF and -13 uS when it is off
+# (receive mode), 9.7 fF and +110 uS when it runs (test mode).
+BUFFER = {"receive": (11.5e-15, -1.3e-5), "test": (9.7e-15, 1.1e-4)}
 
 # LIMITS ENTERED AS PENALTIES
 S11_MAX_DB = -10.0

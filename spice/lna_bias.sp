@@ -34,9 +34,9 @@ xmp3_6 gate_bias nb vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 xmp3_7 gate_bias nb vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 xmp3_8 gate_bias nb vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 xmp3_9 gate_bias nb vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-xm2r gate_bias vcas m3d vss sg13_lv_nmos w=11.3u l=0.13u ng=5 rfmode=1  $ M2 unit, 5 fingers against 50
-xm3_1 m3d gate_bias vss vss sg13_lv_nmos w=6.92u l=0.13u ng=4 rfmode=1  $ M1 unit
-xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=6.92u l=0.13u ng=4 rfmode=1  $ M1 unit
+xm2r gate_bias vcas m3d vss sg13_lv_nmos w=11u l=0.13u ng=5 rfmode=1  $ M2 unit, 5 fingers against 50
+xm3_1 m3d gate_bias vss vss sg13_lv_nmos w=6.96u l=0.13u ng=4 rfmode=1  $ M1 unit
+xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=6.96u l=0.13u ng=4 rfmode=1  $ M1 unit
 
 * VBN FOR THE TEST BLOCKS
 xmp4 vbn nb vdd vdd sg13_lv_pmos w=8u l=1u ng=4  $ 4 units, 20 uA

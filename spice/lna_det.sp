@@ -6,6 +6,10 @@ xinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsw src pdb vss vss sg13_lv_nmos w=1u l=0.13u
 xpullp pgate pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpulln gbias pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+* At ff and 85 C the detector pair still leaks 0.1 uA each with its gates at 0 V. Lifting both
+* mirror inputs keeps that leakage from being copied eight times into the load.
+xpulld ddet pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpullr drep pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * GATE BIAS
 xtail pgate vbn src vss sg13_lv_nmos w=2u l=1u  $ one vbn unit, 20 uA
@@ -31,14 +35,15 @@ xpd1 ddet ddet vdd vdd sg13_lv_pmos w=2u l=2u  $ long, for low mismatch and outp
 xpd2 out ddet vdd vdd sg13_lv_pmos w=16u l=2u ng=8
 xpr1 drep drep vdd vdd sg13_lv_pmos w=2u l=2u
 xpr2 nrep drep vdd vdd sg13_lv_pmos w=2u l=2u
-xnr1 nrep nrep vss vss sg13_lv_nmos w=2u l=2u
-xnr2 out nrep vss vss sg13_lv_nmos w=16u l=2u ng=8
+xnr1 nrep nrep vss vss sg13_lv_nmos w=4u l=2u  $ wide, so xnr2 stays saturated with out at 0.2 V
+xnr2 out nrep vss vss sg13_lv_nmos w=32u l=2u ng=8
 
 * LOAD
-* The load is a divider that rests at vdd/3, where the NMOS half of the pad switch is strong at
-* slow_cold. Its 2 kohm Thevenin resistance sets both the gain and the pad's settling time.
-xhead top pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2  $ about 1 % of rtop
-xrtop top out vss rppd w=1u l=23u  $ 6 kohm
-xrbot out vss vss rppd w=1u l=11.5u  $ 3 kohm
+* The load is a divider that rests at vdd/5. Its 2 kohm Thevenin resistance sets both the gain and
+* the pad's settling time. The low level keeps the output in reach of the pad switch's NMOS halves
+* at slow_cold, where the switch has a dead band near 0.5 V.
+xhead top pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2  $ under 1 % of rtop
+xrtop top out vss rppd w=1u l=38.2u  $ 10 kohm
+xrbot out vss vss rppd w=1u l=9.35u  $ 2.5 kohm
 xcf out vss cap_cmim w=14u l=14u  $ 0.3 pF, 13 GHz ripple while the pad is isolated
 .ends lna_det

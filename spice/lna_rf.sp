@@ -1,6 +1,6 @@
 * lna_rf: analog assembly of the LNA with lumped inductors and estimated wire loads
 .subckt lna_rf rfin rfout atp pd_core pd_test sel_pad vdd vss
-.param lg_h=1.841n ls_h=0.2324n ld_h=2.337n q_ind=10 f0=6.5e9  $ Lg, Ls and Ld from sizing/lna_sizes.json
+.param lg_h=1.811n ls_h=0.2382n ld_h=2.414n q_ind=10 f0=6.5e9  $ Lg, Ls and Ld from sizing/lna_sizes.json
 
 * LUMPED INDUCTORS, Q = 10 AT 6.5 GHZ
 Lg rfin lg_mid {lg_h}

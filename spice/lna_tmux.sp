@@ -5,10 +5,12 @@ xinvp selb sel vdd vdd sg13_lv_pmos w=1u l=0.13u
 xinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * T-SWITCH
-* 8 um gates give 1.2 kohm through both halves at slow_cold with the detector output near 0.4 V.
-xn1 in sel mid vss sg13_lv_nmos w=8u l=0.13u ng=2
-xp1 in selb mid vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xn2 mid sel pad vss sg13_lv_nmos w=8u l=0.13u ng=2
-xp2 mid selb pad vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* The detector output stays between 0.2 and 0.35 V, so the NMOS halves carry the signal. The pad
+* half is kept small because it alone leaks into the pad when isolated: an off NMOS at l = 0.13 um
+* leaks 2.4 nA per um at ff and 85 C, and more at longer l.
+xn1 in sel mid vss sg13_lv_nmos w=20u l=0.13u ng=2  $ 0.2 kohm, sized freely since it never sees the pad
+xp1 in selb mid vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xn2 mid sel pad vss sg13_lv_nmos w=3u l=0.13u  $ 1 kohm in all at 0.3 V at slow_cold, 7 to 8 nA leakage at ff and 85 C
+xp2 mid selb pad vdd sg13_lv_pmos w=2u l=0.3u  $ long l, 0.8 nA leakage at ff and 85 C
 xshunt mid selb vss vss sg13_lv_nmos w=1u l=0.13u  $ grounds the middle node only, never the detector output
 .ends lna_tmux

@@ -1,0 +1,104 @@
+Design failures
+===============
+
+Each failure met while designing the LNA, with its cause and the fix. Figures are
+from schematic runs at the corner named.
+
+Core and bias
+-------------
+
+- **pi in lna_rf.** ngspice has no ``pi`` in ``.param`` expressions, so lna_rf
+  stopped with a fatal error. The number 6.283185307 now stands for 2 pi.
+- **Long-channel reference.** A beta multiplier built from l = 1 um devices left
+  gm of M1 23 % low at slow_cold, because it held the long device's gm and not
+  M1's. The reference pair now uses l = 0.13 um fingers at M1's current density.
+- **Supply sensitivity.** Without cascodes the short-channel reference moved 19 %
+  between 1.08 and 1.32 V through DIBL of the 4x device. Cascodes gated from nref
+  bring the supply share of the gm spread to -3.1 / +2.4 %.
+- **M3 drain voltage.** The M3 diode sat at 0.72 V against M1's 0.40 V drain, so
+  the mirror ratio was 8.4 and the core drew 5.9 mA. A one-tenth copy of M2 in
+  the M3 branch makes M3's drain follow M1's.
+- **Cascode gate decoupling.** 1.35 pF on vcas (18 ohm at 6.5 GHz against 1/gm of
+  M2 near 25 ohm) cost 0.9 dB of S21. It is now 5.4 pF.
+- **Start-up into nref.** A start-up device that pulled nb into nref stalled with
+  nref at 0.33 V, so the reference never started after the release of pd and
+  took 1.65 us after the supply ramp. It now pulls nb to vss.
+- **Start-up trip point.** With the sense trip at 1 % of the reference current,
+  the reference took 820 ns to recover from a low-current state. A narrow copy
+  of the 1x device keeps the start-up on until 14 to 29 % of the current.
+- **Mirror gate capacitance.** An l = 2 um PMOS mirror put 7 pF on nb, and the
+  release of pd took 268 ns at typ and 301 ns at ss, -40 C, 1.32 V. With
+  l = 1 um (1.8 pF) it takes 168 ns for 0.6 % more gm spread.
+- **Bias current.** With 25 uA reference branches the bias drew 0.598 mA at
+  fast_cold, at its 0.6 mA budget. The branches now carry 20 uA (0.593 mA).
+- **gm spread, open.** gm of M1 moves +16.7 / -15.1 % over the corners against
+  the budget of +13 / -11 %. The rppd corner alone gives +9.1 / -7.8 %, and an
+  ideal supply-independent reference would still give +13.3 / -12.2 %. Every
+  specification row on the rf bench is met with this spread, and the item stays
+  in signoff/pending.
+
+Search
+------
+
+- **Finger width.** The first search assumed 2 um fingers while the core used
+  1.6 um fingers. The RF card adds about 0.5 um of charge width to every finger,
+  so the capacitance per um depends on the finger width, and the prediction was
+  0.7 dB off in S21. The tables now carry the finger width as an axis, and the
+  two-port uses the core's own arrangement.
+- **Analytical ranking, open.** The analytical noise factor ranks the fixed
+  sample of matched candidates with a Spearman coefficient of 0.14 against the
+  0.8 required. Transistor-level rf runs at 60, 130 and 300 um agree with the
+  two-port (2.20, 1.95 and 2.34 dB against 2.18, 1.92 and 2.24 dB), so the
+  formula is the outlier. It leaves out the loss of Lg, the cascode noise and
+  Cgd, which is about 60 % of Cgs here. The test stays in as a listed miss.
+
+Benches
+-------
+
+- **Floating test-path nodes.** With empty test-path cells the rf bench stopped
+  at the operating point, because buf_out and det_out had no DC path.
+- **Unknown clock level.** An adc_bridge with separate low and high thresholds
+  passes an unknown level to Icarus on every clock edge, and the gate-level
+  flops go to X. The bridge now has one threshold at mid-supply.
+- **Kit cell models in Icarus.** Icarus rejects the kit's specify blocks, and the
+  kit's sequential cells read their inputs through delayed nets that only
+  $setuphold drives. scripts/icarus_cells.py makes a run-time copy without the
+  specify blocks, with each delayed net tied to its pin.
+- **Transient step.** top_rx with a 10 ps step took 4 min 11 s. A 1 ns step
+  limit lets the truncation-error control pick the step, and gives the same gain
+  (15.187 dB) in 1 min 46 s.
+
+Test path
+---------
+
+- **Drain swing.** The drain swings about 28 to 30 dB above rfin (85 mV peak at
+  -40 dBm at typ), not the 15 to 20 dB first assumed, so the square-law detector
+  was overdriven. A capacitive divider at the detector gate and a low 2 kohm
+  load fixed it.
+- **Detector bias start.** At slow_cold the detector's gate bias took about
+  180 ns to start, because 5 uA charged the coupling capacitors. 20 uA into a
+  two-unit bias diode and half the gate resistance bring it to 88 ns.
+- **Buffer turn-on.** A pass gate on vbn sat near threshold at slow_cold, so the
+  buffer took over 100 ns to turn on, and its drifting level leaked through the
+  coupling capacitor into the detector gate. The tail is now switched at its
+  source.
+- **Gear damping.** Gear integration at 5 to 10 ps steps damped the 6.5 GHz
+  amplitude by 3 to 6 %, which the detector doubles. testpath and top_test use
+  trapezoidal integration. testpath reads 2.7 % low against trapezoidal
+  integration at 2.5 ps with reltol 1e-4 (68.2 against 70.1 mV at slow_cold).
+- **testpath CPU time.** The first timeline took 344 s at typ. A pad time
+  constant near 8 ns, a 155 ns timeline and reltol 1e-3 bring it to about 48 s.
+- **Switch dead band.** The T-switch has a dead band near 0.5 V at slow_cold
+  (7.7 kohm), so the detector output level was moved from vdd/3 to vdd/5.
+- **Pad leakage.** With 10 um gates the isolated pad leaked 52 nA at ff and 85 C.
+  A longer channel leaks more on this NMOS (reverse short-channel effect), so the
+  pad-side NMOS is 3 um at minimum length and its PMOS 2 / 0.3 um.
+- **Output mirror in triode.** At the vdd/5 level the output NMOS mirror was near
+  triode and lost gain. It was widened to 4 / 2 um units.
+- **Leakage copied eight times.** In power-down the detector pair's leakage at ff
+  and 85 C was mirrored eight times (1.4 uA). Pull-ups on both mirror inputs
+  bring it to 0.32 uA.
+- **top_test CPU time.** Two full transients, one for each tone level, did not
+  finish the first at typ within 10 minutes. One transient now reads the pad at
+  test_ready with the -40 dBm tone and steps the tone to -30 dBm after the pad
+  has settled, as a tester does.
