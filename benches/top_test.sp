@@ -7,7 +7,7 @@
 .param tck=26.0417n tedge=100p
 .param f_tone=6.5e9 p_tone_dbm=-40
 .param v_tone={2*sqrt(2*50*1e-3*pwr(10,p_tone_dbm/10))}
-.param t_test=600n t_step=1450n
+.param t_test=600n t_step=1400n
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -44,21 +44,21 @@ xdut rfin rfout atp clk rst_n pd test_mode test_ready vdd 0 lna_top
 
 .control
 save v(vdd) v(atp) v(test_ready) v(xdut.pd_test)
-tran 1n 1650n
+tran 1n 1550n
 let half = v(vdd)[0] / 2
 
 * CHECKS
 meas tran t_test_on when v(xdut.pd_test)=$&half fall=1
 meas tran t_ready when v(test_ready)=$&half rise=1
-if t_ready < t_test_on or t_ready > 1400n
+if t_ready < t_test_on or t_ready > 1350n
   echo "top_test: test_ready did not rise before the pad was read"
   quit 1
 end
 
 * PAD READINGS
 meas tran pad_at_ready find v(atp) at=$&t_ready
-meas tran pad_low avg v(atp) from=1420n to=1440n
-meas tran pad_high avg v(atp) from=1630n to=1650n
+meas tran pad_low avg v(atp) from=1380n to=1395n
+meas tran pad_high avg v(atp) from=1530n to=1550n
 
 * FIGURES
 let pad_rise_mv = (pad_high - pad_at_ready) * 1e3

@@ -43,9 +43,9 @@ test or run that covers a finding exists in the project yet.
      - medium
      - The two-port of the search includes the buffer's input admittance in
        both states and the drain wiring.
-     - rf bench prints S21 in receive and test mode; a test that the search
-       and the rf bench agree within 0.5 dB.
-     - bench yes, agreement test no
+     - rf bench prints S21 in receive and test mode; tests/test_agreement.py
+       holds the search's S21 and S22 to the rf bench within 0.5 dB at typ.
+     - yes
    * - O4
      - With one detector output the pad carries a diode voltage that drifts
        over 100 mV with temperature.

@@ -31,17 +31,17 @@ model does not exist yet. Each figure names the run that made it.
 
 | Row | Limit | typ | Worst corner | Run |
 |---|---|---|---|---|
-| S21 at 6.5 GHz | >= 12 dB | 15.20 dB | RESULT_S21 | rf |
+| S21 at 6.5 GHz | >= 12 dB | 15.30 dB | RESULT_S21 | rf |
 | NF at 6.5 GHz, 290 K source | <= 4.0 dB | 1.87 dB | RESULT_NF | rf |
-| S11, 6.25 to 6.75 GHz | <= -8 dB | -9.85 dB | RESULT_S11 | rf |
-| Rollett K, 0.1 to 20 GHz | > 1 | 2.77 | RESULT_K | rf |
-| abs(delta), 0.1 to 20 GHz | < 1 | 0.996 | RESULT_DELTA | rf |
-| Test pad rise, -40 to -30 dBm, 8 mismatch samples | >= 4 mV | 63.3 mV (worst sample) | RESULT_RISE | testpath |
-| Supply power, receive mode | <= 12 mW | 6.02 mW | typ only | power |
-| Gain of the whole circuit, logic acting | >= 12 dB | 15.19 dB | RESULT_TOPRX | top_rx |
-| Pad rise of the whole circuit, read at test_ready | >= 4 mV | RESULT_TOPTEST_TYP | RESULT_TOPTEST | top_test |
-| Pad error at test_ready (project row) | <= 0.4 mV | RESULT_READY_TYP | RESULT_READY | top_test |
-| Core current within 5 % after pd release | <= 1000 ns | 193 ns | RESULT_PD | startup |
+| S11, 6.25 to 6.75 GHz | <= -8 dB | -10.47 dB | RESULT_S11 | rf |
+| Rollett K, 0.1 to 20 GHz | > 1 | 2.76 | RESULT_K | rf |
+| abs(delta), 0.1 to 20 GHz | < 1 | 0.9955 | RESULT_DELTA | rf |
+| Test pad rise, -40 to -30 dBm, 8 mismatch samples | >= 4 mV | 61.5 mV (worst sample) | RESULT_RISE | testpath |
+| Supply power, receive mode | <= 12 mW | 6.01 mW | typ only | power |
+| Gain of the whole circuit, logic acting | >= 12 dB | 15.27 dB | RESULT_TOPRX | top_rx |
+| Pad rise of the whole circuit, read at test_ready | >= 4 mV | 75.9 mV | RESULT_TOPTEST | top_test |
+| Pad error at test_ready (project row) | <= 0.4 mV | 0.002 mV | RESULT_READY | top_test |
+| Core current within 5 % after pd release | <= 1000 ns | 156 ns | RESULT_PD | startup |
 | Core current within 5 % after a 10 us ramp | <= 1000 ns | 0 ns | RESULT_RAMP | startup |
 | NF at typ (stretch) | <= 3.0 dB | 1.87 dB | typ only | rf |
 
@@ -103,12 +103,12 @@ synchroniser flops, the sequencer and that break-before-make step.
 
 | Bench | Simulates | Prints | CPU at typ | CPU at slow_cold |
 |---|---|---|---|---|
-| rf | lna_rf, AC from each port and .noise, receive and test mode | s21_db s11_db s22_db s12_db k_min delta_max nf_db s21_test_db, noise shares | 4 s | CPU_RF_SC |
-| testpath | lna_rf in test mode, -40 then -30 dBm tone | rise_mv offset_mv | 48 s a sample | 51 s a sample |
-| power | lna_top with the logic as kit cells at transistor level, receive mode | power_mw | 126 s | CPU_POWER_SC |
+| rf | lna_rf, AC from each port and .noise, receive and test mode | s21_db s11_db s22_db s12_db k_min delta_max nf_db s21_test_db, noise shares | 4 s | 5 s |
+| testpath | lna_rf in test mode, -40 then -30 dBm tone | rise_mv offset_mv | 49 s a sample | 51 s a sample |
+| power | lna_top with the logic as kit cells at transistor level, receive mode | power_mw | 132 s | 408 s |
 | startup | lna_rf, pd release and a 10 us supply ramp against a forced start | core_ma pd_settle_ns ramp_settle_ns | 15 s | 15 s |
 | top_rx | lna_top from reset and wake into receive, logic in Icarus through d_cosim | gain_db | 99 s | 111 s |
-| top_test | lna_top from receive into test mode, pad read at test_ready | pad_rise_mv ready_error_mv | CPU_TOPTEST | CPU_TOPTEST_SC |
+| top_test | lna_top from receive into test mode, pad read at test_ready | pad_rise_mv ready_error_mv | 464 s | 480 s |
 
 S-parameters, Rollett K, delta and the noise figure are reduced from the raw
 files by `lna/rfnet.py`. The noise factor is F = 1 + N_added / N_source, with the
