@@ -31,23 +31,26 @@ model does not exist yet. Each figure names the run that made it.
 
 | Row | Limit | typ | Worst corner | Run |
 |---|---|---|---|---|
-| S21 at 6.5 GHz | >= 12 dB | 15.30 dB | RESULT_S21 | rf |
-| NF at 6.5 GHz, 290 K source | <= 4.0 dB | 1.87 dB | RESULT_NF | rf |
-| S11, 6.25 to 6.75 GHz | <= -8 dB | -10.47 dB | RESULT_S11 | rf |
-| Rollett K, 0.1 to 20 GHz | > 1 | 2.76 | RESULT_K | rf |
-| abs(delta), 0.1 to 20 GHz | < 1 | 0.9955 | RESULT_DELTA | rf |
-| Test pad rise, -40 to -30 dBm, 8 mismatch samples | >= 4 mV | 61.5 mV (worst sample) | RESULT_RISE | testpath |
+| S21 at 6.5 GHz | >= 12 dB | 15.30 dB | 14.22 dB (slow_hot) | rf |
+| NF at 6.5 GHz, 290 K source | <= 4.0 dB | 1.87 dB | 2.37 dB (slow_hot) | rf |
+| S11, 6.25 to 6.75 GHz | <= -8 dB | -10.47 dB | -10.17 dB (fast_cold) | rf |
+| Rollett K, 0.1 to 20 GHz | > 1 | 2.76 | 2.56 (fast_cold) | rf |
+| abs(delta), 0.1 to 20 GHz | < 1 | 0.9955 | 0.9958 (slow_hot) | rf |
+| Test pad rise, -40 to -30 dBm, 8 mismatch samples | >= 4 mV | 61.5 mV (worst sample) | 26.8 mV (slow_hot, sample 4) | testpath |
 | Supply power, receive mode | <= 12 mW | 6.01 mW | typ only | power |
-| Gain of the whole circuit, logic acting | >= 12 dB | 15.27 dB | RESULT_TOPRX | top_rx |
-| Pad rise of the whole circuit, read at test_ready | >= 4 mV | 75.9 mV | RESULT_TOPTEST | top_test |
-| Pad error at test_ready (project row) | <= 0.4 mV | 0.002 mV | RESULT_READY | top_test |
-| Core current within 5 % after pd release | <= 1000 ns | 156 ns | RESULT_PD | startup |
-| Core current within 5 % after a 10 us ramp | <= 1000 ns | 0 ns | RESULT_RAMP | startup |
+| Gain of the whole circuit, logic acting | >= 12 dB | 15.27 dB | 14.17 dB (slow_hot) | top_rx |
+| Pad rise of the whole circuit, read at test_ready | >= 4 mV | 75.9 mV | 33.6 mV (slow_hot) | top_test |
+| Pad error at test_ready (project row) | <= 0.4 mV | 0.002 mV | 0.010 mV (slow_cold) | top_test |
+| Core current within 5 % after pd release | <= 1000 ns | 156 ns | 208 ns (slow_cold) | startup |
+| Core current within 5 % after a 10 us ramp | <= 1000 ns | 0 ns | 0 ns (every corner) | startup |
 | NF at typ (stretch) | <= 3.0 dB | 1.87 dB | typ only | rf |
 
 The typ column comes from `signoff sim signoff/lna.toml BENCH --corner typ`
-(testpath with its 8 samples). The worst-corner column comes from the CI run of
-`signoff run signoff/lna.toml` over typ, slow_hot, slow_cold and fast_cold. The
+(testpath with its 8 samples). The worst-corner column comes from a whole run of
+`.ci/run` on a clean clone (`signoff run signoff/lna.toml` over typ, slow_hot,
+slow_cold and fast_cold, ending SIGNOFF OPEN in 13 minutes on 8 cores). abs(delta)
+sits near 1 at 0.1 GHz, where both ports see the DC blocks and reflect almost
+fully, so that row has little margin. The
 model rows (model_s21, iip3), the logic's bench and reset test, and the flow's
 slack and violation rows have no bench yet and stand in `signoff/pending`
 with every other part not built.
