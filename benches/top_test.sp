@@ -56,6 +56,7 @@ if t_ready < t_test_on or t_ready > 1350n
 end
 
 * PAD READINGS
+* The settled -40 dBm level is the mean 93 to 108 ns after test_ready, before the tone steps up.
 meas tran pad_at_ready find v(atp) at=$&t_ready
 meas tran pad_low avg v(atp) from=1380n to=1395n
 meas tran pad_high avg v(atp) from=1530n to=1550n

@@ -71,13 +71,7 @@ def corners(path=LIMITS):
 
 # DECK
 def deck(name, corner):
-    models = ngspice.models()
-    lines = [f"gm/ID characterisation at {name}",
-             f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-             f".lib {models}/cornerRES.lib res_{corner['res']}",
-             f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
-             f".temp {corner['temp']:g}",
-             "btemp temp_c 0 v=temper"]
+    lines = [f"gm/ID characterisation at {name}", *ngspice.corner_lines(corner), "btemp temp_c 0 v=temper"]
     device_kinds = kinds(corner["vdd"])
     for tag, kind in device_kinds.items():
         sign = 1 if kind["type"] == "n" else -1

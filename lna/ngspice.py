@@ -14,6 +14,15 @@ def models():
     return kit() / "libs.tech" / "ngspice" / "models"
 
 
+def corner_lines(corner):
+    """Kit corner libraries and temperature of one corner of the limits, as signoff puts them."""
+    folder = models()
+    return [f".lib {folder}/cornerMOSlv.lib mos_{corner['process']}",
+            f".lib {folder}/cornerRES.lib res_{corner['res']}",
+            f".lib {folder}/cornerCAP.lib cap_{corner['cap']}",
+            f".temp {corner['temp']:g}"]
+
+
 def spiceinit(folder):
     """Start-up file beside the deck: one thread and the kit's OSDI models, read from the kit's own."""
     source = kit() / "libs.tech" / "ngspice" / ".spiceinit"

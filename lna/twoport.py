@@ -19,8 +19,9 @@ CMIM_SERIES_OHM = 0.055  # series resistor of the kit's cap_cmim
 BAND = (6.25e9, 6.75e9)
 STABILITY_SPAN = (0.1e9, 20e9)
 
-# Input of the test buffer as measured on lna_buf at typ: 11.5 fF and -13 uS when it is off
-# (receive mode), 9.7 fF and +110 uS when it runs (test mode).
+# Input of the test buffer from an AC run of lna_buf alone at typ, its input driven by an ideal
+# source (no committed bench): 11.5 fF and -13 uS when it is off (receive mode), 9.7 fF and
+# +110 uS when it runs (test mode).
 BUFFER = {"receive": (11.5e-15, -1.3e-5), "test": (9.7e-15, 1.1e-4)}
 
 # LIMITS ENTERED AS PENALTIES

@@ -1,11 +1,12 @@
 import json
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from lna import ngspice
+from lna import gmid, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -16,18 +17,13 @@ LIMIT_DB = 0.5
 
 
 def typical_rf_deck(folder):
-    """The rf bench at the typical corner, with the kit's corner libraries and the leaf cells."""
-    models = ngspice.models()
+    """The rf bench at the typical corner of the limits, with the configuration's options and the leaf cells."""
+    corner = gmid.corners()["typ"]
+    options = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())["spice"]["options"]
     deck = (ROOT / "benches" / "rf.sp").read_text()
     deck = deck.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     title, body = deck.split("\n", 1)
-    header = [title,
-              f".lib {models}/cornerMOSlv.lib mos_tt",
-              f".lib {models}/cornerRES.lib res_typ",
-              f".lib {models}/cornerCAP.lib cap_typ",
-              ".temp 25",
-              ".param vdd=1.2",
-              ".option reltol=1e-4 method=gear"]
+    header = [title, *ngspice.corner_lines(corner), f".param vdd={corner['vdd']:g}", f".option {options}"]
     header += [f".include {ROOT / 'spice' / (cell + '.sp')}" for cell in CELLS]
     (folder / "rf.sp").write_text("\n".join(header) + "\n" + body)
 
