@@ -23,6 +23,9 @@ BIAS_WIDTH_UM = 10.0
 RPPD_SQUARES = 10  # test resistor, 0.5 um by 5 um
 CMIM_SIDE_UM = 20.0
 
+# RF PIN, ESD DIODES AS IN LNA_RF
+PIN_DIODES = ("diodevdd_2kv", "diodevss_2kv")
+
 # RF DEVICE ARRANGEMENT
 # M1 is 20 repeated instances of four fingers and M2 ten of five, so the bias copies each with whole
 # instances at 1:10. The finger width follows W1 and W2, and the tables carry it as an axis because
@@ -32,6 +35,10 @@ M2_INSTANCES, M2_FINGERS = 10, 5
 M1_FINGER_UM = (0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
 M2_FINGER_UM = (0.4, 0.6, 0.9, 1.35, 2.0, 3.0, 4.5, 6.5)
 
+# Extraction gives one device per finger with pre_layout = 0, which has less gate capacitance than the
+# schematic's multi-finger card. Groups m1f and m2f hold that form, for the match only.
+FINGER_FORMS = {"m1f": "m1", "m2f": "m2"}
+
 # Terminal voltages as shares of vdd. M1 sits below the cascode with about 0.47 V across it at 1.2 V,
 # and M2 sees the rest up to its drain, with its source lifted by M1's drain.
 M1_VDS_SHARE = 0.39
@@ -40,7 +47,24 @@ M2_VDS_SHARE = 0.57
 BIAS_VDS_SHARE = 0.5
 
 TERMINALS = ("g", "d", "s")
-RF_GROUPS = ("m1", "m2")
+RF_GROUPS = ("m1", "m2", "m1f", "m2f")
+
+
+def finger_terminals(finger_width, fingers, outer=0.34e-6, inner=0.38e-6):
+    """Source and drain areas and perimeters of each finger of a multi-finger device, split per finger.
+
+    Fingers alternate source and drain from an outer source. An outer diffusion belongs to its finger
+    alone, and an inner one is shared by the two fingers beside it, each taking half."""
+    found = []
+    for index in range(fingers):
+        sides = []
+        for edge in (index, index + 1):
+            shared = 0 < edge < fingers
+            length = inner / 2 if shared else outer
+            sides.append((finger_width * length, 2 * length + (0 if shared else finger_width)))
+        source, drain = sides if index % 2 == 0 else sides[::-1]
+        found.append({"as": source[0], "ad": drain[0], "ps": source[1], "pd": drain[1]})
+    return found
 
 
 def kinds(vdd):
@@ -48,15 +72,16 @@ def kinds(vdd):
     for group, fingers, widths, vds, vsb in (("m1", M1_FINGERS, M1_FINGER_UM, M1_VDS_SHARE, 0.0),
                                              ("m2", M2_FINGERS, M2_FINGER_UM, M2_VDS_SHARE, M2_VSB_SHARE)):
         for index, finger in enumerate(widths):
-            found[f"{group}_{index}"] = dict(group=group, type="n", l_um=0.13, rfmode=1, fingers=fingers,
-                                             finger_um=finger, width_um=finger * fingers, vds=vds * vdd,
-                                             vsb=vsb * vdd)
+            common = dict(type="n", l_um=0.13, rfmode=1, fingers=fingers, finger_um=finger,
+                          width_um=finger * fingers, vds=vds * vdd, vsb=vsb * vdd)
+            found[f"{group}_{index}"] = dict(common, group=group, split=False)
+            found[f"{group}f_{index}"] = dict(common, group=f"{group}f", split=True)
     for length in BIAS_LENGTHS_UM:
         tag = f"{length:g}".replace(".", "p")
         for kind in "np":
             found[f"{kind}bias_l{tag}"] = dict(group=None, type=kind, l_um=length, rfmode=0, fingers=1,
                                                finger_um=BIAS_WIDTH_UM, width_um=BIAS_WIDTH_UM,
-                                               vds=BIAS_VDS_SHARE * vdd, vsb=0.0)
+                                               vds=BIAS_VDS_SHARE * vdd, vsb=0.0, split=False)
     return found
 
 
@@ -82,16 +107,27 @@ def deck(name, corner):
                   f"vg_{tag} {tag}_g {tag}_s dc {sign * 0.5:.6g}",
                   f"vd_{tag} {tag}_d {tag}_s dc {sign * kind['vds']:.6g}"]
 
-        # One copy for each driven terminal, and for RF devices one more whose drain noise is read
-        copies = list(TERMINALS) + (["n"] if kind["rfmode"] else [])
+        # One copy for each driven terminal, and for schematic RF devices one more whose drain noise is read
+        copies = list(TERMINALS) + (["n"] if kind["rfmode"] and not kind["split"] else [])
         for copy in copies:
             for terminal in TERMINALS:
                 drive = " ac 1" if terminal == copy or (copy == "n" and terminal == "g") else ""
                 lines.append(f"v{terminal}_{tag}_{copy} {tag}_{copy}{terminal} {tag}_{terminal} dc 0{drive}")
-            lines.append(f"x{tag}_{copy} {tag}_{copy}d {tag}_{copy}g {tag}_{copy}s 0 {card}")
+            nodes = f"{tag}_{copy}d {tag}_{copy}g {tag}_{copy}s 0"
+            if kind["split"]:
+                # Fingers with equal diffusions run as one kit device with m, to keep the deck short
+                shapes = [tuple(finger.items()) for finger in finger_terminals(kind["finger_um"] * 1e-6,
+                                                                               kind["fingers"])]
+                for index, shape in enumerate(dict.fromkeys(shapes)):
+                    areas = " ".join(f"{key}={value:.6g}" for key, value in shape)
+                    lines.append(f"x{tag}_{copy}_{index} {nodes} sg13_lv_nmos w={kind['finger_um']:g}u "
+                                 f"l={kind['l_um']:g}u ng=1 m={shapes.count(shape)} rfmode=1 pre_layout=0 {areas}")
+            else:
+                lines.append(f"x{tag}_{copy} {nodes} {card}")
     # The drain currents of every noise copy add up at one node, so one .noise run reads them all:
     # the copies share no node, and each device's own contribution is listed apart.
-    rf_tags = [tag for tag, kind in device_kinds.items() if kind["rfmode"]]
+    rf_tags = [tag for tag, kind in device_kinds.items() if kind["rfmode"] and not kind["split"]]
+    split_tags = [tag for tag, kind in device_kinds.items() if kind["split"]]
     chain = ["0"] + [f"noise_{index}" for index in range(1, len(rf_tags))] + ["noise_out"]
     lines += ["* NOISE SUM"] + [f"h{tag}_noise {chain[index + 1]} {chain[index]} vd_{tag}_n 1"
                                 for index, tag in enumerate(rf_tags)]
@@ -99,7 +135,11 @@ def deck(name, corner):
               "vrppd rppd_p 0 dc 0.1",
               f"xrppd rppd_p 0 0 rppd w=0.5u l={0.5 * RPPD_SQUARES:g}u",
               "vcmim cmim_p 0 dc 0 ac 1",
-              f"xcmim cmim_p 0 cap_cmim w={CMIM_SIDE_UM:g}u l={CMIM_SIDE_UM:g}u"]
+              f"xcmim cmim_p 0 cap_cmim w={CMIM_SIDE_UM:g}u l={CMIM_SIDE_UM:g}u",
+              "* ESD DIODES OF THE RF PIN, PAD AT VSS",
+              f"vpin_vdd pin_vdd 0 dc {corner['vdd']:g}",
+              "vpin pin_p 0 dc 0 ac 1",
+              *(f"x{diode} pin_vdd pin_p 0 {diode}" for diode in PIN_DIODES)]
 
     # CONTROL
     currents = " ".join(f"i(v{terminal}_{tag}_{copy})" for tag in device_kinds
@@ -108,8 +148,10 @@ def deck(name, corner):
     start, stop, points = FREQUENCIES
     control = [".control", "set appendwrite", "op"]
     control += [f"let rg_{tag} = @n.x{tag}_g.nsg13_lv_nmos[lp_rg]" for tag in rf_tags]
-    control += [f"write tables.raw v(temp_c) i(vrppd) {' '.join(f'rg_{tag}' for tag in rf_tags)}",
+    control += [f"let rg_{tag} = @n.x{tag}_g_0.nsg13_lv_nmos[lp_rg]" for tag in split_tags]
+    control += [f"write tables.raw v(temp_c) i(vrppd) {' '.join(f'rg_{tag}' for tag in rf_tags + split_tags)}",
                 f"ac lin 1 {F0:g} {F0:g}", "write tables.raw i(vcmim)",
+                f"ac lin {points} {start:g} {stop:g}", "write tables.raw i(vpin)",
                 "foreach vgs " + " ".join(f"{value:g}" for value in VGS)]
     for tag, kind in device_kinds.items():
         control.append(f"  alter vg_{tag} dc = {'' if kind['type'] == 'n' else '-'}$vgs")
@@ -122,21 +164,22 @@ def deck(name, corner):
 
 # REDUCTION
 def reduce(plots, corner, device_kinds):
-    rf_tags = [tag for tag, kind in device_kinds.items() if kind["rfmode"]]
-    expected = 2 + len(VGS) * 3
+    rf_tags = [tag for tag, kind in device_kinds.items() if kind["rfmode"] and not kind["split"]]
+    expected = 3 + len(VGS) * 3
     if len(plots) != expected:
         raise raw.RawError(f"characterisation wrote {len(plots)} plots, {expected} expected")
-    first, cmim = plots[0], plots[1]
+    first, cmim, pin = plots[0], plots[1], plots[2]
     temperature = float(first.vector("v(temp_c)")[0])
     if abs(temperature - corner["temp"]) > 1e-6:
         raise RuntimeError(f"run temperature {temperature} C differs from the corner's {corner['temp']} C")
     table = dict(temp_c=temperature, vdd=corner["vdd"], vgs=VGS.copy(),
                  rppd_ohm=float(0.1 / -first.vector("i(vrppd)")[0]),
-                 cmim_density=float(np.imag(-cmim.vector("i(vcmim)")[0]) / (2 * np.pi * F0) / CMIM_SIDE_UM ** 2))
+                 cmim_density=float(np.imag(-cmim.vector("i(vcmim)")[0]) / (2 * np.pi * F0) / CMIM_SIDE_UM ** 2),
+                 pin_y=-pin.vector("i(vpin)").copy())
 
     # PER DEVICE
     rows = {tag: dict(id=[], y=[], noise=[], rgate=[]) for tag in device_kinds}
-    position = 2
+    position = 3
     for _ in VGS:
         op, ac = plots[position], plots[position + 1]
         position += 2
@@ -162,15 +205,16 @@ def reduce(plots, corner, device_kinds):
         y = np.array(rows[tag]["y"])
         entry = {}
         if kind["rfmode"]:
+            # A schematic instance's rg is that of all its fingers; a split finger's is its own
             rg = first.vector(f"rg_{tag}")[0] / kind["fingers"]
             y = deembed_gate(y, rg)
-
+            entry["rg_instance"] = rg
+        if tag in rf_tags:
             # Channel noise is the drain's short-circuit noise less what the gate resistor sends through
             # the channel, because the two-port carries the gate resistor as an element of its own.
             channel = np.array(rows[tag]["noise"]) - np.array(rows[tag]["rgate"])
             entry["sid"] = channel / width
             entry["gamma"] = channel / (4 * BOLTZMANN * (temperature + 273.15) * y[:, 0, 1, 0].real)
-            entry["rg_instance"] = rg
         low = y[:, 0] / width
         entry.update(id=np.array(rows[tag]["id"]), y=y / width, gm=low[:, 1, 0].real, gds=low[:, 1, 1].real,
                      cgs=-low[:, 0, 2].imag / omega, cgd=-low[:, 0, 1].imag / omega,

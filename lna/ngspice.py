@@ -20,6 +20,7 @@ def corner_lines(corner):
     return [f".lib {folder}/cornerMOSlv.lib mos_{corner['process']}",
             f".lib {folder}/cornerRES.lib res_{corner['res']}",
             f".lib {folder}/cornerCAP.lib cap_{corner['cap']}",
+            f".lib {folder}/cornerDIO.lib dio_{corner['process']}",
             f".temp {corner['temp']:g}"]
 
 

@@ -11,21 +11,27 @@ F0 = 6.5e9
 CORE_CURRENT = 4.5e-3
 Z0 = 50.0
 Q_INDUCTOR = 10.0
+C_PAD = 48.2e-15  # RF pad, as in lna_rf
 C_WIRE_IN = 10e-15  # as in lna_rf
 C_WIRE_DRAIN = 15e-15  # as in lna_rf
+C_WIRE_OUT = 0.0  # as in lna_rf
+R_WIRE = {"lg": 0.0, "ls": 0.0, "ld": 0.0}  # series metal of the input, source and drain paths
 C_MIXER = 150e-15
 CIN = 2e-12  # DC block, ten or more times the gate of M1
 CMIM_SERIES_OHM = 0.055  # series resistor of the kit's cap_cmim
 BAND = (6.25e9, 6.75e9)
 STABILITY_SPAN = (0.1e9, 20e9)
 
-# Input of the test buffer from an AC run of lna_buf alone at typ, its input driven by an ideal
-# source (no committed bench): 11.5 fF and -13 uS when it is off (receive mode), 9.7 fF and
+# Input of the test buffer at rfout from an AC run of lna_buf alone at typ, its input driven by an
+# ideal source (no committed bench): 11.5 fF and -13 uS when it is off (receive mode), 9.7 fF and
 # +110 uS when it runs (test mode).
 BUFFER = {"receive": (11.5e-15, -1.3e-5), "test": (9.7e-15, 1.1e-4)}
+STATES = tuple(BUFFER)
 
 # LIMITS ENTERED AS PENALTIES
-S11_MAX_DB = -10.0
+S11_MAX_DB = -12.0
+S11_HOT_MAX_DB = -10.0
+S21_HOT_MIN_DB = 14.0
 S22_MAX_DB = -10.0
 S12_MAX_DB = -30.0
 K_MIN = 1.2
@@ -59,13 +65,19 @@ def _stamp_device(matrix, nodes, y):
             matrix[..., node_row, node_column] += y[..., row, column]
 
 
-def _inductor(omega, inductance):
-    resistance = 2 * np.pi * F0 * inductance / Q_INDUCTOR
+def _inductor(omega, inductance, wire=0.0):
+    """Series resistance and admittance of a Q = 10 spiral with the metal that joins it to the core."""
+    resistance = 2 * np.pi * F0 * inductance / Q_INDUCTOR + wire
     return resistance, 1 / (resistance + 1j * omega * inductance)
 
 
 def _cmim(omega, capacitance):
     return 1 / (CMIM_SERIES_OHM + 1 / (1j * omega * capacitance))
+
+
+# DEVICE FORMS
+# The schematic's multi-finger cards, and the one-device-per-finger form that extraction gives
+FORMS = {"schematic": ("m1", "m2"), "fingers": ("m1f", "m2f")}
 
 
 class Corner:
@@ -76,24 +88,37 @@ class Corner:
         self.indices = np.asarray(indices)
         self.freq = tables.freq[self.indices]
         self.temp_k = tables.temp_c + 273.15
-        self.y = {group: tables[f"{group}_y"][:, :, self.indices] for group in ("m1", "m2")}
+        groups = [group for form in FORMS.values() for group in form]
+        self.y = {group: tables[f"{group}_y"][:, :, self.indices] for group in groups}
+        omega = 2 * np.pi * self.freq
+        self.pin = tables["pin_y"][self.indices] + 1j * omega * C_PAD
+        self.buffer = {state: 1j * omega * c + g * (self.freq / F0) ** 2 for state, (c, g) in BUFFER.items()}
 
-    def bias(self, w1, w2, current=None, gm1=None):
+    def bias(self, w1, w2, current=None, gm1=None, form="schematic"):
         tables = self.tables
+        group1, group2 = FORMS[form]
         scale1, scale2 = w1 * 1e6, w2 * 1e6
         finger1 = scale1 / (M1_INSTANCES * M1_FINGERS)
         finger2 = scale2 / (M2_INSTANCES * M2_FINGERS)
         if current is None:
             current = self.current_for_gm(finger1, gm1 / scale1) * scale1
         j1, j2 = current / scale1, current / scale2
-        return dict(current=current, finger1=finger1, finger2=finger2,
-                    gm1=tables.at("m1", finger1, j1, "gm") * scale1,
-                    sid1=tables.at("m1", finger1, j1, "sid") * scale1,
-                    sid2=tables.at("m2", finger2, j2, "sid") * scale2,
-                    rg1=tables.rg_instance("m1", finger1) / M1_INSTANCES,
-                    rg2=tables.rg_instance("m2", finger2) / M2_INSTANCES,
-                    y1=tables.at("m1", finger1, j1, "y", self.y["m1"]) * scale1[:, None, None, None],
-                    y2=tables.at("m2", finger2, j2, "y", self.y["m2"]) * scale2[:, None, None, None])
+
+        # A narrow M2 can't carry a slow corner's current inside the table: clip it and report it
+        top2 = tables.rows(group2, finger2, "id")[:, -1] * (1 - 1e-9)
+        outside = j2 > top2
+        j2 = np.minimum(j2, top2)
+        found = dict(current=current, finger1=finger1, finger2=finger2, pin=self.pin, buffer=self.buffer,
+                     outside=outside,
+                     gm1=tables.at(group1, finger1, j1, "gm") * scale1,
+                     rg1=tables.rg_instance(group1, finger1) / M1_INSTANCES,
+                     rg2=tables.rg_instance(group2, finger2) / M2_INSTANCES,
+                     y1=tables.at(group1, finger1, j1, "y", self.y[group1]) * scale1[:, None, None, None],
+                     y2=tables.at(group2, finger2, j2, "y", self.y[group2]) * scale2[:, None, None, None])
+        if form == "schematic":
+            found.update(sid1=tables.at(group1, finger1, j1, "sid") * scale1,
+                         sid2=tables.at(group2, finger2, j2, "sid") * scale2)
+        return found
 
     def current_for_gm(self, finger1, gm_per_um):
         """Current density of M1 that gives gm_per_um, on the rising side of gm against vgs."""
@@ -109,17 +134,23 @@ class Corner:
         return np.exp(logs[picked, upper - 1] * (1 - share) + logs[picked, upper] * share)
 
 
+def at_frequency(bias, index):
+    """The bias with every frequency axis cut to the points in index."""
+    local = dict(bias, y1=bias["y1"][:, index], y2=bias["y2"][:, index], pin=bias["pin"][index])
+    local["buffer"] = {state: values[index] for state, values in bias["buffer"].items()}
+    return local
+
+
 def admittance(bias, x, omega, buffer, cout, cmim_scale=1.0, r2_scale=1.0, with_output=True):
     """Nodal admittance matrices (candidates, frequencies, nodes, nodes) with both ports in 50 ohm."""
     count = x.shape[0]
     omega = np.asarray(omega)[None, :]
     matrix = np.zeros((count, omega.shape[1], NODES, NODES), complex)
     lg, ls, ld, r2 = (x[:, index, None] for index in range(2, 6))
-    c_buffer, g_buffer = BUFFER[buffer]
 
-    # INPUT
-    _stamp(matrix, RFIN, None, 1 / Z0)
-    _stamp(matrix, RFIN, IN, _inductor(omega, lg)[1])
+    # PIN AND INPUT
+    _stamp(matrix, RFIN, None, 1 / Z0 + bias["pin"][None, :])
+    _stamp(matrix, RFIN, IN, _inductor(omega, lg, R_WIRE["lg"])[1])
     _stamp(matrix, IN, None, 1j * omega * C_WIRE_IN)
     _stamp(matrix, IN, GATE, _cmim(omega, CIN * cmim_scale))
     _stamp(matrix, GATE, None, 1 / (r2 * r2_scale))
@@ -127,19 +158,24 @@ def admittance(bias, x, omega, buffer, cout, cmim_scale=1.0, r2_scale=1.0, with_
 
     # CORE
     _stamp_device(matrix, (GATE_INNER, MID, SOURCE), bias["y1"])
-    _stamp(matrix, SOURCE, None, _inductor(omega, ls)[1])
+    _stamp(matrix, SOURCE, None, _inductor(omega, ls, R_WIRE["ls"])[1])
     _stamp(matrix, CASCODE_GATE, None, 1 / bias["rg2"][:, None])
     _stamp_device(matrix, (CASCODE_GATE, DRAIN, MID), bias["y2"])
 
-    # DRAIN AND OUTPUT
-    _stamp(matrix, DRAIN, None, _inductor(omega, ld)[1])
-    _stamp(matrix, DRAIN, None, 1j * omega * (C_WIRE_DRAIN + c_buffer) + g_buffer)
+    # DRAIN, OUTPUT AND THE TEST TAP AT RFOUT
+    _stamp(matrix, DRAIN, None, _inductor(omega, ld, R_WIRE["ld"])[1])
+    _stamp(matrix, DRAIN, None, 1j * omega * C_WIRE_DRAIN)
     if with_output:
         _stamp(matrix, DRAIN, OUT, _cmim(omega, np.asarray(cout)[:, None] * cmim_scale))
-        _stamp(matrix, OUT, None, 1j * omega * C_MIXER + 1 / Z0)
+        _stamp(matrix, OUT, None, output_load(bias, omega, buffer))
     else:
         _stamp(matrix, OUT, None, 1 / Z0)
     return matrix
+
+
+def output_load(bias, omega, buffer):
+    """Admittance at rfout: the mixer, the 50 ohm port, the wire and the test buffer's input."""
+    return 1 / Z0 + 1j * omega * (C_MIXER + C_WIRE_OUT) + bias["buffer"][buffer][None, :]
 
 
 def sparameters(matrix):
@@ -160,8 +196,7 @@ def output_match(corner, bias, x, buffer="receive"):
 
     Returns Cout and the residual mismatch (0 when a positive Cout tunes the drain exactly)."""
     omega = np.array([2 * np.pi * F0])
-    index = [int(np.argmin(abs(corner.freq - F0)))]
-    local = dict(bias, y1=bias["y1"][:, index], y2=bias["y2"][:, index])
+    local = at_frequency(bias, [int(np.argmin(abs(corner.freq - F0)))])
     matrix = admittance(local, x, omega, buffer, None, with_output=False)[:, 0]
     unit = np.zeros(matrix.shape[:-1], complex)
     unit[:, DRAIN] = 1
@@ -169,7 +204,7 @@ def output_match(corner, bias, x, buffer="receive"):
     b_drain = y_drain.imag
 
     # Series form of the load, then the reactance X that the load branch needs: X / (R^2 + X^2) = B_drain.
-    y_load = 1 / Z0 + 1j * omega[0] * C_MIXER
+    y_load = output_load(local, omega, buffer)[0]
     z_load = 1 / y_load
     r_load, x_load = z_load.real, z_load.imag
     discriminant = 1 - 4 * b_drain ** 2 * r_load ** 2
@@ -207,8 +242,7 @@ def output_match(corner, bias, x, buffer="receive"):
 def noise(corner, bias, x, cout, buffer="receive", cmim_scale=1.0, r2_scale=1.0):
     """Noise factor at F0 (source at 290 K) and each source's share of the added noise."""
     omega = 2 * np.pi * F0
-    index = [int(np.argmin(abs(corner.freq - F0)))]
-    local = dict(bias, y1=bias["y1"][:, index], y2=bias["y2"][:, index])
+    local = at_frequency(bias, [int(np.argmin(abs(corner.freq - F0)))])
     matrix = admittance(local, x, np.array([omega]), buffer, cout, cmim_scale, r2_scale)[:, 0]
     unit = np.zeros(matrix.shape[:-1], complex)
     unit[:, OUT] = 1
@@ -220,20 +254,21 @@ def noise(corner, bias, x, cout, buffer="receive", cmim_scale=1.0, r2_scale=1.0)
         value = transfer[:, a] - (transfer[:, b] if b is not None else 0)
         return np.abs(value) ** 2
 
-    def series(inductance):
-        resistance, admittance_value = _inductor(omega, inductance)
+    def series(inductance, wire):
+        resistance, admittance_value = _inductor(omega, inductance, wire)
         return kt * resistance * np.abs(admittance_value) ** 2
 
     parts = {
-        "lg": series(lg) * through(RFIN, IN),
+        "pin": kt * local["pin"][0].real * through(RFIN),
+        "lg": series(lg, R_WIRE["lg"]) * through(RFIN, IN),
         "r2": kt / (r2 * r2_scale) * through(GATE),
         "rg1": kt / bias["rg1"] * through(GATE, GATE_INNER),
         "m1": bias["sid1"] * through(MID, SOURCE),
-        "ls": series(ls) * through(SOURCE),
+        "ls": series(ls, R_WIRE["ls"]) * through(SOURCE),
         "rg2": kt / bias["rg2"] * through(CASCODE_GATE),
         "m2": bias["sid2"] * through(DRAIN, MID),
-        "ld": series(ld) * through(DRAIN),
-        "buffer": kt * abs(BUFFER[buffer][1]) * through(DRAIN),
+        "ld": series(ld, R_WIRE["ld"]) * through(DRAIN),
+        "buffer": kt * abs(local["buffer"][buffer][0].real) * through(OUT),
     }
     source = 4 * BOLTZMANN * T0 / Z0 * through(RFIN)
     added = sum(parts.values())
@@ -245,18 +280,22 @@ def noise(corner, bias, x, cout, buffer="receive", cmim_scale=1.0, r2_scale=1.0)
 class Evaluator:
     """Candidates (rows of W1, W2, Lg, Ls, Ld, R2 in SI units) as two-ports from the gm/ID tables."""
 
-    def __init__(self, folder, typical="typ", stability="fast_cold", stride=4):
+    def __init__(self, folder, typical="typ", stability="fast_cold", hot="slow_hot", stride=4):
         self.typical = Tables(folder, typical)
         self.fast = Tables(folder, stability)
+        self.hot = Tables(folder, hot)
         freq = self.typical.freq
         band = np.nonzero((freq >= BAND[0] - 1) & (freq <= BAND[1] + 1))[0]
         span = np.nonzero((freq >= STABILITY_SPAN[0] - 1) & (freq <= STABILITY_SPAN[1] + 1))[0]
         self.span = np.union1d(span[::stride], np.r_[span[-1], band])
         self.typ_corner = Corner(self.typical, band)
         self.fast_corner = Corner(self.fast, self.span)
+        self.hot_corner = Corner(self.hot, band)
         self.typ_every = None
         self.cmim_fast = float(self.fast["cmim_density"] / self.typical["cmim_density"])
         self.r2_fast = float(self.fast["rppd_ohm"] / self.typical["rppd_ohm"])
+        self.cmim_hot = float(self.hot["cmim_density"] / self.typical["cmim_density"])
+        self.r2_hot = float(self.hot["rppd_ohm"] / self.typical["rppd_ohm"])
 
     def evaluate(self, x, full=False, cout=None):
         x = np.atleast_2d(np.asarray(x, float))
@@ -285,10 +324,27 @@ class Evaluator:
             result[f"s11_{state}"] = db[:, in_band, 0, 0].max(axis=1)
             result[f"s22_{state}"] = db[:, in_band, 1, 1].max(axis=1)
             result[f"s12_{state}"] = db[:, in_band, 0, 1].max(axis=1)
+
+        # TYPICAL, ONE DEVICE PER FINGER AS EXTRACTED, SAME CORE CURRENT AND COUT
+        split = typ.bias(w1, w2, current=current, form="fingers")
+        db = rfnet.db(sparameters(admittance(split, x, omega, "receive", cout)))
+        result["s21_fingers"] = db[:, at_f0, 1, 0]
+        result["s11_fingers"] = db[:, in_band, 0, 0].max(axis=1)
+        result["rg1_fingers"] = split["rg1"]
+
         factor, shares = noise(typ, bias, x, cout)
         result["nf"] = 10 * np.log10(factor)
         result["shares"] = shares
         result["freq"] = typ.freq
+
+        # SLOW AND HOT: GM FALLS AS THE POLY RESISTOR RISES
+        hot = self.hot_corner
+        hot_bias = hot.bias(w1, w2, gm1=bias["gm1"] / self.r2_hot)
+        hot_omega = 2 * np.pi * hot.freq
+        db = rfnet.db(sparameters(admittance(hot_bias, x, hot_omega, "receive", cout, self.cmim_hot, self.r2_hot)))
+        result["s21_hot"] = db[:, int(np.argmin(abs(hot.freq - F0))), 1, 0]
+        result["s11_hot"] = db[:, :, 0, 0].max(axis=1)
+        result["outside_hot"] = hot_bias["outside"]
 
         # FAST AND COLD: THE CONSTANT-GM BIAS RAISES GM AS THE POLY RESISTOR FALLS
         fast = self.fast_corner
@@ -312,6 +368,10 @@ def cost_of(result):
         penalty += PENALTY_PER_DB * np.maximum(0, result[f"s11_{state}"] - S11_MAX_DB)
         penalty += PENALTY_PER_DB * np.maximum(0, result[f"s22_{state}"] - S22_MAX_DB)
         penalty += PENALTY_PER_DB * np.maximum(0, result[f"s12_{state}"] - S12_MAX_DB)
+    penalty += PENALTY_PER_DB * np.maximum(0, result["s11_fingers"] - S11_MAX_DB)
+    penalty += PENALTY_PER_DB * np.maximum(0, result["s11_hot"] - S11_HOT_MAX_DB)
+    penalty += PENALTY_PER_DB * np.maximum(0, S21_HOT_MIN_DB - result["s21_hot"])
+    penalty += PENALTY_PER_UNIT * result["outside_hot"]
     penalty += PENALTY_PER_UNIT * np.maximum(0, K_MIN - result["k_min"])
     penalty += PENALTY_PER_UNIT * np.maximum(0, result["delta_max"] - DELTA_MAX)
     penalty += PENALTY_PER_UNIT * result["residual"]

@@ -2,6 +2,14 @@
 .subckt lna_rf rfin rfout atp pd_core pd_test sel_pad vdd vss
 .param lg_h=1.811n ls_h=0.2382n ld_h=2.414n q_ind=10 f0=6.5e9  $ Lg, Ls and Ld from sizing/lna_sizes.json
 
+* RF PIN
+* The kit's bondpad model is empty, so the pad is typed in. An 80 um pad on TopMetal2 and TopMetal1
+* faces the substrate from TopMetal1, 6.43 um of oxide (er 4.1) up: 6400 um2 at 5.65 aF/um2 gives
+* 36.2 fF, and 320 um of edge at 37.4 aF/um (the kit's Magic rules, TopMetal1 to substrate) 12.0 fF.
+Cpad rfin vss 48.2f
+xesd_vdd vdd rfin vss diodevdd_2kv  $ 21 fF reverse-biased by vdd at typ
+xesd_vss vdd rfin vss diodevss_2kv  $ 33 fF at 0 V, rfin sits at vss through the source
+
 * LUMPED INDUCTORS, Q = 10 AT 6.5 GHZ
 Lg rfin lg_mid {lg_h}
 Rlg lg_mid in {6.283185307*f0*lg_h/q_ind}

@@ -18,7 +18,7 @@ def tables(tmp_path_factory):
     if all((BUILT / f"{corner}.npz").is_file() for corner in gmid.corners()):
         return BUILT
     folder = tmp_path_factory.mktemp("gmid")
-    gmid.main(["--out", str(folder), "--corner", "typ", "--corner", "fast_cold"])
+    gmid.main(["--out", str(folder), "--corner", "typ", "--corner", "fast_cold", "--corner", "slow_hot"])
     return folder
 
 
@@ -144,11 +144,29 @@ def test_k_penalty_uses_fast_cold(evaluator):
         for name in ("s11", "s22"):
             result[f"{name}_{state}"] = np.array([-20.0, -20.0])
         result[f"s12_{state}"] = np.array([-40.0, -40.0])
+    result.update(s11_fingers=np.array([-20.0, -20.0]), s11_hot=np.array([-20.0, -20.0]),
+                  s21_hot=np.array([15.0, 15.0]), outside_hot=np.zeros(2, bool))
     assert twoport.cost_of(result) == pytest.approx([2.0 + 10 * 0.2, 2.0])
 
 
+def test_finger_form_and_slow_hot_enter_the_cost():
+    base = {"nf": np.full(4, 2.0), "k_min": np.full(4, 2.0), "delta_max": np.full(4, 0.5), "residual": np.zeros(4),
+            "s11_fingers": np.full(4, -20.0), "s11_hot": np.full(4, -20.0), "s21_hot": np.full(4, 15.0),
+            "outside_hot": np.zeros(4, bool)}
+    for state in twoport.BUFFER:
+        base.update({f"s11_{state}": np.full(4, -20.0), f"s22_{state}": np.full(4, -20.0),
+                     f"s12_{state}": np.full(4, -40.0)})
+    base["s11_fingers"][1] = twoport.S11_MAX_DB + 2
+    base["s21_hot"][2] = twoport.S21_HOT_MIN_DB - 2
+    base["outside_hot"][3] = True
+    expected = [2.0, 2.0 + 2 * twoport.PENALTY_PER_DB, 2.0 + 2 * twoport.PENALTY_PER_DB, 2.0 + twoport.PENALTY_PER_UNIT]
+    assert twoport.cost_of(base) == pytest.approx(expected)
+
+
 # LOSS OF LG AGAINST THE TWO-PORT
-def test_lg_loss_share(evaluator):
+def test_lg_loss_share(evaluator, monkeypatch):
+    # The pin loads rfin ahead of Lg, so the closed form holds with it taken out
+    monkeypatch.setattr(evaluator.typ_corner, "pin", np.zeros_like(evaluator.typ_corner.pin))
     lg = 2.3e-9
     x = np.array([[130e-6, 100e-6, lg, 0.35e-9, 2.5e-9, 10e3]])
     share = evaluator.evaluate(x)["shares"]["lg"][0]
@@ -189,6 +207,42 @@ def test_analytical_ranking(evaluator):
     analytic = twoport.analytical_noise_factor(evaluator.typical, MATCHED)
     assert spearman(result["nf"], analytic) >= SPEARMAN_MIN
     assert np.all(analytic > 1)
+
+
+# RF PIN
+# Junction capacitance of the kit's ESD diodes from their model cards: area 35 with cj0 8.716e-16,
+# vj 0.6621 and m 0.3294 for diodevdd_2kv (reverse-biased by vdd), and cj0 9.42e-16 at 0 V for
+# diodevss_2kv.
+def test_pin_diodes_at_typ(tables):
+    typical = twoport.Tables(tables, "typ")
+    vdd = typical["vdd"]
+    expected = 35 * (8.716e-16 * (1 + vdd / 0.6621) ** -0.3294 + 9.42e-16)
+    index = int(np.argmin(abs(typical.freq - twoport.F0)))
+    y = typical["pin_y"][index]
+    assert y.imag / (2 * np.pi * typical.freq[index]) == pytest.approx(expected, rel=0.02)
+    assert 0 < y.real < 0.05 * y.imag
+
+
+def test_pin_loads_the_two_port(evaluator):
+    corner = evaluator.typ_corner
+    index = int(np.argmin(abs(corner.freq - twoport.F0)))
+    pad = corner.pin[index] - evaluator.typical["pin_y"][corner.indices][index]
+    assert pad.imag / (2 * np.pi * corner.freq[index]) == pytest.approx(twoport.C_PAD, rel=1e-9)
+    assert twoport.C_PAD == pytest.approx(6400 * 5.65e-18 + 320 * 37.4e-18, rel=0.01)
+
+
+# EXTRACTED FORM
+# One device per finger with pre_layout = 0 has the smaller overlap of the layout card, so its
+# gate-drain capacitance is well below the schematic card's at the same bias.
+def test_finger_form_has_less_gate_drain_capacitance(tables):
+    typical = twoport.Tables(tables, "typ")
+    finger = np.array([1.9])
+    density = np.array([30e-6])
+    schematic = typical.at("m1", finger, density, "cgd")[0]
+    split = typical.at("m1f", finger, density, "cgd")[0]
+    assert 0.5 < split / schematic < 0.8
+    assert typical.at("m1f", finger, density, "gm")[0] == pytest.approx(
+        typical.at("m1", finger, density, "gm")[0], rel=0.02)
 
 
 # RFMODE OF THE TABLES AND OF THE BENCH
