@@ -26,16 +26,19 @@ rtester atp 0 10meg
 xdut rfin rfout atp pd_core pd_test sel_pad vdd 0 lna_rf
 
 * FORCED START
-* In the forced run this sink pulls the PMOS mirror gate down for 100 ns after the release, whatever
-* the start-up device does, and is then removed, so the settled current is the reference's own.
-ikick xdut.xbias.nb 0 pwl(0 0 {t_release} 0 {t_release+1n} {kick} {t_release+100n} {kick} {t_release+101n} 0)
+* In the forced run a kit NMOS pulls the PMOS mirror gate down for 100 ns after the release,
+* whatever the start-up device does, and is then turned off, so the settled current is the
+* reference's own. Its gate comes from a bench pulse through a kit buffer with real edges.
+vkick kick_in 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd*kick} {t_release+100n} {vdd*kick} {t_release+100.1n} 0)
+xbuf_kick kick_gate kick_in vdd 0 sg13g2_buf_1
+xmkick xdut.xbias.nb kick_gate 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
 .control
 set num_threads=1
 save i(l.xdut.ls)
 
 * FORCED START
-alterparam kick=30u
+alterparam kick=1
 reset
 tran 0.5n 2.2u 0 2n
 let icore = i(l.xdut.ls)
@@ -46,6 +49,9 @@ let core_ma = i_forced*1e3
 let forced_ripple = (i_forced_max - i_forced_min)/i_forced
 set forced = "$&i_forced"
 print core_ma
+if i_forced < 1m
+  echo "Error: startup: the forced-start current is under 1 mA, so the forced start did not start the reference"
+end
 if forced_ripple > 0.01
   echo "Error: startup: the forced-start current still moves by more than 1% at 2 us"
 end
@@ -59,7 +65,7 @@ let error = abs(icore/$forced - 1)
 meas tran pd_imax max icore from=200n to=2.2u
 meas tran pd_error_max max error from=200n to=2.2u
 meas tran pd_error_tail max error from=2.1u to=2.2u
-if pd_imax < 0.5*$forced or pd_error_tail > 0.05
+if $forced < 1e-3 or pd_imax < 0.5*$forced or pd_error_tail > 0.05
   let pd_settle_ns = 1e6
 else
   if pd_error_max <= 0.05
@@ -82,7 +88,7 @@ let error = abs(icore/$forced - 1)
 meas tran ramp_imax max icore from=10u to=12u
 meas tran ramp_error_max max error from=10u to=12u
 meas tran ramp_error_tail max error from=11.9u to=12u
-if ramp_imax < 0.5*$forced or ramp_error_tail > 0.05
+if $forced < 1e-3 or ramp_imax < 0.5*$forced or ramp_error_tail > 0.05
   let ramp_settle_ns = 1e6
 else
   if ramp_error_max <= 0.05

@@ -11,35 +11,51 @@ xmnb3 nbd nref rs vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xmnb4 nbd nref rs vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xrref rs vss vss rppd w=1u l=20.8u  $ 5.4 kohm, 20 uA and 38 mS of M1 at typ
 
-* Both sides are cascoded from nref, so na and nbd sit near 0.37 V at any supply. Without them the
+* Both sides are cascoded from nref, so na and nbd sit near 0.25 V at any supply. Without them the
 * drain of mnb followed vdd, and its DIBL moved the current 19 % between 1.08 and 1.32 V.
-xmxa nref nref na vss sg13_lv_nmos w=40u l=1u ng=10  $ weak inversion, na sits 0.3 V below nref
-xmxb nb nref nbd vss sg13_lv_nmos w=40u l=1u ng=10
+* At 4 um the cascodes are in moderate inversion and drop nbd far enough below nb that xmxb keeps
+* 100 mV over its vdsat at 1.08 V. At 40 um xmxb left saturation at slow_hot.
+xmxa nref nref na vss sg13_lv_nmos w=4u l=1u ng=1
+xmxb nb nref nbd vss sg13_lv_nmos w=4u l=1u ng=1
 
 * PMOS MIRROR
-* unit 2 um / 1 um at 5 uA. l = 2 um gained 0.6 % of gm spread but slowed the start-up by 90 ns,
-* because nb then carries 7 pF of gate instead of 1.8 pF.
-xmpa nb nb vdd vdd sg13_lv_pmos w=8u l=1u ng=4  $ 4 units
-xmpb nref nb vdd vdd sg13_lv_pmos w=8u l=1u ng=4  $ 4 units
+* unit 7 um / 1.25 um at 5 uA. The wide unit lowers vsg to about 0.5 V, which the cascode and
+* xmp3 need at 1.08 V. l = 1.25 um holds the gm spread of M1 against l = 1 um. Gate area on nb
+* is 4.4 times that of a 2 um / 1 um unit and costs about 50 ns of start-up at slow_hot.
+xmpa nb nb vdd vdd sg13_lv_pmos w=28u l=1.25u ng=4  $ 4 units
+xmpb nref nb vdd vdd sg13_lv_pmos w=28u l=1.25u ng=4  $ 4 units
 
 * M3 AND THE CORE GATE BIAS
 * 90 units, 450 uA into m3. m3 is two copies of the M1 unit (8 fingers against 80), so the core
-* runs at ten times its current. m2r copies M2 at one tenth, so m3d follows M1's drain.
-xmp3_1 gate_bias nb vdd vdd sg13_lv_pmos w=20u l=1u ng=10  $ 10 units, vsd_sat near 0.15 V
-xmp3_2 gate_bias nb vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-xmp3_3 gate_bias nb vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-xmp3_4 gate_bias nb vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-xmp3_5 gate_bias nb vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-xmp3_6 gate_bias nb vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-xmp3_7 gate_bias nb vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-xmp3_8 gate_bias nb vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-xmp3_9 gate_bias nb vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-xm2r gate_bias vcas m3d vss sg13_lv_nmos w=11u l=0.13u ng=5 rfmode=1  $ M2 unit, 5 fingers against 50
+* runs at ten times its current. m2r is one M2 unit at one tenth of the current of M2, with its
+* gate on vcas, so m3d sits at M1's drain while m2r is saturated (every corner at 1.08 V, within
+* 70 mV at 1.32 V).
+xmp3_1 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10  $ 10 units
+xmp3_2 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
+xmp3_3 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
+xmp3_4 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
+xmp3_5 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
+xmp3_6 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
+xmp3_7 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
+xmp3_8 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
+xmp3_9 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
+xm2r d2r vcas m3d vss sg13_lv_nmos w=11u l=0.13u ng=5 rfmode=1  $ M2 unit
 xm3_1 m3d gate_bias vss vss sg13_lv_nmos w=6.96u l=0.13u ng=4 rfmode=1  $ M1 unit
 xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=6.96u l=0.13u ng=4 rfmode=1  $ M1 unit
 
+* LEVEL SHIFT
+* m2r's drain must sit 0.3 to 0.36 V above m3d, more than gate_bias does at fast corners, so the
+* diode is closed through rsh. A quarter vbn unit sinks about 5 uA through it for a drop of about
+* 0.14 V that grows with temperature. xmp5 returns that current plus 2 % of m3 for the lower vsd
+* of xmp3 against xmpa. csh bypasses rsh so that the loop through m3 and m2r keeps one dominant
+* pole on d2r.
+xmp5 d2r nb vdd vdd sg13_lv_pmos w=21u l=1.25u ng=3  $ 3 units, 15 uA
+xrsh d2r gate_bias vss rppd w=0.5u l=52u  $ 27 kohm
+xcsh d2r gate_bias cap_cmim w=10u l=10u  $ 0.1 pF
+xmsh gate_bias vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1  $ quarter vbn unit
+
 * VBN FOR THE TEST BLOCKS
-xmp4 vbn nb vdd vdd sg13_lv_pmos w=8u l=1u ng=4  $ 4 units, 20 uA
+xmp4 vbn nb vdd vdd sg13_lv_pmos w=28u l=1.25u ng=4  $ 4 units, 20 uA
 xmnbn vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1  $ the vbn unit of the test blocks
 
 * CASCODE GATE
