@@ -9,7 +9,7 @@ BENCHES   := rf testpath power startup top_rx top_test
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build tables sizing ctrl typ test check clean
+.PHONY: all build tables sizing ctrl typ test check crossings clean
 
 all: build typ
 
@@ -52,6 +52,10 @@ test: build
 
 check: test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES, outside CI, rewrites doc/crossings_table.rst
+crossings: build
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
