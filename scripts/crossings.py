@@ -121,16 +121,21 @@ def small_cout_core(project):
 
 
 # RUNS
-def sim(config, bench, corners, tag, samples=None, defines=()):
+def sim(config, bench, corners, tag, samples=None, defines=(), from_logs=False):
     command = ["signoff", "sim", str(config), bench, "--corner", ",".join(corners), "-j", "2",
                "--out", str(OUT / tag)]
     if samples is not None:
         command += ["--samples", str(samples)]
     for define in defines:
         command += ["-D", define]
-    print("$", " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (OUT / f"{tag}.log").write_text(result.stdout + result.stderr)
+    log = OUT / f"{tag}.log"
+    if from_logs:
+        result = subprocess.CompletedProcess(command, 0 if log.exists() else 1,
+                                             log.read_text() if log.exists() else "", "")
+    else:
+        print("$", " ".join(command), flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
     runs = {}
     for line in result.stdout.splitlines():
         match = re.match(rf"^{bench} (\S+?)(?: sample (\d+))?: (.*)$", line)
@@ -269,6 +274,7 @@ def worst(runs_by_bench, limits):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--config-only", action="store_true", help="write the configuration and stop")
+    parser.add_argument("--from-logs", action="store_true", help="tabulate the logs of the last runs")
     args = parser.parse_args()
 
     OUT.mkdir(parents=True, exist_ok=True)
@@ -285,27 +291,29 @@ def main():
         return
 
     ok = True
-    rf, good = sim(config, "rf", [corner[0] for corner in grid()], "rf")
+    again = {"from_logs": args.from_logs}
+    rf, good = sim(config, "rf", [corner[0] for corner in grid()], "rf", **again)
     ok &= good
     named = [corner[0] for corner in NAMED]
-    startup, good = sim(config, "startup", named, "startup")
+    startup, good = sim(config, "startup", named, "startup", **again)
     ok &= good
-    testpath, good = sim(config, "testpath", named, "testpath", samples=SAMPLES)
+    testpath, good = sim(config, "testpath", named, "testpath", samples=SAMPLES, **again)
     ok &= good
-    typ_design, good = sim(ROOT / "signoff/lna.toml", "testpath", ["typ"], "testpath_typ", samples=SAMPLES)
+    typ_design, good = sim(ROOT / "signoff/lna.toml", "testpath", ["typ"], "testpath_typ", samples=SAMPLES, **again)
     ok &= good
     typ_small, good = sim(ROOT / "signoff/lna.toml", "testpath", ["typ"], "testpath_cout70",
-                          samples=SAMPLES, defines=[f"core={core}"])
+                          samples=SAMPLES, defines=[f"core={core}"], **again)
     ok &= good
 
     lines, flagged = report(rf, startup, testpath,
                             [("design", typ_design), (f"Cout small ({cout_note})", typ_small)], limits)
+    lines += ["Worst of each row over these runs:", ""]
+    lines += [f"- {line}" for line in worst({"rf": rf, "startup": startup, "testpath": testpath}, limits)]
+    lines += ["", "Flagged crossings:", ""]
+    lines += [f"- {corner}: {row} {mark}" for corner, row, mark in sorted(flagged)] or ["- none"]
+    lines.append("")
     (ROOT / "doc/crossings_table.rst").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    for line in worst({"rf": rf, "startup": startup, "testpath": testpath}, limits):
-        print(line)
-    for corner, row, mark in sorted(flagged):
-        print(f"flag: {corner} {row} {mark}")
     if not ok:
         sys.exit("crossings: some runs failed; the table marks them")
 
