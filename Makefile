@@ -9,7 +9,7 @@ BENCHES   := rf testpath power startup top_rx top_test
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build tables sizing ctrl typ test check clean
+.PHONY: all build tables sizing ctrl fingers typ test check clean
 
 all: build typ
 
@@ -24,6 +24,12 @@ $(GMID)/%.npz: $(GMID_DEPS)
 # FIREFLY SIZING, rewrites the committed result
 sizing: tables
 	$(PYTHON) -m lna.search --tables $(GMID) --out sizing/lna_sizes.json
+
+# FINGER-SPLIT CORE, committed beside its generator
+fingers: spice/lna_core_fingers.sp
+
+spice/lna_core_fingers.sp: spice/lna_core.sp scripts/finger_split.py lna/fingers.py lna/floorplan.py
+	$(PYTHON) scripts/finger_split.py spice/lna_core.sp --out $@
 
 # CONTROL LOGIC
 ctrl: $(CTRL)/lna_ctrl.sp $(CTRL)/lna_ctrl_cosim.vvp $(CTRL)/cells_icarus.v
