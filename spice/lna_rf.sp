@@ -1,4 +1,4 @@
-* lna_rf: analog assembly of the LNA with lumped inductors and estimated wire loads
+* lna_rf: analog assembly of the LNA with lumped inductors and the floorplan's wire loads
 .subckt lna_rf rfin rfout atp pd_core pd_test sel_pad vdd vss
 .param lg_h=1.811n ls_h=0.2382n ld_h=2.414n q_ind=10 f0=6.5e9  $ Lg, Ls and Ld from sizing/lna_sizes.json
 
@@ -11,7 +11,7 @@ Ld vdd ld_mid {ld_h}
 Rld ld_mid drain {6.283185307*f0*ld_h/q_ind}
 
 * RECEIVE PATH
-xcore in gate_bias src drain rfout vcas vss lna_core
+xcore core_in gate_bias core_src core_drain rfout vcas vss lna_core
 xbias pd_core gate_bias vcas vbn vdd vss lna_bias
 
 * TEST PATH
@@ -19,9 +19,29 @@ xbuf drain buf_out pd_test vbn vdd vss lna_buf
 xdet buf_out det_out pd_test vbn vdd vss lna_det
 xtmux det_out atp sel_pad vdd vss lna_tmux
 
-* ESTIMATED WIRE LOADS
-Cw_in in vss 10f
-Cw_drain drain vss 15f
-Cw_buf buf_out vss 5f
-Cw_det det_out vss 5f
+* WIRE LOADS FROM THE FLOORPLAN
+* Lengths, widths and layers from the floorplan note, C to the substrate and R from the kit's
+* extraction figures. The input, source and drain wires are pi sections around a plain R standing for
+* the metal and vias, as a wire is modelled in the field; rppd is a poly resistor and no wire.
+Cw_rfin rfin vss 3.81f
+Cw_in_lg in vss 1.42f
+Rw_in in core_in 0.102
+Cw_in_core core_in vss 1.42f
+Cw_src_core core_src vss 1.42f
+Rw_src core_src src 0.239
+Cw_src_ls src vss 1.42f
+Cw_drain_core core_drain vss 1.42f
+Rw_drain core_drain drain 0.239
+Cw_drain_ld drain vss 1.42f
+Cw_rfout rfout vss 10.8f
+Cw_tap rfout vss 0.62f
+Cw_gate_bias gate_bias vss 1.25f
+Cw_vcas vcas vss 1.52f
+Cw_vbn vbn vss 2.75f
+Cw_buf_out buf_out vss 3.09f
+Cw_det_out det_out vss 1.03f
+Cw_atp atp vss 4.43f
+Cw_pd_core pd_core vss 5.63f
+Cw_pd_test pd_test vss 11.3f
+Cw_sel_pad sel_pad vss 3.00f
 .ends lna_rf
