@@ -161,7 +161,7 @@ PLACEMENT = {
     "lna_buf": (377, 257, 25, 25),
     "lna_det": (355, 327, 45, 45),
     "lna_tmux": (335, 327, 15, 15),
-    "lna_ctrl": (250, 320, 50, 50),
+    "lna_ctrl": (245, 320, 55, 50),
     "rfout": (406, 380, 5, 5),
     "atp": (340, 380, 5, 5),
 }
@@ -242,6 +242,18 @@ def gate_strap(fingers, length_um, groups):
     return contacts + strap + stack + bus, capacitance
 
 
+def gate_wiring(length_um=0.13):
+    """Gate wiring of M1 and M2 per group and for the whole device, for the two-port."""
+    from lna.gmid import M1_FINGERS, M1_INSTANCES, M2_FINGERS, M2_INSTANCES
+
+    wiring = {}
+    for group, fingers, groups in (("m1", M1_FINGERS, M1_INSTANCES), ("m2", M2_FINGERS, M2_INSTANCES)):
+        r_ohm, c_f = gate_strap(fingers, length_um, groups)
+        wiring[group] = {"r_ohm": r_ohm, "c_f": c_f, "groups": groups,
+                         "r_device_ohm": r_ohm / groups, "c_device_f": c_f * groups}
+    return wiring
+
+
 if __name__ == "__main__":
     for name, wire in WIRES.items():
         print(f"{name:10s} {wire.layer:10s} {wire.length_um:6.0f} {wire.width_um:5.1f} {wire.c_f * 1e15:7.2f} fF {wire.r_ohm:7.3f} ohm")
@@ -250,6 +262,6 @@ if __name__ == "__main__":
         print(f"{cell:10s} mos {areas['mos']:8.1f} passive {areas['passive']:8.1f} block {total:8.0f} um2 side {math.sqrt(total):5.1f} um")
     for name, (inductance, turns) in SPIRALS.items():
         print(f"{name} {inductance * 1e9:.3f} nH {turns} turns outer {spiral_outer_um(inductance, turns):.1f} um")
-    for fingers, groups in ((4, 20), (5, 10)):
-        r, c = gate_strap(fingers, 0.13, groups)
-        print(f"strap {fingers} fingers x {groups}: {r:.2f} ohm {c * 1e15:.3f} fF")
+    for group, figures in gate_wiring().items():
+        print(f"{group} gate wiring {figures['r_ohm']:.2f} ohm {figures['c_f'] * 1e15:.3f} fF per group, "
+              f"{figures['r_device_ohm']:.3f} ohm {figures['c_device_f'] * 1e15:.2f} fF for the device")

@@ -55,3 +55,9 @@ def test_lna_rf_carries_the_floorplan_loads():
     for name in ("rfin", "rfout", "tap", "gate_bias", "vcas", "vbn", "buf_out", "det_out", "atp",
                  "pd_core", "pd_test", "sel_pad"):
         assert values[f"Cw_{name}"] == pytest.approx(nets[name]["c_f"], rel=0.01), name
+
+
+def test_gate_wiring_branches_add_up():
+    for figures in floorplan.gate_wiring().values():
+        assert figures["r_device_ohm"] * figures["groups"] == pytest.approx(figures["r_ohm"])
+        assert 0 < figures["r_device_ohm"] < 2

@@ -1,0 +1,405 @@
+Floorplan
+=========
+
+The macro is 660 um wide and 385 um tall. The RF input pad sits on the left
+edge, and the signal runs left to right through Lg, the core and Ld, so that
+every inductor-to-core wire is 30 um long. Ls sits under the core. The bias,
+the test path and the control logic share a strip above the core and between
+the spirals, and the RF output and the test pad line leave through the top
+edge. The three spirals keep 30 um of clear space to any other metal, which
+sets most of the gaps below.
+
+Nothing is drawn yet. Every figure here comes from the schematics in spice/
+and from the kit's extraction data, and `lna/floorplan.py` holds the same
+numbers for the benches, the two-port and the finger-split core
+(`python3 -m lna.floorplan` prints them).
+
+Kit figures
+-----------
+
+Sheet resistance comes from the resist lines of the nominal variant of the
+ngspice extraction style in the kit's Magic extraction technology file, and
+equals RPSQ of the kit's typical ITF stack. The capacitances to the substrate
+are the defaultareacap and defaultperimeter lines of the same nominal variant.
+The fringe term is counted along both long edges of a wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Sheet (mohm/sq)
+     - Area (aF/um2)
+     - Fringe (aF/um)
+     - Thickness (um)
+   * - Metal1
+     - 110
+     - 35.015
+     - 39.585
+     - 0.42
+   * - Metal2 to Metal4
+     - 88
+     - 18.180, 11.994, 8.948
+     - 34.798, 31.352, 29.083
+     - 0.49
+   * - Metal5
+     - 88
+     - 7.136
+     - 27.527
+     - 0.49
+   * - TopMetal1
+     - 18
+     - 5.649
+     - 37.383
+     - 2.0
+   * - TopMetal2
+     - 11
+     - 3.233
+     - 31.175
+     - 3.0
+
+A via cut is taken at the ITF's RPV: 15 ohm for a poly contact, 9 ohm for
+Via1 to Via4, 2.2 ohm for TopVia1 and 1.1 ohm for TopVia2.
+
+Block sizes
+-----------
+
+A block is sized from the devices in its schematic. A MOS device counts its
+diffusions and gates along the channel (z1 = 0.34 um outside, z2 = 0.38 um
+between fingers) by one finger's width plus 0.9 um of end cap and contact
+head. A cap_cmim counts its plate as drawn plus 0.6 um of Metal5 on every side,
+and a resistor its body plus its contact heads. MOS area is placed at 20 %
+utilisation (ties, guard rings, dummies and wiring) and passive area at 70 %.
+lna_ctrl is its 80 cells plus the four pin drivers at 60 %, from the cell sizes
+in the kit's standard-cell LEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - MOS (um2)
+     - Passive (um2)
+     - Needed (um2)
+     - Placed (um)
+   * - lna_core
+     - 212
+     - 5314
+     - 8650
+     - 95 x 95
+   * - lna_bias
+     - 619
+     - 31
+     - 3142
+     - 55 x 60
+   * - lna_buf
+     - 84
+     - 0
+     - 422
+     - 25 x 25
+   * - lna_det
+     - 262
+     - 426
+     - 1921
+     - 45 x 45
+   * - lna_tmux
+     - 32
+     - 0
+     - 162
+     - 15 x 15
+   * - lna_ctrl
+     - 1556 of cells
+     -
+     - 2593
+     - 55 x 50
+
+The core is mostly capacitor: xcvcas alone is 60 um square.
+
+Spirals
+-------
+
+Lg, Ls and Ld are square spirals on TopMetal2 with 8 um lines and the 5 um
+space that TopMetal2 needs beside wide lines. Their outer sides come from the
+modified Wheeler expression of Mohan, del Mar Hershenson, Boyd and Lee
+("Simple Accurate Expressions for Planar Spiral Inductances", square spiral,
+K1 = 2.34, K2 = 2.75), solved for the inductance of the current sizing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spiral
+     - Inductance (nH)
+     - Turns
+     - Outer side (um)
+     - Placed (um)
+   * - Lg
+     - 1.811
+     - 2.5
+     - 176
+     - 180
+   * - Ls
+     - 0.238
+     - 1.5
+     - 74
+     - 75
+   * - Ld
+     - 2.414
+     - 2.5
+     - 213
+     - 215
+
+Each spiral's inner end leaves on a TopMetal1 underpass, which is part of the
+spiral and of its Q = 10 loss, so the wires below start at the spiral's edge.
+
+Placement
+---------
+
+Coordinates are the lower left corner in um, from the macro's lower left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - x
+     - y
+     - Width
+     - Height
+   * - RF input pad (TopMetal2 and TopMetal1)
+     - 0
+     - 160
+     - 80
+     - 80
+   * - Lg
+     - 110
+     - 110
+     - 180
+     - 180
+   * - lna_core
+     - 320
+     - 152
+     - 95
+     - 95
+   * - Ls
+     - 330
+     - 47
+     - 75
+     - 75
+   * - Ld
+     - 445
+     - 92
+     - 215
+     - 215
+   * - lna_bias
+     - 320
+     - 257
+     - 55
+     - 60
+   * - lna_buf
+     - 377
+     - 257
+     - 25
+     - 25
+   * - lna_det
+     - 355
+     - 327
+     - 45
+     - 45
+   * - lna_tmux
+     - 335
+     - 327
+     - 15
+     - 15
+   * - lna_ctrl
+     - 245
+     - 320
+     - 55
+     - 50
+   * - RF output connection (rfout)
+     - 406
+     - 380
+     - 5
+     - 5
+   * - Test pad connection (atp)
+     - 340
+     - 380
+     - 5
+     - 5
+
+Nets between blocks
+-------------------
+
+The RF paths are wide top-metal wires. The input, source and drain wires carry
+their series resistance into lna_rf as a pi section (half the capacitance at
+each end), and every other net is a capacitive load on its node. A core pin on
+the source or drain is lifted from Metal5 by 4 by 4 cuts of TopVia1 and
+TopVia2; the input lands on the top plate of Cin through 4 by 4 TopVia2 cuts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Between
+     - Layer
+     - Length (um)
+     - Width (um)
+     - Cuts
+     - C (fF)
+     - R (ohm)
+   * - rfin
+     - RF pad to Lg
+     - TopMetal2
+     - 30
+     - 20
+     - none
+     - 3.81
+     - 0.016
+   * - in
+     - Lg to lna_core
+     - TopMetal2
+     - 30
+     - 10
+     - TopVia2 x 16
+     - 2.84
+     - 0.102
+   * - src
+     - lna_core to Ls
+     - TopMetal2
+     - 30
+     - 10
+     - TopVia2 x 16, TopVia1 x 16
+     - 2.84
+     - 0.239
+   * - drain
+     - lna_core to Ld
+     - TopMetal2
+     - 30
+     - 10
+     - TopVia2 x 16, TopVia1 x 16
+     - 2.84
+     - 0.239
+   * - rfout
+     - lna_core to the RF output
+     - TopMetal2
+     - 138
+     - 5
+     - none
+     - 10.84
+     - 0.304
+   * - tap
+     - rfout to lna_buf
+     - Metal5
+     - 10
+     - 1
+     - none
+     - 0.62
+     - 0.880
+   * - gate_bias
+     - lna_bias to lna_core
+     - Metal4
+     - 20
+     - 0.5
+     - none
+     - 1.25
+     - 3.52
+   * - vcas
+     - lna_bias to lna_core
+     - Metal4
+     - 20
+     - 2
+     - none
+     - 1.52
+     - 0.88
+   * - vbn
+     - lna_bias to lna_buf and lna_det
+     - Metal3
+     - 40
+     - 0.5
+     - none
+     - 2.75
+     - 7.04
+   * - buf_out
+     - lna_buf to lna_det
+     - Metal3
+     - 45
+     - 0.5
+     - none
+     - 3.09
+     - 7.92
+   * - det_out
+     - lna_det to lna_tmux
+     - Metal3
+     - 15
+     - 0.5
+     - none
+     - 1.03
+     - 2.64
+   * - atp
+     - lna_tmux to the test pad connection
+     - TopMetal1
+     - 43
+     - 5
+     - none
+     - 4.43
+     - 0.155
+   * - pd_core
+     - lna_ctrl to lna_bias
+     - Metal2
+     - 75
+     - 0.3
+     - none
+     - 5.63
+     - 22.0
+   * - pd_test
+     - lna_ctrl to lna_buf and lna_det
+     - Metal2
+     - 150
+     - 0.3
+     - none
+     - 11.26
+     - 44.0
+   * - sel_pad
+     - lna_ctrl to lna_tmux
+     - Metal2
+     - 40
+     - 0.3
+     - none
+     - 3.00
+     - 11.7
+
+The rfin wire's 0.016 ohm is left out of lna_rf because the pin sits on that
+node. The control lines are loaded in lna_rf, so the estimates of lna_top on the
+same nets count twice until they are removed.
+
+Against the noise figure, an ohm ahead of M1 costs about 0.1 dB. The input
+wire adds 0.10 ohm and the source wire 0.24 ohm in the degeneration loop, so
+the wiring between blocks costs a few hundredths of a dB. The gate wiring
+inside the core matters more (below).
+
+Gate wiring of a finger group
+-----------------------------
+
+Extraction gives one device per finger, so the finger-split copy of lna_core
+joins each group's fingers to its gate net through the drawn gate wiring. Each
+finger's poly is contacted at one end by two cuts, a 0.3 um Metal1 strap
+across the group gathers them, a stack of four cuts a level lifts the strap to
+a 2 um Metal5 bus along the row of groups, and the bus is fed at its centre.
+A centre-fed line with its loads spread along it acts as one twelfth of its
+end-to-end resistance, and each group's branch carries that share times the
+number of groups.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Groups on the net
+     - R to the gate net (ohm)
+     - C to the substrate (fF)
+   * - M1 unit, 4 fingers of 1.74 um
+     - 20
+     - 15.85
+     - 0.44
+   * - M2 unit, 5 fingers of 2.2 um
+     - 10
+     - 12.00
+     - 0.52
+
+The twenty M1 branches in parallel put 0.79 ohm in series with the gate, about
+0.08 dB of noise figure, and the via stack is most of it.
