@@ -4,7 +4,7 @@ CTRL      := build/ctrl
 GMID      := build/gmid
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS   := typ slow_hot slow_cold fast_cold
-GMID_DEPS := lna/gmid.py lna/ngspice.py lna/raw.py signoff/lna.limits.toml
+GMID_DEPS := spice/lna_bias.sp lna/gmid.py lna/fingers.py lna/floorplan.py lna/ngspice.py lna/raw.py signoff/lna.limits.toml
 BENCHES   := rf testpath power startup top_rx top_test
 
 export TMPDIR ?= /tmp

@@ -62,6 +62,12 @@ def wire_capacitance(layer_name, length_um, width_um):
     return (metal.area_af_um2 * length_um * width_um + metal.fringe_af_um * 2 * length_um) * 1e-18
 
 
+def pad_capacitance(side_um, lowest="TopMetal1"):
+    """A square pad to the substrate, from the lowest metal of its stack: plate and four edges."""
+    metal = layer(lowest)
+    return (metal.area_af_um2 * side_um ** 2 + metal.fringe_af_um * 4 * side_um) * 1e-18
+
+
 def via_resistance(cuts):
     """cuts maps a via name to the number of cuts in parallel at that level."""
     total = 0.0

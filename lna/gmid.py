@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import re
 import shutil
 import sys
 import tomllib
@@ -9,9 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from lna import ngspice, raw
+from lna.fingers import finger_terminals
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
+BIAS_CELL = ROOT / "spice" / "lna_bias.sp"
 BOLTZMANN = 1.380649e-23
 
 # SWEEP
@@ -50,21 +53,12 @@ TERMINALS = ("g", "d", "s")
 RF_GROUPS = ("m1", "m2", "m1f", "m2f")
 
 
-def finger_terminals(finger_width, fingers, outer=0.34e-6, inner=0.38e-6):
-    """Source and drain areas and perimeters of each finger of a multi-finger device, split per finger.
-
-    Fingers alternate source and drain from an outer source. An outer diffusion belongs to its finger
-    alone, and an inner one is shared by the two fingers beside it, each taking half."""
-    found = []
-    for index in range(fingers):
-        sides = []
-        for edge in (index, index + 1):
-            shared = 0 < edge < fingers
-            length = inner / 2 if shared else outer
-            sides.append((finger_width * length, 2 * length + (0 if shared else finger_width)))
-        source, drain = sides if index % 2 == 0 else sides[::-1]
-        found.append({"as": source[0], "ad": drain[0], "ps": source[1], "pd": drain[1]})
-    return found
+def bias_mirrors():
+    """Instance names of M3, the copies of the M1 unit in lna_bias."""
+    names = re.findall(r"(?im)^(xm3_\w+) ", BIAS_CELL.read_text())
+    if not names:
+        raise ValueError(f"{BIAS_CELL}: no M3 instance (xm3_*)")
+    return names
 
 
 def kinds(vdd):
@@ -141,6 +135,15 @@ def deck(name, corner):
               "vpin pin_p 0 dc 0 ac 1",
               *(f"x{diode} pin_vdd pin_p 0 {diode}" for diode in PIN_DIODES)]
 
+    # The core runs at the M3 current times the ratio of M1's units to M3's, as lna_rf biases it
+    mirrors = bias_mirrors()
+    lines += ["* CORE BIAS, POWERED UP",
+              f".include {BIAS_CELL}",
+              f"vbias_vdd bias_vdd 0 dc {corner['vdd']:g}",
+              "xbias 0 bias_gate bias_vcas bias_vbn bias_vdd 0 lna_bias",
+              "rbias_gate bias_gate 0 1e12"]
+    core_current = " + ".join(f"@n.xbias.{name}.nsg13_lv_nmos[ids]" for name in mirrors)
+
     # CONTROL
     currents = " ".join(f"i(v{terminal}_{tag}_{copy})" for tag in device_kinds
                         for copy in TERMINALS for terminal in TERMINALS)
@@ -149,7 +152,8 @@ def deck(name, corner):
     control = [".control", "set appendwrite", "op"]
     control += [f"let rg_{tag} = @n.x{tag}_g.nsg13_lv_nmos[lp_rg]" for tag in rf_tags]
     control += [f"let rg_{tag} = @n.x{tag}_g_0.nsg13_lv_nmos[lp_rg]" for tag in split_tags]
-    control += [f"write tables.raw v(temp_c) i(vrppd) {' '.join(f'rg_{tag}' for tag in rf_tags + split_tags)}",
+    control += [f"let core_current = {M1_INSTANCES / len(mirrors):g} * ({core_current})",
+                f"write tables.raw v(temp_c) i(vrppd) core_current {' '.join(f'rg_{tag}' for tag in rf_tags + split_tags)}",
                 f"ac lin 1 {F0:g} {F0:g}", "write tables.raw i(vcmim)",
                 f"ac lin {points} {start:g} {stop:g}", "write tables.raw i(vpin)",
                 "foreach vgs " + " ".join(f"{value:g}" for value in VGS)]
@@ -157,7 +161,9 @@ def deck(name, corner):
         control.append(f"  alter vg_{tag} dc = {'' if kind['type'] == 'n' else '-'}$vgs")
     control += ["  op", f"  write tables.raw v(temp_c) {dc}",
                 f"  ac lin {points} {start:g} {stop:g}", f"  write tables.raw {currents}"]
-    control += [f"  noise v(noise_out) vg_{rf_tags[0]}_n lin 1 {F0:g} {F0:g} 1", "  write tables.raw all"]
+    # Each bias point's plots are dropped once written, because ngspice would hold all 41 in memory
+    control += [f"  noise v(noise_out) vg_{rf_tags[0]}_n lin 1 {F0:g} {F0:g} 1", "  write tables.raw all",
+                "  destroy all"]
     control += ["end", ".endc", ".end"]
     return "\n".join(lines + control) + "\n", device_kinds
 
@@ -175,7 +181,7 @@ def reduce(plots, corner, device_kinds):
     table = dict(temp_c=temperature, vdd=corner["vdd"], vgs=VGS.copy(),
                  rppd_ohm=float(0.1 / -first.vector("i(vrppd)")[0]),
                  cmim_density=float(np.imag(-cmim.vector("i(vcmim)")[0]) / (2 * np.pi * F0) / CMIM_SIDE_UM ** 2),
-                 pin_y=-pin.vector("i(vpin)").copy())
+                 pin_y=-pin.vector("i(vpin)").copy(), core_current=float(first.vector("core_current")[0]))
 
     # PER DEVICE
     rows = {tag: dict(id=[], y=[], noise=[], rgate=[]) for tag in device_kinds}

@@ -46,7 +46,12 @@ def record(evaluator, best, value, history, evaluations, seed, population, itera
                        "hot_corner": evaluator.hot.corner,
                        "core_current_ma": twoport.CORE_CURRENT * 1e3, "f0_ghz": twoport.F0 / 1e9,
                        "inductor_q": twoport.Q_INDUCTOR, "mixer_ff": twoport.C_MIXER * 1e15,
-                       "drain_wiring_ff": twoport.C_WIRE_DRAIN * 1e15, "input_wiring_ff": twoport.C_WIRE_IN * 1e15,
+                       "pad_ff": twoport.C_PAD * 1e15,
+                       "wiring_ff": {"rfin": _round(twoport.C_WIRE_RFIN * 1e15), "in": _round(twoport.C_WIRE_IN * 1e15),
+                                     "src": _round(twoport.C_WIRE_SOURCE * 1e15),
+                                     "drain": _round(twoport.C_WIRE_DRAIN * 1e15),
+                                     "rfout": _round(twoport.C_WIRE_OUT * 1e15)},
+                       "wiring_ohm": {name: _round(value) for name, value in twoport.R_WIRE.items()},
                        "buffer_estimate": {state: {"c_ff": c * 1e15, "g_us": g * 1e6}
                                            for state, (c, g) in twoport.BUFFER.items()}},
         "sizes": {"w1_um": _round(w1 * 1e6), "w2_um": _round(w2 * 1e6), "lg_nh": _round(lg * 1e9),

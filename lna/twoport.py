@@ -1,6 +1,6 @@
 import numpy as np
 
-from lna import rfnet
+from lna import floorplan, rfnet
 from lna.gmid import M1_FINGERS, M1_INSTANCES, M2_FINGERS, M2_INSTANCES, Tables
 
 BOLTZMANN = 1.380649e-23
@@ -11,12 +11,22 @@ F0 = 6.5e9
 CORE_CURRENT = 4.5e-3
 Z0 = 50.0
 Q_INDUCTOR = 10.0
-C_PAD = 48.2e-15  # RF pad, as in lna_rf
-C_WIRE_IN = 10e-15  # as in lna_rf
-C_WIRE_DRAIN = 15e-15  # as in lna_rf
-C_WIRE_OUT = 0.0  # as in lna_rf
-R_WIRE = {"lg": 0.0, "ls": 0.0, "ld": 0.0}  # series metal of the input, source and drain paths
+C_PAD = floorplan.pad_capacitance(80)  # 80 um RF pad on TopMetal2 and TopMetal1, as in lna_rf
 C_MIXER = 150e-15
+
+# WIRES BETWEEN BLOCKS FROM THE FLOORPLAN, AS IN LNA_RF
+# Each wire's capacitance sits at its node, and the series metal of the input, source and drain
+# paths adds to the loss resistance of the spiral that it joins to the core.
+_NETS = floorplan.nets()
+C_WIRE_RFIN = _NETS["rfin"]["c_f"]
+C_WIRE_IN = _NETS["in"]["c_f"]
+C_WIRE_SOURCE = _NETS["src"]["c_f"]
+C_WIRE_DRAIN = _NETS["drain"]["c_f"]
+C_WIRE_OUT = _NETS["rfout"]["c_f"] + _NETS["tap"]["c_f"]
+R_WIRE = {"lg": _NETS["in"]["r_ohm"], "ls": _NETS["src"]["r_ohm"], "ld": _NETS["drain"]["r_ohm"]}
+
+# Gate contacts, straps and bus of the drawn core, carried by the finger form only
+GATE_WIRING = floorplan.gate_wiring()
 CIN = 2e-12  # DC block, ten or more times the gate of M1
 CMIM_SERIES_OHM = 0.055  # series resistor of the kit's cap_cmim
 BAND = (6.25e9, 6.75e9)
@@ -81,7 +91,7 @@ FORMS = {"schematic": ("m1", "m2"), "fingers": ("m1f", "m2f")}
 
 
 class Corner:
-    """One corner's tables with the core biased: M1 at a current or, for a constant-gm bias, at a gm."""
+    """One corner's tables with the core biased at a current."""
 
     def __init__(self, tables, indices):
         self.tables = tables
@@ -94,14 +104,12 @@ class Corner:
         self.pin = tables["pin_y"][self.indices] + 1j * omega * C_PAD
         self.buffer = {state: 1j * omega * c + g * (self.freq / F0) ** 2 for state, (c, g) in BUFFER.items()}
 
-    def bias(self, w1, w2, current=None, gm1=None, form="schematic"):
+    def bias(self, w1, w2, current, form="schematic"):
         tables = self.tables
         group1, group2 = FORMS[form]
         scale1, scale2 = w1 * 1e6, w2 * 1e6
         finger1 = scale1 / (M1_INSTANCES * M1_FINGERS)
         finger2 = scale2 / (M2_INSTANCES * M2_FINGERS)
-        if current is None:
-            current = self.current_for_gm(finger1, gm1 / scale1) * scale1
         j1, j2 = current / scale1, current / scale2
 
         # A narrow M2 can't carry a slow corner's current inside the table: clip it and report it
@@ -115,23 +123,15 @@ class Corner:
                      rg2=tables.rg_instance(group2, finger2) / M2_INSTANCES,
                      y1=tables.at(group1, finger1, j1, "y", self.y[group1]) * scale1[:, None, None, None],
                      y2=tables.at(group2, finger2, j2, "y", self.y[group2]) * scale2[:, None, None, None])
+        found.update(c_gate1=0.0, c_gate2=0.0)
         if form == "schematic":
             found.update(sid1=tables.at(group1, finger1, j1, "sid") * scale1,
                          sid2=tables.at(group2, finger2, j2, "sid") * scale2)
+        else:
+            found["rg1"] = found["rg1"] + GATE_WIRING["m1"]["r_device_ohm"]
+            found["rg2"] = found["rg2"] + GATE_WIRING["m2"]["r_device_ohm"]
+            found.update(c_gate1=GATE_WIRING["m1"]["c_device_f"], c_gate2=GATE_WIRING["m2"]["c_device_f"])
         return found
-
-    def current_for_gm(self, finger1, gm_per_um):
-        """Current density of M1 that gives gm_per_um, on the rising side of gm against vgs."""
-        density = self.tables.rows("m1", finger1, "id")
-        gm = self.tables.rows("m1", finger1, "gm")
-        rising = np.arange(gm.shape[1])[None, :] <= np.argmax(gm, axis=1)[:, None]
-        if np.any(gm_per_um > gm.max(axis=1)) or np.any(gm_per_um < gm[:, 0]):
-            raise ValueError(f"{self.tables.corner}: gm of M1 outside the table")
-        upper = np.clip(np.sum(rising & (gm < gm_per_um[:, None]), axis=1), 1, gm.shape[1] - 1)
-        picked = np.arange(len(upper))
-        share = (gm_per_um - gm[picked, upper - 1]) / (gm[picked, upper] - gm[picked, upper - 1])
-        logs = np.log(density)
-        return np.exp(logs[picked, upper - 1] * (1 - share) + logs[picked, upper] * share)
 
 
 def at_frequency(bias, index):
@@ -149,17 +149,18 @@ def admittance(bias, x, omega, buffer, cout, cmim_scale=1.0, r2_scale=1.0, with_
     lg, ls, ld, r2 = (x[:, index, None] for index in range(2, 6))
 
     # PIN AND INPUT
-    _stamp(matrix, RFIN, None, 1 / Z0 + bias["pin"][None, :])
+    _stamp(matrix, RFIN, None, 1 / Z0 + bias["pin"][None, :] + 1j * omega * C_WIRE_RFIN)
     _stamp(matrix, RFIN, IN, _inductor(omega, lg, R_WIRE["lg"])[1])
     _stamp(matrix, IN, None, 1j * omega * C_WIRE_IN)
     _stamp(matrix, IN, GATE, _cmim(omega, CIN * cmim_scale))
     _stamp(matrix, GATE, None, 1 / (r2 * r2_scale))
     _stamp(matrix, GATE, GATE_INNER, 1 / bias["rg1"][:, None])
+    _stamp(matrix, GATE_INNER, None, 1j * omega * bias["c_gate1"])
 
     # CORE
     _stamp_device(matrix, (GATE_INNER, MID, SOURCE), bias["y1"])
-    _stamp(matrix, SOURCE, None, _inductor(omega, ls, R_WIRE["ls"])[1])
-    _stamp(matrix, CASCODE_GATE, None, 1 / bias["rg2"][:, None])
+    _stamp(matrix, SOURCE, None, _inductor(omega, ls, R_WIRE["ls"])[1] + 1j * omega * C_WIRE_SOURCE)
+    _stamp(matrix, CASCODE_GATE, None, 1 / bias["rg2"][:, None] + 1j * omega * bias["c_gate2"])
     _stamp_device(matrix, (CASCODE_GATE, DRAIN, MID), bias["y2"])
 
     # DRAIN, OUTPUT AND THE TEST TAP AT RFOUT
@@ -296,6 +297,10 @@ class Evaluator:
         self.r2_fast = float(self.fast["rppd_ohm"] / self.typical["rppd_ohm"])
         self.cmim_hot = float(self.hot["cmim_density"] / self.typical["cmim_density"])
         self.r2_hot = float(self.hot["rppd_ohm"] / self.typical["rppd_ohm"])
+        # M3 copies the M1 unit that this search sizes, so the ratios are rounded to 0.1 % to keep
+        # the sizes from moving the tables that made them
+        self.current_fast = round(float(self.fast["core_current"] / self.typical["core_current"]), 3)
+        self.current_hot = round(float(self.hot["core_current"] / self.typical["core_current"]), 3)
 
     def evaluate(self, x, full=False, cout=None):
         x = np.atleast_2d(np.asarray(x, float))
@@ -337,18 +342,18 @@ class Evaluator:
         result["shares"] = shares
         result["freq"] = typ.freq
 
-        # SLOW AND HOT: GM FALLS AS THE POLY RESISTOR RISES
+        # SLOW AND HOT, AT THE CORE CURRENT THAT LNA_BIAS GIVES THERE
         hot = self.hot_corner
-        hot_bias = hot.bias(w1, w2, gm1=bias["gm1"] / self.r2_hot)
+        hot_bias = hot.bias(w1, w2, current=current * self.current_hot)
         hot_omega = 2 * np.pi * hot.freq
         db = rfnet.db(sparameters(admittance(hot_bias, x, hot_omega, "receive", cout, self.cmim_hot, self.r2_hot)))
         result["s21_hot"] = db[:, int(np.argmin(abs(hot.freq - F0))), 1, 0]
         result["s11_hot"] = db[:, :, 0, 0].max(axis=1)
         result["outside_hot"] = hot_bias["outside"]
 
-        # FAST AND COLD: THE CONSTANT-GM BIAS RAISES GM AS THE POLY RESISTOR FALLS
+        # FAST AND COLD, AT THE CORE CURRENT THAT LNA_BIAS GIVES THERE
         fast = self.fast_corner
-        fast_bias = fast.bias(w1, w2, gm1=bias["gm1"] / self.r2_fast)
+        fast_bias = fast.bias(w1, w2, current=current * self.current_fast)
         omega = 2 * np.pi * fast.freq
         k_min, delta_max = np.full(len(x), np.inf), np.zeros(len(x))
         for state in BUFFER:

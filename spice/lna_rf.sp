@@ -6,7 +6,7 @@
 * The kit's bondpad model is empty, so the pad is typed in. An 80 um pad on TopMetal2 and TopMetal1
 * faces the substrate from TopMetal1, 6.43 um of oxide (er 4.1) up: 6400 um2 at 5.65 aF/um2 gives
 * 36.2 fF, and 320 um of edge at 37.4 aF/um (the kit's Magic rules, TopMetal1 to substrate) 12.0 fF.
-Cpad rfin vss 48.2f
+Cpad rfin vss 48.1f
 xesd_vdd vdd rfin vss diodevdd_2kv  $ 21 fF reverse-biased by vdd at typ
 xesd_vss vdd rfin vss diodevss_2kv  $ 33 fF at 0 V, rfin sits at vss through the source
 

@@ -12,9 +12,4 @@ xdrv_ready test_ready ready_l vdd vss sg13g2_buf_2
 
 * ANALOG
 xrf rfin rfout atp pd_core pd_test sel_pad vdd vss lna_rf
-
-* ESTIMATED WIRE LOADS
-Cw_pd_core pd_core vss 5f
-Cw_pd_test pd_test vss 5f
-Cw_sel_pad sel_pad vss 5f
 .ends lna_top

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 import skrf
 
-from lna import firefly, gmid, rfnet, search, twoport
+from lna import firefly, floorplan, gmid, rfnet, search, twoport
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "gmid"
@@ -229,6 +229,8 @@ def test_pin_loads_the_two_port(evaluator):
     pad = corner.pin[index] - evaluator.typical["pin_y"][corner.indices][index]
     assert pad.imag / (2 * np.pi * corner.freq[index]) == pytest.approx(twoport.C_PAD, rel=1e-9)
     assert twoport.C_PAD == pytest.approx(6400 * 5.65e-18 + 320 * 37.4e-18, rel=0.01)
+    pad = re.search(r"(?m)^Cpad rfin vss (\S+)$", (ROOT / "spice" / "lna_rf.sp").read_text())
+    assert pad and floorplan.number(pad.group(1)) == pytest.approx(twoport.C_PAD, rel=0.002)
 
 
 # EXTRACTED FORM
@@ -252,7 +254,7 @@ def test_tables_and_bench_share_rfmode(tables):
         assert devices and all(kind["rfmode"] == 1 and kind["l_um"] == 0.13 for kind in devices)
         assert twoport.Tables(tables, "typ").info(group)["rfmode"] == 1
     assert re.search(r"(?m)^\.include \$ROOT/spice/lna_rf\.sp", (ROOT / "benches" / "rf.sp").read_text())
-    assert re.search(r"(?im)^x\w+ +in +gate_bias +src +drain +rfout +vcas +vss +lna_core",
+    assert re.search(r"(?im)^x\w+ +core_in +gate_bias +core_src +core_drain +rfout +vcas +vss +lna_core",
                      (ROOT / "spice" / "lna_rf.sp").read_text())
     devices = re.findall(r"(?im)^x\S+ .*\bsg13_lv_nmos\b.*$", (ROOT / "spice" / "lna_core.sp").read_text())
     rf_devices = [line for line in devices if re.search(r"\bl=0\.13u", line)]
