@@ -7,7 +7,14 @@ xinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsw src pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2  $ about 20 mV
 
+* INPUT COUPLING
+* The tap is rfout, which has no DC level of its own: Cout blocks the core, and the mixer sets the
+* rest. The input is therefore AC-coupled and the gate is returned to vdd, which is where the gate sat
+* when it tapped the drain through Ld, so the follower's operating point is the same in both states.
+xcc in gate cap_cmim w=10u l=10u  $ 150 fF, passes 0.94 into the bootstrapped gate
+xrb vdd gate vss rhigh w=0.5u l=9u  $ 27 kohm, 5 ns; 100 kohm left the gate 1 mV off 100 ns after power-up
+
 * FOLLOWER
-xfollow vdd in out vss sg13_lv_nmos w=12u l=0.13u ng=4 rfmode=1  $ input 10 fF on, 11 fF off; gain 0.67 at slow_hot
-xtail out vbn src vss sg13_lv_nmos w=32u l=1u ng=16  $ 16 vbn units, 245 to 290 uA after the footer; shared drains load out less than 16 copies
+xfollow vdd gate out vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1  $ gain 0.62 at slow_hot into the detector's 150 fF
+xtail out vbn src vss sg13_lv_nmos w=48u l=1u ng=24  $ 24 vbn units, 335 uA at slow_hot, 462 uA at fast_cold
 .ends lna_buf

@@ -15,7 +15,7 @@ xcore in gate_bias src drain rfout vcas vss lna_core
 xbias pd_core gate_bias vcas vbn vdd vss lna_bias
 
 * TEST PATH
-xbuf drain buf_out pd_test vbn vdd vss lna_buf
+xbuf rfout buf_out pd_test vbn vdd vss lna_buf
 xdet buf_out det_out pd_test vbn vdd vss lna_det
 xtmux det_out atp sel_pad vdd vss lna_tmux
 
