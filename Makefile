@@ -5,6 +5,7 @@ GMID      := build/gmid
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS   := typ slow_hot slow_cold fast_cold
 GMID_DEPS := lna/gmid.py lna/ngspice.py lna/raw.py signoff/lna.limits.toml
+BUFFER_DEPS := lna/buffer.py $(GMID_DEPS) spice/lna_bias.sp spice/lna_buf.sp spice/lna_det.sp spice/lna_rf.sp
 BENCHES   := rf testpath power startup top_rx top_test
 
 export TMPDIR ?= /tmp
@@ -16,10 +17,14 @@ all: build typ
 build: tables ctrl
 
 # GM/ID TABLES
-tables: $(CORNERS:%=$(GMID)/%.npz)
+tables: $(CORNERS:%=$(GMID)/%.npz) $(CORNERS:%=$(GMID)/%_buffer.npz)
 
 $(GMID)/%.npz: $(GMID_DEPS)
 	$(PYTHON) -m lna.gmid --out $(GMID) --corner $*
+
+# BUFFER INPUT ADMITTANCE, in both states
+$(GMID)/%_buffer.npz: $(BUFFER_DEPS)
+	$(PYTHON) -m lna.buffer --out $(GMID) --corner $*
 
 # FIREFLY SIZING, rewrites the committed result
 sizing: tables
