@@ -30,6 +30,15 @@ def run(tables, seed=firefly.SEED, population=firefly.POPULATION, iterations=fir
     return evaluator, best, value, history, count[0]
 
 
+def buffer_at_f0(evaluator):
+    """The test buffer's input at rfout at 6.5 GHz and the typical corner, as the two-port takes it."""
+    table = evaluator.buffers[evaluator.typical.corner]
+    index = int(np.argmin(abs(table["freq"] - twoport.F0)))
+    omega = 2 * np.pi * table["freq"][index]
+    return {state: {"c_ff": _round(table[f"y_{state}"][index].imag / omega * 1e15),
+                    "g_us": _round(table[f"y_{state}"][index].real * 1e6)} for state in twoport.STATES}
+
+
 def record(evaluator, best, value, history, evaluations, seed, population, iterations):
     result = evaluator.evaluate(best[None])
     first = lambda key: float(np.ravel(result[key])[0])
@@ -52,8 +61,7 @@ def record(evaluator, best, value, history, evaluations, seed, population, itera
                                      "drain": _round(twoport.C_WIRE_DRAIN * 1e15),
                                      "rfout": _round(twoport.C_WIRE_OUT * 1e15)},
                        "wiring_ohm": {name: _round(value) for name, value in twoport.R_WIRE.items()},
-                       "buffer_estimate": {state: {"c_ff": c * 1e15, "g_us": g * 1e6}
-                                           for state, (c, g) in twoport.BUFFER.items()}},
+                       "buffer_at_f0": buffer_at_f0(evaluator)},
         "sizes": {"w1_um": _round(w1 * 1e6), "w2_um": _round(w2 * 1e6), "lg_nh": _round(lg * 1e9),
                   "ls_nh": _round(ls * 1e9), "ld_nh": _round(ld * 1e9), "r2_kohm": _round(r2 / 1e3),
                   "cin_ff": _round(first("cin") * 1e15), "cout_ff": _round(first("cout") * 1e15)},

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from lna import floorplan, rfnet
@@ -32,16 +34,13 @@ CMIM_SERIES_OHM = 0.055  # series resistor of the kit's cap_cmim
 BAND = (6.25e9, 6.75e9)
 STABILITY_SPAN = (0.1e9, 20e9)
 
-# Input of the test buffer at rfout from an AC run of lna_buf alone at typ, its input driven by an
-# ideal source (no committed bench): 11.5 fF and -13 uS when it is off (receive mode), 9.7 fF and
-# +110 uS when it runs (test mode).
-BUFFER = {"receive": (11.5e-15, -1.3e-5), "test": (9.7e-15, 1.1e-4)}
-STATES = tuple(BUFFER)
+# States of the test buffer, whose input loads rfout: off in receive mode, running in test mode
+STATES = ("receive", "test")
 
 # LIMITS ENTERED AS PENALTIES
 S11_MAX_DB = -12.0
 S11_HOT_MAX_DB = -10.0
-S21_HOT_MIN_DB = 14.0
+S21_HOT_MIN_DB = 14.5  # 14.0 dB on the bench; the two-port reads S21 0.3 to 0.45 dB above the rf bench
 S22_MAX_DB = -10.0
 S12_MAX_DB = -30.0
 K_MIN = 1.2
@@ -93,7 +92,7 @@ FORMS = {"schematic": ("m1", "m2"), "fingers": ("m1f", "m2f")}
 class Corner:
     """One corner's tables with the core biased at a current."""
 
-    def __init__(self, tables, indices):
+    def __init__(self, tables, indices, buffer):
         self.tables = tables
         self.indices = np.asarray(indices)
         self.freq = tables.freq[self.indices]
@@ -102,7 +101,7 @@ class Corner:
         self.y = {group: tables[f"{group}_y"][:, :, self.indices] for group in groups}
         omega = 2 * np.pi * self.freq
         self.pin = tables["pin_y"][self.indices] + 1j * omega * C_PAD
-        self.buffer = {state: 1j * omega * c + g * (self.freq / F0) ** 2 for state, (c, g) in BUFFER.items()}
+        self.buffer = {state: buffer[f"y_{state}"][self.indices] for state in STATES}
 
     def bias(self, w1, w2, current, form="schematic"):
         tables = self.tables
@@ -278,6 +277,18 @@ def noise(corner, bias, x, cout, buffer="receive", cmim_scale=1.0, r2_scale=1.0)
     return factor, shares
 
 
+def buffer_table(folder, corner, tables):
+    """Input admittance of the test buffer at the tap in both states, from python3 -m lna.buffer."""
+    path = Path(folder) / f"{corner}_buffer.npz"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: buffer table missing; build it with python3 -m lna.buffer")
+    with np.load(path) as data:
+        table = {key: data[key] for key in data.files}
+    if not np.allclose(table["freq"], tables.freq, rtol=1e-9) or table["temp_c"] != tables.temp_c:
+        raise ValueError(f"{path}: frequency grid or temperature differs from the gm/ID table of {corner}")
+    return table
+
+
 class Evaluator:
     """Candidates (rows of W1, W2, Lg, Ls, Ld, R2 in SI units) as two-ports from the gm/ID tables."""
 
@@ -289,9 +300,11 @@ class Evaluator:
         band = np.nonzero((freq >= BAND[0] - 1) & (freq <= BAND[1] + 1))[0]
         span = np.nonzero((freq >= STABILITY_SPAN[0] - 1) & (freq <= STABILITY_SPAN[1] + 1))[0]
         self.span = np.union1d(span[::stride], np.r_[span[-1], band])
-        self.typ_corner = Corner(self.typical, band)
-        self.fast_corner = Corner(self.fast, self.span)
-        self.hot_corner = Corner(self.hot, band)
+        self.buffers = {tables.corner: buffer_table(folder, tables.corner, tables)
+                        for tables in (self.typical, self.fast, self.hot)}
+        self.typ_corner = Corner(self.typical, band, self.buffers[typical])
+        self.fast_corner = Corner(self.fast, self.span, self.buffers[stability])
+        self.hot_corner = Corner(self.hot, band, self.buffers[hot])
         self.typ_every = None
         self.cmim_fast = float(self.fast["cmim_density"] / self.typical["cmim_density"])
         self.r2_fast = float(self.fast["rppd_ohm"] / self.typical["rppd_ohm"])
@@ -308,7 +321,7 @@ class Evaluator:
         typ = self.typ_corner
         if full:
             if self.typ_every is None:
-                self.typ_every = Corner(self.typical, np.arange(len(self.typical.freq)))
+                self.typ_every = Corner(self.typical, np.arange(len(self.typical.freq)), self.buffers[self.typical.corner])
             typ = self.typ_every
         current = np.full(len(x), CORE_CURRENT)
         bias = typ.bias(w1, w2, current=current)
@@ -321,7 +334,7 @@ class Evaluator:
         omega = 2 * np.pi * typ.freq
         at_f0 = int(np.argmin(abs(typ.freq - F0)))
         in_band = (typ.freq >= BAND[0] - 1) & (typ.freq <= BAND[1] + 1)
-        for state in BUFFER:
+        for state in STATES:
             s = sparameters(admittance(bias, x, omega, state, cout))
             result[f"s_{state}"] = s
             db = rfnet.db(s)
@@ -356,7 +369,7 @@ class Evaluator:
         fast_bias = fast.bias(w1, w2, current=current * self.current_fast)
         omega = 2 * np.pi * fast.freq
         k_min, delta_max = np.full(len(x), np.inf), np.zeros(len(x))
-        for state in BUFFER:
+        for state in STATES:
             s = sparameters(admittance(fast_bias, x, omega, state, cout, self.cmim_fast, self.r2_fast))
             k, delta = rfnet.rollett(s)
             k_min = np.minimum(k_min, k.min(axis=1))
@@ -369,7 +382,7 @@ class Evaluator:
 
 def cost_of(result):
     penalty = np.zeros(len(result["nf"]))
-    for state in BUFFER:
+    for state in STATES:
         penalty += PENALTY_PER_DB * np.maximum(0, result[f"s11_{state}"] - S11_MAX_DB)
         penalty += PENALTY_PER_DB * np.maximum(0, result[f"s22_{state}"] - S22_MAX_DB)
         penalty += PENALTY_PER_DB * np.maximum(0, result[f"s12_{state}"] - S12_MAX_DB)

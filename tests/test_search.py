@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 import skrf
 
-from lna import firefly, floorplan, gmid, rfnet, search, twoport
+from lna import buffer, firefly, floorplan, gmid, rfnet, search, twoport
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "gmid"
@@ -14,11 +14,13 @@ BUILT = ROOT / "build" / "gmid"
 
 @pytest.fixture(scope="module")
 def tables(tmp_path_factory):
-    """The gm/ID tables that make builds, or a fresh typ and fast_cold pair where they are missing."""
-    if all((BUILT / f"{corner}.npz").is_file() for corner in gmid.corners()):
+    """The gm/ID and buffer tables that make builds, or fresh ones at the search's three corners."""
+    if all((BUILT / f"{corner}{kind}.npz").is_file() for corner in gmid.corners() for kind in ("", "_buffer")):
         return BUILT
     folder = tmp_path_factory.mktemp("gmid")
-    gmid.main(["--out", str(folder), "--corner", "typ", "--corner", "fast_cold", "--corner", "slow_hot"])
+    chosen = ["--out", str(folder), "--corner", "typ", "--corner", "fast_cold", "--corner", "slow_hot"]
+    gmid.main(chosen)
+    buffer.main(chosen)
     return folder
 
 
@@ -140,7 +142,7 @@ def test_k_penalty_uses_fast_cold(evaluator):
     assert evaluator.fast.temp_c == -40
     result = {"nf": np.array([2.0, 2.0]), "k_min": np.array([1.0, 1.3]), "delta_max": np.array([0.5, 0.5]),
               "residual": np.zeros(2)}
-    for state in twoport.BUFFER:
+    for state in twoport.STATES:
         for name in ("s11", "s22"):
             result[f"{name}_{state}"] = np.array([-20.0, -20.0])
         result[f"s12_{state}"] = np.array([-40.0, -40.0])
@@ -153,7 +155,7 @@ def test_finger_form_and_slow_hot_enter_the_cost():
     base = {"nf": np.full(4, 2.0), "k_min": np.full(4, 2.0), "delta_max": np.full(4, 0.5), "residual": np.zeros(4),
             "s11_fingers": np.full(4, -20.0), "s11_hot": np.full(4, -20.0), "s21_hot": np.full(4, 15.0),
             "outside_hot": np.zeros(4, bool)}
-    for state in twoport.BUFFER:
+    for state in twoport.STATES:
         base.update({f"s11_{state}": np.full(4, -20.0), f"s22_{state}": np.full(4, -20.0),
                      f"s12_{state}": np.full(4, -40.0)})
     base["s11_fingers"][1] = twoport.S11_MAX_DB + 2
@@ -165,12 +167,14 @@ def test_finger_form_and_slow_hot_enter_the_cost():
 
 # LOSS OF LG AGAINST THE TWO-PORT
 def test_lg_loss_share(evaluator, monkeypatch):
-    # The pin loads rfin ahead of Lg, so the closed form holds with it taken out
+    # The pin and its wire load rfin ahead of Lg, so the closed form holds with them taken out. The
+    # input wire's metal is in series with Lg and counts with it.
     monkeypatch.setattr(evaluator.typ_corner, "pin", np.zeros_like(evaluator.typ_corner.pin))
+    monkeypatch.setattr(twoport, "C_WIRE_RFIN", 0.0)
     lg = 2.3e-9
     x = np.array([[130e-6, 100e-6, lg, 0.35e-9, 2.5e-9, 10e3]])
     share = evaluator.evaluate(x)["shares"]["lg"][0]
-    expected = 2 * np.pi * twoport.F0 * lg / (twoport.Q_INDUCTOR * twoport.Z0)
+    expected = (2 * np.pi * twoport.F0 * lg / twoport.Q_INDUCTOR + twoport.R_WIRE["lg"]) / twoport.Z0
     temp_k = evaluator.typical.temp_c + 273.15
     assert share == pytest.approx(expected * temp_k / 290, rel=1e-3)
 
