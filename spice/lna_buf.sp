@@ -16,5 +16,5 @@ xrb vdd gate vss rhigh w=0.5u l=9u  $ 27 kohm, 5 ns; 100 kohm left the gate 1 mV
 
 * FOLLOWER
 xfollow vdd gate out vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1  $ gain 0.62 at slow_hot into the detector's 150 fF
-xtail out vbn src vss sg13_lv_nmos w=48u l=1u ng=24  $ 24 vbn units, 335 uA at slow_hot, 462 uA at fast_cold
+xtail out vbn src vss sg13_lv_nmos w=44u l=1u ng=22  $ 22 vbn units; 24 drew 510 uA in one sample at ff, 85 C, 1.32 V
 .ends lna_buf
