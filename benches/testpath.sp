@@ -51,8 +51,8 @@ echo "offset_mv = $&offset_mv"
 
 * RISE
 * Each level is averaged over its last 20 periods. At slow_cold the -40 dBm reading, taken 89 ns
-* after the switch closes on the precharged pad, is within 0.03 mV of its final value, and the
-* -30 dBm reading, 65 ns after the step, within 0.1 mV.
+* after the switch closes on the precharged pad, is 0.11 mV above its final value, and the -30 dBm
+* reading, 65 ns after the step, 0.08 mV below it, so the rise reads 0.19 mV low.
 tran 10p 155n 0 10p
 meas tran pad40 avg v(atp) from=86.9231n to=90n
 meas tran pad30 avg v(atp) from=151.9231n to=155n

@@ -15,6 +15,6 @@ xcc in gate cap_cmim w=10u l=10u  $ 150 fF, passes 0.94 into the bootstrapped ga
 xrb vdd gate vss rhigh w=0.5u l=9u  $ 27 kohm, 5 ns; 100 kohm left the gate 1 mV off 100 ns after power-up
 
 * FOLLOWER
-xfollow vdd gate out vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1  $ gain 0.62 at slow_hot into the detector's 150 fF
-xtail out vbn src vss sg13_lv_nmos w=44u l=1u ng=22  $ 22 vbn units; 24 drew 510 uA in one sample at ff, 85 C, 1.32 V
+xfollow vdd gate out vss sg13_lv_nmos w=16u l=0.13u ng=4 rfmode=1  $ gain 0.61 at slow_hot into the detector's 150 fF
+xtail out vbn src vss sg13_lv_nmos w=44u l=1u ng=22  $ 22 vbn units, 313 uA at slow_hot, up to 476 uA at ff, 85 C, 1.32 V; 24 drew 510 uA there
 .ends lna_buf

@@ -22,7 +22,7 @@ xbias gbias gbias vss vss sg13_lv_nmos w=20u l=0.25u ng=2  $ one detector unit, 
 * swing through a coupling capacitor alone. At -30 dBm at fast_cold it is 32 mV peak, and the rise from
 * -35 to -30 dBm is still 10 ** 0.5 times the rise from -40 to -35 dBm within 3 %.
 xcin in gdet cap_cmim w=10u l=10u  $ 150 fF, passes 0.80 to 0.85 into the gate
-xrgdet gbias gdet vss rhigh w=0.5u l=3.3u  $ 10 kohm, 2 ns; 25 kohm held the output 0.4 mV off 150 ns after power-up at slow_cold
+xrgdet gbias gdet vss rhigh w=0.5u l=3.3u  $ 10 kohm, 2 ns; 25 kohm held the output 0.2 mV off 150 ns after power-up at slow_cold
 xdet ddet gdet vss vss sg13_lv_nmos w=20u l=0.25u ng=2  $ 20 uA near weak inversion, the most curvature per current
 xcrep grep vss cap_cmim w=10u l=10u  $ same as cin, so both gates settle alike
 xrgrep gbias grep vss rhigh w=0.5u l=3.3u

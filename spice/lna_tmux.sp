@@ -5,7 +5,8 @@ xinvp selb sel vdd vdd sg13_lv_pmos w=1u l=0.13u
 xinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * T-SWITCH
-* The detector output stays between 0.2 and 0.35 V, so the NMOS halves carry the signal. The pad
+* The detector output stays between 0.22 and 0.41 V, and below 0.33 V at ss and -40 C, where the
+* switch stays under 2 kohm up to 0.38 V. So the NMOS halves carry the signal. The pad
 * half is kept small because it alone leaks into the pad when isolated: an off NMOS at l = 0.13 um
 * leaks 2.4 nA per um at ff and 85 C, and more at longer l.
 xn1 in sel mid vss sg13_lv_nmos w=20u l=0.13u ng=2  $ 0.2 kohm, sized freely since it never sees the pad
