@@ -4,14 +4,14 @@
 
 * LUMPED INDUCTORS, Q = 10 AT 6.5 GHZ
 Lg rfin lg_mid {lg_h}
-Rlg lg_mid in {6.283185307*f0*lg_h/q_ind}
-Ls src ls_mid {ls_h}
+Rlg lg_mid lg_end {6.283185307*f0*lg_h/q_ind}
+Ls ls_end ls_mid {ls_h}
 Rls ls_mid vss {6.283185307*f0*ls_h/q_ind}
 Ld vdd ld_mid {ld_h}
-Rld ld_mid drain {6.283185307*f0*ld_h/q_ind}
+Rld ld_mid ld_end {6.283185307*f0*ld_h/q_ind}
 
 * RECEIVE PATH
-xcore core_in gate_bias core_src core_drain rfout vcas vss lna_core
+xcore in gate_bias src drain rfout vcas vss lna_core
 xbias pd_core gate_bias vcas vbn vdd vss lna_bias
 
 * TEST PATH
@@ -24,15 +24,15 @@ xtmux det_out atp sel_pad vdd vss lna_tmux
 * extraction figures. The input, source and drain wires are pi sections around a plain R standing for
 * the metal and vias, as a wire is modelled in the field; rppd is a poly resistor and no wire.
 Cw_rfin rfin vss 3.81f
-Cw_in_lg in vss 1.42f
-Rw_in in core_in 0.102
-Cw_in_core core_in vss 1.42f
-Cw_src_core core_src vss 1.42f
-Rw_src core_src src 0.239
-Cw_src_ls src vss 1.42f
-Cw_drain_core core_drain vss 1.42f
-Rw_drain core_drain drain 0.239
-Cw_drain_ld drain vss 1.42f
+Cw_in_lg lg_end vss 1.42f
+Rw_in lg_end in 0.102
+Cw_in_core in vss 1.42f
+Cw_src_core src vss 1.42f
+Rw_src src ls_end 0.239
+Cw_src_ls ls_end vss 1.42f
+Cw_drain_core drain vss 1.42f
+Rw_drain drain ld_end 0.239
+Cw_drain_ld ld_end vss 1.42f
 Cw_rfout rfout vss 10.8f
 Cw_tap rfout vss 0.62f
 Cw_gate_bias gate_bias vss 1.25f
