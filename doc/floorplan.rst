@@ -373,6 +373,9 @@ wire adds 0.10 ohm and the source wire 0.24 ohm in the degeneration loop, so
 the wiring between blocks costs a few hundredths of a dB. The gate wiring
 inside the core matters more (below).
 
+In lna_rf the wire ends on the inductor side are the nodes lg_end, ls_end and
+ld_end, so the core keeps its port nodes in, src and drain.
+
 Gate wiring of a finger group
 -----------------------------
 
@@ -401,5 +404,10 @@ number of groups.
      - 12.00
      - 0.52
 
-The twenty M1 branches in parallel put 0.79 ohm in series with the gate, about
-0.08 dB of noise figure, and the via stack is most of it.
+The twenty M1 branches in parallel put 0.79 ohm in series with the gate, and
+the via stack is most of it. In the rf bench on the finger-split copy of the
+schematic (`signoff sim signoff/lna.toml rf --corner typ -D
+core=spice/lna_core_fingers.sp`, and the same at slow_hot), the M1 gate wiring
+carries 1.06 % of the output noise at typ and 1.02 % at slow_hot, near 0.05 dB
+of noise figure, and M2's carries 0.07 %. The wires between blocks carry 0.44 %
+in the same runs and 0.40 % with the schematic's core.
