@@ -7,7 +7,7 @@
 .param tck=26.0417n tedge=100p
 .param f_tone=6.5e9 p_tone_dbm=-40
 .param v_tone={2*sqrt(2*50*1e-3*pwr(10,p_tone_dbm/10))}
-.param t_test=600n t_step=1400n
+.param t_test=600n t_tone=650n t_step=1400n
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -28,9 +28,11 @@ xtm test_mode tm_src vdrv 0 sg13g2_buf_1
 .option method=trap reltol=1e-3
 
 * RF PORTS AND PAD
-* The tone is at -40 dBm from the test request and steps to -30 dBm on a zero crossing at t_step,
-* after the pad has been read at test_ready and has settled at -40 dBm, as a tester would do it.
-Vrf40 rf_low 0 sin(0 {v_tone} {f_tone} {t_test} 0 0)
+* The tone is at -40 dBm from just before pd_test falls (62 ns after the test request) and steps to
+* -30 dBm on a zero crossing at t_step, after the pad has been read at test_ready and has settled at
+* -40 dBm, as a tester would do it. Every nanosecond of tone costs about 1.4 s of CPU with the
+* finger-split core, so the tone starts no earlier than the buffer needs it.
+Vrf40 rf_low 0 sin(0 {v_tone} {f_tone} {t_tone} 0 0)
 Vrf30 rf_src rf_low sin(0 {v_tone*(sqrt(10)-1)} {f_tone} {t_step} 0 0)
 Rsrc rf_src rfin 50
 Cmixer rfout 0 150f
@@ -44,7 +46,7 @@ xdut rfin rfout atp clk rst_n pd test_mode test_ready vdd 0 lna_top
 
 .control
 save v(vdd) v(atp) v(test_ready) v(xdut.pd_test)
-tran 1n 1550n
+tran 1n 1490n
 let half = v(vdd)[0] / 2
 
 * CHECKS
@@ -54,12 +56,18 @@ if t_ready < t_test_on or t_ready > 1350n
   echo "top_test: test_ready did not rise before the pad was read"
   quit 1
 end
+if t_test_on < 650n
+  echo "top_test: pd_test fell before the tone started"
+  quit 1
+end
 
 * PAD READINGS
-* The settled -40 dBm level is the mean 93 to 108 ns after test_ready, before the tone steps up.
+* The settled -40 dBm level is the mean 93 to 108 ns after test_ready, before the tone steps up. The
+* -30 dBm level is read 70 to 90 ns after the step, where the pad at slow_cold sits within 0.05 mV
+* of where it is 150 ns after it (schematic, pad written out from this bench).
 meas tran pad_at_ready find v(atp) at=$&t_ready
 meas tran pad_low avg v(atp) from=1380n to=1395n
-meas tran pad_high avg v(atp) from=1530n to=1550n
+meas tran pad_high avg v(atp) from=1470n to=1490n
 
 * FIGURES
 let pad_rise_mv = (pad_high - pad_at_ready) * 1e3
