@@ -13,7 +13,8 @@ MODES = {"rx": dict(pd_core=0, pd_test=1, sel_pad=0), "test": dict(pd_core=0, pd
 
 # Output-noise groups by instance name in lna_rf and lna_core
 GROUPS = {"lg": (".rlg",), "ls": (".rls",), "ld": (".rld",), "m1": (".xcore.xm1",), "m2": (".xcore.xm2",),
-          "r2": (".xcore.xr2",), "bias": (".xbias.",), "source": ("rport1",)}
+          "r2": (".xcore.xr2",), "bias": (".xbias.",), "wires": (".rw_",), "gate_wiring": (".xcore.rg_",),
+          "pin": (".xesd_",), "source": ("rport1",)}
 
 
 def check_mode(folder, mode):

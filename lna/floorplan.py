@@ -108,7 +108,7 @@ def spiral_outer_um(inductance_h, turns, width_um=SPIRAL_WIDTH_UM, spacing_um=SP
     return high
 
 
-SPIRALS = {"Lg": (2.363e-9, 2.5), "Ls": (0.2617e-9, 1.5), "Ld": (3.036e-9, 2.5)}  # henry, turns
+SPIRALS = {"Lg": (2.417e-9, 2.5), "Ls": (0.2586e-9, 1.5), "Ld": (2.844e-9, 2.5)}  # henry, turns
 
 
 # DEVICE FOOTPRINTS FROM THE SCHEMATICS

@@ -310,10 +310,10 @@ class Evaluator:
         self.r2_fast = float(self.fast["rppd_ohm"] / self.typical["rppd_ohm"])
         self.cmim_hot = float(self.hot["cmim_density"] / self.typical["cmim_density"])
         self.r2_hot = float(self.hot["rppd_ohm"] / self.typical["rppd_ohm"])
-        # M3 copies the M1 unit that this search sizes, so the ratios are rounded to 0.1 % to keep
-        # the sizes from moving the tables that made them
-        self.current_fast = round(float(self.fast["core_current"] / self.typical["core_current"]), 3)
-        self.current_hot = round(float(self.hot["core_current"] / self.typical["core_current"]), 3)
+        # M3 and m2r copy the M1 and M2 units that this search sizes, so the ratios are rounded to 1 %
+        # to keep the sizes from moving the tables that made them
+        self.current_fast = round(float(self.fast["core_current"] / self.typical["core_current"]), 2)
+        self.current_hot = round(float(self.hot["core_current"] / self.typical["core_current"]), 2)
 
     def evaluate(self, x, full=False, cout=None):
         x = np.atleast_2d(np.asarray(x, float))

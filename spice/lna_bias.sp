@@ -39,9 +39,9 @@ xmp3_6 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
 xmp3_7 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
 xmp3_8 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
 xmp3_9 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
-xm2r d2r vcas m3d vss sg13_lv_nmos w=8.6u l=0.13u ng=5 rfmode=1  $ M2 unit
-xm3_1 m3d gate_bias vss vss sg13_lv_nmos w=7.28u l=0.13u ng=4 rfmode=1  $ M1 unit
-xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=7.28u l=0.13u ng=4 rfmode=1  $ M1 unit
+xm2r d2r vcas m3d vss sg13_lv_nmos w=9.75u l=0.13u ng=5 rfmode=1  $ M2 unit
+xm3_1 m3d gate_bias vss vss sg13_lv_nmos w=7.24u l=0.13u ng=4 rfmode=1  $ M1 unit
+xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=7.24u l=0.13u ng=4 rfmode=1  $ M1 unit
 
 * LEVEL SHIFT
 * m2r's drain must sit 0.3 to 0.36 V above m3d, more than gate_bias does at fast corners, so the

@@ -1,6 +1,6 @@
 * lna_rf: analog assembly of the LNA with lumped inductors and the floorplan's wire loads
 .subckt lna_rf rfin rfout atp pd_core pd_test sel_pad vdd vss
-.param lg_h=2.363n ls_h=0.2617n ld_h=3.036n q_ind=10 f0=6.5e9  $ Lg, Ls and Ld from sizing/lna_sizes.json
+.param lg_h=2.417n ls_h=0.2586n ld_h=2.844n q_ind=10 f0=6.5e9  $ Lg, Ls and Ld from sizing/lna_sizes.json
 
 * RF PIN
 * The kit's bondpad model is empty, so the pad is typed in. An 80 um pad on TopMetal2 and TopMetal1

@@ -258,7 +258,7 @@ def test_tables_and_bench_share_rfmode(tables):
         assert devices and all(kind["rfmode"] == 1 and kind["l_um"] == 0.13 for kind in devices)
         assert twoport.Tables(tables, "typ").info(group)["rfmode"] == 1
     assert re.search(r"(?m)^\.include \$ROOT/spice/lna_rf\.sp", (ROOT / "benches" / "rf.sp").read_text())
-    assert re.search(r"(?im)^x\w+ +core_in +gate_bias +core_src +core_drain +rfout +vcas +vss +lna_core",
+    assert re.search(r"(?im)^x\w+ +in +gate_bias +src +drain +rfout +vcas +vss +lna_core",
                      (ROOT / "spice" / "lna_rf.sp").read_text())
     devices = re.findall(r"(?im)^x\S+ .*\bsg13_lv_nmos\b.*$", (ROOT / "spice" / "lna_core.sp").read_text())
     rf_devices = [line for line in devices if re.search(r"\bl=0\.13u", line)]
