@@ -1,4 +1,5 @@
 PYTHON    ?= python3
+JOBS      ?= 2
 STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CTRL      := build/ctrl
 GMID      := build/gmid
@@ -65,8 +66,8 @@ check: test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES, outside CI, rewrites doc/crossings_table.rst
-crossings: build
-	$(PYTHON) scripts/crossings.py
+crossings: build fingers
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build
