@@ -10,7 +10,8 @@ as a corner of ``signoff/crossings.toml``, which CI runs at the specification's 
 Runs
 ----
 
-The rf bench is run over the whole grid of 24 corners:
+The rf bench is run over the whole grid of 24 corners, once on the schematic and once with
+lna_core replaced by its finger-split copy, the form that extraction will give:
 
 - process tt, ss and ff
 - temperature -40 and 85 C
@@ -24,14 +25,14 @@ is also run at typ with 8 samples on a copy of lna_core whose Cout has 70 % of i
 (side scaled by the square root of 0.7). A part with a bad output match must read low on the
 pad, so the least rise of that copy must fall below the design's.
 
-Every figure is from the schematic with estimated wire loads. The runs are made by::
+Every figure is from the schematic with the floorplan's wire loads. The runs are made by::
 
     make crossings
 
 which calls ``scripts/crossings.py``. The script writes ``build/crossings/crossings.toml`` from
 ``signoff/lna.toml`` (the same library, cells, SPICE options and benches, with the crossings as
 corners and the rows of the specification), checks it with ``signoff validate``, and runs every
-bench through ``signoff sim`` on two cores. It prints the worst of each figure and rewrites the
+bench through ``signoff sim`` on two cores (``make crossings JOBS=7`` gives it more). It prints the worst of each figure and rewrites the
 table below. A run that fails or gives no figure is marked ``fail`` in the table, and the script
 then exits non-zero.
 

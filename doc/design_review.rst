@@ -87,9 +87,10 @@ test or run that covers a finding exists in the project yet.
      - high
      - Settling is measured against a forced-start run at the same corner, and
        a reference that never starts prints 1e6 ns.
-     - startup bench; the planted fault that removes the start-up device is
-       not built yet.
-     - partly
+     - startup bench; the planted fault tests/faults/no_startup.patch removes
+       the start-up device and is caught by startup_pd, where pd_settle_ns
+       reads 1e6.
+     - yes
    * - L5
      - The kit's bondpad subcircuit is empty in ngspice, so the benches see no
        pad capacitance.
@@ -175,3 +176,140 @@ A second reading of the plan raised two more cases.
      - The sequence test stops counting after 4 edges and requires everything
        off (tests/test_ctrl.py). The self-checking ctrl bench is not built yet.
      - yes
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The landed schematic was read and run at the four locked corners and at
+crossings of the specification's ranges, and the revised plan was read against
+it. The cases below held, and each led to a change in the circuit, the benches
+or the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - C1
+     - The match had no room for the RF pin. 100 fF at rfin gave S11 of
+       -7.5 dB at ss, -40 C, 1.08 V with bcs passives.
+     - high
+     - lna_rf carries the pin at rfin ahead of Lg: the kit's diodevdd_2kv and
+       diodevss_2kv and 48.1 fF of pad computed from the kit's layer stack.
+       The characteriser runs the diodes at every corner, the two-port carries
+       the pin, and the search re-centred the match on it.
+     - rf at the locked corners and over the crossings grid with the pin;
+       tests/test_search.py checks the diodes' capacitance against their model
+       cards and the pad in lna_rf against the two-port; the agreement test
+       holds the search to the rf bench.
+     - yes
+   * - C2
+     - S21's margin rested on a 15 fF drain wire guess. 30 fF more cost
+       0.9 dB at slow_hot.
+     - high
+     - doc/floorplan.rst places the blocks and gives every net between them
+       its length, width, layer, capacitance and series resistance from the
+       kit's figures. lna_rf and the two-port take them from lna/floorplan.py,
+       and the search floors S21 at slow_hot.
+     - tests/test_floorplan.py holds lna_rf to the floorplan. Extracted rf at
+       every corner waits on the layout.
+     - partly
+   * - C3
+     - Extracted fingers each carry their own gate resistance in parallel, so
+       the extracted NF reads better than the drawn circuit.
+     - medium
+     - The finger-split copy of lna_core carries the gate contacts, strap and
+       bus of each finger group from the floorplan. The drawn gate and wiring
+       resistance is to be computed from the layout and added in lna_rf for
+       the extracted runs.
+     - rf on the finger-split copy prints rg_share and gate_wiring_share. The
+       extracted rows wait on the layout.
+     - partly
+   * - C4
+     - At 1.08 V the reference cascode xmxb left saturation at slow_hot, and
+       xm2r was in triode at typ, so m3d did not follow M1's drain.
+     - medium
+     - Narrower cascodes and a wider PMOS mirror unit keep xmxb saturated. m2r
+       drives a node of its own, closed to gate_bias through a level shift, so
+       it stays saturated at 1.08 V at every corner.
+     - startup prints core_ma at every corner; core_ma at 1.08, 1.20 and
+       1.32 V at slow_cold and at ff, 85 C is recorded in doc/failures.rst.
+       m2r is still in triode at 1.32 V at ff, 85 C and at fast_cold.
+     - partly
+   * - C5
+     - The detector's output mirror sat 6 mV from triode at ff, 85 C, 1.08 V,
+       where a negative-offset sample pushed it over.
+     - medium
+     - The output mirror runs at W/L 8 with l = 1 um, which leaves it 38 mV
+       of headroom there in the worst sample.
+     - testpath with 8 samples at ff, 85 C, 1.08 V in the crossings run.
+     - yes
+   * - C6
+     - The startup bench forced the reference on with an ideal current into
+       xbias.nb.
+     - low
+     - A kit NMOS driven through a kit buffer pulls nb down for 100 ns.
+     - startup bench.
+     - yes
+   * - C7
+     - The analytical noise factor leaves out the Q = 10 loss of Lg, the gate
+       resistance and Cgd through the Miller effect, and ranks the fixed
+       sample with Spearman 0.14.
+     - low
+     - Extend the closed form with the series losses and the Miller-corrected
+       fT.
+     - The ranking test stays a listed miss until then.
+     - no
+   * - C8
+     - The test path tapped the drain, so a part with a bad output match read
+       good on the pad.
+     - high
+     - lna_buf taps rfout after Cout, AC-coupled, and the detector works in
+       its square-law region without a divider. The two-port carries the
+       buffer's input at rfout from a characterisation run at every corner.
+     - testpath at every corner with 8 samples; the crossings run has a copy
+       of lna_core with Cout 30 % small, whose pad rise must fall.
+     - yes
+   * - C9
+     - Extraction gives one device per finger with pre_layout = 0, which has
+       less gate capacitance, and S11 failed at slow_hot on that form.
+     - high
+     - scripts/finger_split.py types out spice/lna_core_fingers.sp in that
+       form with the floorplan's gate wiring. The characteriser holds the
+       finger form too, and the search centres S11 on both forms.
+     - rf on both forms at the locked corners and over the crossings grid;
+       the agreement test holds the search's finger-form S21 and S11 to the rf
+       bench on the copy. The rerun on the extracted core waits on the layout.
+     - partly
+   * - C10
+     - The worst S11 of the grid sat at ss, 85 C, 1.08 V with bcs passives,
+       which no locked corner covers.
+     - medium
+     - make crossings runs rf over the 24 combinations on both forms, and
+       startup and testpath at the named crossings. signoff/crossings.toml
+       keeps ss, 85 C, 1.08 V, bcs as a corner with rows on rf and startup at
+       the specification's limits.
+     - signoff run on signoff/crossings.toml in CI; doc/crossings.rst.
+     - yes
+   * - C11
+     - Extracted fingers make the benches about three times slower, and
+       top_test would pass its 30-minute run limit.
+     - high
+     - Every bench was timed at slow_cold on the finger-split core. top_test
+       now starts its tone just before pd_test falls and reads the -30 dBm
+       level earlier, and the minutes follow the finger-split times.
+     - README bench table; .ci/run prints each stage's wall time.
+     - yes
+   * - C12
+     - The planned model fault (the buffer tap) moves S21 by under 0.3 dB,
+       below model_s21's 0.5 dB.
+     - medium
+     - Choose an assembly-level slip that moves S21 by at least 1 dB at every
+       corner.
+     - Waits on the model and its bench.
+     - no

@@ -36,6 +36,57 @@ Core and bias
   ideal supply-independent reference would still give +13.3 / -12.2 %. Every
   specification row on the rf bench is met with this spread, and the item stays
   in signoff/pending.
+- **Cascode stack at 1.08 V.** The PMOS mirror's vsg of about 0.6 V and the
+  40 um cascodes in weak inversion left xmxb in triode at slow_hot (Vds 81 mV
+  against Vdsat 144 mV). 4 um cascodes and a 7 um / 1.25 um mirror unit
+  (vsg near 0.5 V) give xmxb 107 to 208 mV over its Vdsat at 1.08 V at every
+  corner, read from the operating point of lna_rf.
+- **M2 replica in triode.** With its drain on gate_bias, m2r saw only 0.15 V
+  at ff, 85 C, 1.08 V, below the Vdsat of an M2 unit. m2r now drives d2r,
+  which a 27 kohm rppd and a quarter vbn unit shift down to gate_bias. It
+  keeps 66 mV or more over Vdsat at 1.08 V at every corner, but is still in
+  triode at 1.32 V at ff, 85 C and at fast_cold, where m3d sits 36 to 65 mV
+  below M1's drain.
+- **Supply dependence, open.** The core current still rises 8.9 % at
+  slow_cold (3.458, 3.631 and 3.765 mA at 1.08, 1.20 and 1.32 V) and 7.5 %
+  at ff, 85 C (4.702, 4.881 and 5.055 mA), from the channel-length modulation
+  of the PMOS mirror (startup bench with --at vdd).
+- **Start-up with the wider mirror.** An 8 um / 1.5 um unit took 327 ns to
+  start at slow_hot because of the gate area on nb. The 7 um / 1.25 um unit
+  takes 248 ns there, and 303 to 311 ns at slow_cold at 1.20 and 1.32 V,
+  over the 300 ns target and well inside the 1 us limit.
+- **Bias current, open.** Outside the core the bias and the powered-down test
+  path draw 0.616 mA at fast_cold, 1.32 V, over the 0.6 mA budget.
+
+RF pin and match
+----------------
+
+- **Pin in the match.** With the pin at rfin (48.1 fF of pad and about 54 fF of
+  ESD junction at typ) the landed sizes gave S11 of -8.6 dB at typ and
+  -8.3 dB at slow_hot. The search was rerun with the pin in the two-port.
+- **Extracted form.** One device per finger with pre_layout = 0 has about
+  30 % less gate-drain capacitance than the schematic card. On the
+  finger-split copy the landed sizes read S11 of -6.9 dB at typ. The
+  characteriser now holds that form, and the search centres S11 on both
+  forms, at -12 dB on the copy and about -16 dB on the schematic at typ.
+- **Detuned output match.** The floorplan's drain wire is 2.8 fF against the
+  15 fF guess, and rfout gained 11 fF of wire and 14 fF of buffer input, so
+  S22 fell from -10.9 to -7.7 dB at typ until the search carried both.
+- **S21 at slow_hot.** A constant-gm model of the bias predicted 14.4 dB at
+  slow_hot where the bench read 13.8 dB, because the core current falls to
+  4.0 mA there. The characteriser now runs lna_bias at every corner and the
+  two-port biases each corner at that current. The search's floor of 14.5 dB
+  at slow_hot carries the two-port's 0.3 to 0.45 dB lead over the rf bench.
+- **Operating point at slow_cold.** For some core sizes and wire nodes the
+  receive-mode operating point of lna_rf at slow_cold failed its gmin, source
+  and transient steps (trouble at rfout and d2r). Taking out the ESD diodes,
+  or the buffer, or raising gmin each let it converge, so the circuit has one
+  solution and the solver was marginal. The benches run with rshunt=1e12.
+- **Flat cost near the optimum.** A 0.03 fF change in the buffer's input moved
+  the search from W2 = 86 um to 95 um at nearly the same cost. The committed
+  sizes are rebuilt from the tables byte for byte. Because M3 and m2r copy the
+  units that the search sizes, the corner current ratios are rounded to 1 %
+  so that the sizes and the tables stay consistent.
 
 Search
 ------
@@ -55,6 +106,20 @@ Search
 Benches
 -------
 
+- **Characteriser memory.** With the finger-form devices the gm/ID run held
+  all 41 bias points' plots in memory, 6 GB a corner, and four corners in
+  parallel were killed by the kernel. Each bias point's plots are now dropped
+  once written (0.5 GB).
+- **Characteriser time.** One kit device per finger made the run five times
+  slower. Fingers with equal diffusions now run as one kit device with m.
+- **Buffer conductance at low frequency.** The typed-in -13 uS of the buffer's
+  input, moved to rfout, made abs(S22) exceed 1 at 0.1 GHz in the two-port.
+  The input admittance now comes from a characterisation run over frequency.
+- **top_test CPU time on the finger-split core.** top_test took 1348 s at
+  slow_cold with the finger-split core. The tone now starts at 650 ns, just
+  before pd_test falls, and the -30 dBm level is read 70 to 90 ns after the
+  step, which brings it to 1160 s. The pad there sits within 0.05 mV of its
+  level 150 ns after the step (slow_cold, pad written out).
 - **Floating test-path nodes.** With empty test-path cells the rf bench stopped
   at the operating point, because buf_out and det_out had no DC path.
 - **Unknown clock level.** An adc_bridge with separate low and high thresholds
@@ -70,6 +135,21 @@ Benches
 
 Test path
 ---------
+
+- **Rise after the move to rfout.** rfout swings about 12 dB less than the
+  drain, and with the divider gone and the old detector the rise at slow_hot
+  was 5.9 mV. The detector now runs at 20 uA behind a 150 fF coupling
+  capacitor into a 2.5 kohm load, and the rise is 9.7 mV or more in every
+  sample at every corner and crossing.
+- **Buffer gain under the larger detector.** The follower's gain fell to 0.587
+  at slow_hot. A 16 um follower and a larger tail bring it to 0.61 or more.
+- **Buffer current.** A 24-unit tail drew 510 uA in one sample at ff, 85 C,
+  1.32 V. It has 22 units.
+- **Settling of the coupled gates.** A 100 kohm gate return in the buffer and
+  25 kohm ones in the detector held the output 0.2 to 0.4 mV off 150 ns
+  after power-up at slow_cold. They are 27 and 10 kohm.
+- **Slow mirror node.** l = 2 um subtraction mirrors at W/L 8 put 2.5 pF on
+  nrep, and the settling passed 150 ns. They use l = 1 um.
 
 - **Drain swing.** The drain swings about 28 to 30 dB above rfin (85 mV peak at
   -40 dBm at typ), not the 15 to 20 dB first assumed, so the square-law detector

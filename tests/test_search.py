@@ -202,8 +202,10 @@ def spearman(first, second):
 
 
 # Listed miss: the two-port, confirmed by transistor-level rf runs at three widths, ranks the sample
-# differently from the formula, which leaves out the loss of Lg, the cascode noise and Cgd.
-@pytest.mark.xfail(reason="listed miss: Spearman 0.14 against 0.8 on the finger-width tables", strict=False)
+# differently from the formula, which leaves out the loss of Lg, the cascode noise and Cgd. The sample
+# was matched without the RF pin, and with the pin in the two-port it reads S11 of -13 to -17 dB.
+@pytest.mark.xfail(reason="listed miss: the sample is no longer matched with the RF pin (S11 -13 to -17 dB), "
+                          "and the ranks agree to Spearman 0.52 against 0.8", strict=False)
 def test_analytical_ranking(evaluator):
     result = evaluator.evaluate(MATCHED)
     f0 = int(np.argmin(abs(result["freq"] - twoport.F0)))
