@@ -156,22 +156,24 @@ def block_area_um2(path):
 
 # PLACEMENT
 # Lower left corner and size in um, origin at the macro's lower left. The spirals keep 30 um of
-# clear space to other metal.
+# clear space to other metal, so each 30 um RF wire spans exactly its gap. Lg's top is held 20 um
+# below the core's top to let the bias strip reach over Lg. The macro's top is the core's top plus
+# the 138 um of the rfout wire, which runs straight up at x = 443.
 PLACEMENT = {
-    "rf_pad": (0, 160, 80, 80),
-    "Lg": (110, 110, 180, 180),
-    "lna_core": (320, 152, 95, 95),
-    "Ls": (330, 47, 75, 75),
-    "Ld": (445, 92, 215, 215),
-    "lna_bias": (320, 257, 55, 60),
-    "lna_buf": (377, 257, 25, 25),
-    "lna_det": (355, 327, 45, 45),
-    "lna_tmux": (335, 327, 15, 15),
-    "lna_ctrl": (245, 320, 55, 50),
-    "rfout": (406, 380, 5, 5),
-    "atp": (340, 380, 5, 5),
+    "rf_pad": (0, 68, 80, 80),
+    "Lg": (110, 0, 215, 215),
+    "lna_core": (355, 140, 95, 95),
+    "Ls": (363, 30, 80, 80),
+    "Ld": (480, 68, 240, 240),
+    "lna_bias": (296, 245, 110, 70),
+    "lna_buf": (408, 245, 30, 30),
+    "lna_det": (383, 320, 55, 50),
+    "lna_tmux": (363, 335, 15, 15),
+    "lna_ctrl": (303, 320, 55, 50),
+    "rfout": (443, 368, 5, 5),
+    "atp": (368, 368, 5, 5),
 }
-MACRO_UM = (660, 385)
+MACRO_UM = (720, 373)
 
 
 # NETS BETWEEN BLOCKS
