@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -61,3 +62,76 @@ def test_gate_wiring_branches_add_up():
     for figures in floorplan.gate_wiring().values():
         assert figures["r_device_ohm"] * figures["groups"] == pytest.approx(figures["r_ohm"])
         assert 0 < figures["r_device_ohm"] < 2
+
+
+# PLACEMENT
+CTRL_NEEDED_UM2 = 2593  # 80 cells and four pin drivers at 60 %, from the kit's standard-cell LEF
+SPIRAL_CLEARANCE_UM = 30.0
+
+
+def box(name):
+    x, y, width, height = floorplan.PLACEMENT[name]
+    return x, y, x + width, y + height
+
+
+def rfout_route():
+    """The rfout wire runs straight up from the core's top to the macro's top edge."""
+    x, _, width, _ = floorplan.PLACEMENT["rfout"]
+    return x, box("lna_core")[3], x + width, floorplan.MACRO_UM[1]
+
+
+def gaps(first, second):
+    return (max(second[0] - first[2], first[0] - second[2], 0),
+            max(second[1] - first[3], first[1] - second[3], 0))
+
+
+def overlap(first, second):
+    return min(first[2], second[2]) > max(first[0], second[0]) and min(first[3], second[3]) > max(first[1], second[1])
+
+
+def test_placed_items_are_at_least_their_needed_size():
+    blocks = [name for name in floorplan.PLACEMENT if name.startswith("lna_")]
+    assert set(blocks) == {"lna_core", "lna_bias", "lna_buf", "lna_det", "lna_tmux", "lna_ctrl"}
+    for name in blocks:
+        if name == "lna_ctrl":
+            needed = CTRL_NEEDED_UM2
+        else:
+            needed = floorplan.block_area_um2(ROOT / "spice" / f"{name}.sp")[1]
+        _, _, width, height = floorplan.PLACEMENT[name]
+        assert width * height >= needed, name
+    for name, (inductance, turns) in floorplan.SPIRALS.items():
+        outer = floorplan.spiral_outer_um(inductance, turns)
+        _, _, width, height = floorplan.PLACEMENT[name]
+        assert min(width, height) >= outer, name
+
+
+def test_placed_items_do_not_overlap_and_stay_inside_the_macro():
+    names = list(floorplan.PLACEMENT)
+    macro = (0, 0) + floorplan.MACRO_UM
+    for index, name in enumerate(names):
+        corners = box(name)
+        assert corners[0] >= macro[0] and corners[1] >= macro[1], name
+        assert corners[2] <= macro[2] and corners[3] <= macro[3], name
+        for other in names[index + 1:]:
+            assert not overlap(corners, box(other)), (name, other)
+    for name in names:
+        if name not in ("lna_core", "rfout"):
+            assert not overlap(rfout_route(), box(name)), name
+
+
+def test_spirals_keep_their_clear_space():
+    items = {name: box(name) for name in floorplan.PLACEMENT}
+    items["rfout wire"] = rfout_route()
+    for spiral in floorplan.SPIRALS:
+        for name, corners in items.items():
+            if name != spiral:
+                assert math.hypot(*gaps(box(spiral), corners)) >= SPIRAL_CLEARANCE_UM, (spiral, name)
+
+
+def test_every_wire_fits_between_its_ends():
+    route = rfout_route()
+    assert route[3] - route[1] == pytest.approx(floorplan.WIRES["rfout"].length_um)
+    for name, wire in floorplan.WIRES.items():
+        ends = [route if end == "rfout" and name != "rfout" else box(end) for end in wire.ends]
+        span = sum(sum(gaps(ends[0], end)) for end in ends[1:])
+        assert span <= wire.length_um, name
