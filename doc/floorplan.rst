@@ -1,16 +1,16 @@
 Floorplan
 =========
 
-The macro is 660 um wide and 385 um tall. The RF input pad sits on the left
+The macro is 720 um wide and 373 um tall. The RF input pad sits on the left
 edge, and the signal runs left to right through Lg, the core and Ld, so that
 every inductor-to-core wire is 30 um long. Ls sits under the core. The bias,
-the test path and the control logic share a strip above the core and between
-the spirals, and the RF output and the test pad line leave through the top
-edge. The three spirals keep 30 um of clear space to any other metal, which
-sets most of the gaps below.
+the test path and the control logic share a strip above the core and Lg, and
+the RF output and the test pad line leave through the top edge. The three
+spirals keep 30 um of clear space to any other metal, which sets most of the
+gaps below.
 
-Nothing is drawn yet. Every figure here comes from the schematics in spice/
-and from the kit's extraction data, and `lna/floorplan.py` holds the same
+Nothing is drawn yet. Every figure here comes from the current schematics in
+spice/ and from the kit's extraction data, and `lna/floorplan.py` holds the same
 numbers for the benches, the two-port and the finger-split core
 (`python3 -m lna.floorplan` prints them).
 
@@ -63,10 +63,10 @@ Via1 to Via4, 2.2 ohm for TopVia1 and 1.1 ohm for TopVia2.
 Block sizes
 -----------
 
-A block is sized from the devices in its schematic. A MOS device counts its
-diffusions and gates along the channel (z1 = 0.34 um outside, z2 = 0.38 um
-between fingers) by one finger's width plus 0.9 um of end cap and contact
-head. A cap_cmim counts its plate as drawn plus 0.6 um of Metal5 on every side,
+A block is sized from the devices in its current schematic. A MOS device
+counts its diffusions and gates along the channel (z1 = 0.34 um outside,
+z2 = 0.38 um between fingers) by one finger's width plus 0.9 um of end cap and
+contact head. A cap_cmim counts its plate as drawn plus 0.6 um of Metal5 on every side,
 and a resistor its body plus its contact heads. MOS area is placed at 20 %
 utilisation (ties, guard rings, dummies and wiring) and passive area at 70 %.
 lna_ctrl is its 80 cells plus the four pin drivers at 60 %, from the cell sizes
@@ -81,25 +81,25 @@ in the kit's standard-cell LEF.
      - Needed (um2)
      - Placed (um)
    * - lna_core
-     - 212
-     - 5314
-     - 8650
+     - 208
+     - 5307
+     - 8622
      - 95 x 95
    * - lna_bias
-     - 619
-     - 31
-     - 3142
-     - 55 x 60
+     - 1464
+     - 205
+     - 7612
+     - 110 x 70
    * - lna_buf
-     - 84
-     - 0
-     - 422
-     - 25 x 25
+     - 111
+     - 135
+     - 747
+     - 30 x 30
    * - lna_det
-     - 262
-     - 426
-     - 1921
-     - 45 x 45
+     - 364
+     - 578
+     - 2648
+     - 55 x 50
    * - lna_tmux
      - 32
      - 0
@@ -131,20 +131,20 @@ K1 = 2.34, K2 = 2.75), solved for the inductance of the current sizing.
      - Outer side (um)
      - Placed (um)
    * - Lg
-     - 1.811
+     - 2.417
      - 2.5
-     - 176
-     - 180
-   * - Ls
-     - 0.238
-     - 1.5
-     - 74
-     - 75
-   * - Ld
-     - 2.414
-     - 2.5
-     - 213
+     - 212.7
      - 215
+   * - Ls
+     - 0.259
+     - 1.5
+     - 78.1
+     - 80
+   * - Ld
+     - 2.844
+     - 2.5
+     - 237.9
+     - 240
 
 Each spiral's inner end leaves on a TopMetal1 underpass, which is part of the
 spiral and of its Q = 10 loss, so the wires below start at the spiral's edge.
@@ -164,64 +164,83 @@ Coordinates are the lower left corner in um, from the macro's lower left.
      - Height
    * - RF input pad (TopMetal2 and TopMetal1)
      - 0
-     - 160
+     - 68
      - 80
      - 80
    * - Lg
      - 110
-     - 110
-     - 180
-     - 180
+     - 0
+     - 215
+     - 215
    * - lna_core
-     - 320
-     - 152
+     - 355
+     - 140
      - 95
      - 95
    * - Ls
-     - 330
-     - 47
-     - 75
-     - 75
+     - 363
+     - 30
+     - 80
+     - 80
    * - Ld
-     - 445
-     - 92
-     - 215
-     - 215
+     - 480
+     - 68
+     - 240
+     - 240
    * - lna_bias
-     - 320
-     - 257
-     - 55
-     - 60
+     - 296
+     - 245
+     - 110
+     - 70
    * - lna_buf
-     - 377
-     - 257
-     - 25
-     - 25
+     - 408
+     - 245
+     - 30
+     - 30
    * - lna_det
-     - 355
-     - 327
-     - 45
-     - 45
+     - 383
+     - 320
+     - 55
+     - 50
    * - lna_tmux
+     - 363
      - 335
-     - 327
      - 15
      - 15
    * - lna_ctrl
-     - 245
+     - 303
      - 320
      - 55
      - 50
    * - RF output connection (rfout)
-     - 406
-     - 380
+     - 443
+     - 368
      - 5
      - 5
    * - Test pad connection (atp)
-     - 340
-     - 380
+     - 368
+     - 368
      - 5
      - 5
+
+The four 30 um RF wires each run straight across a gap that the spiral's
+clearance sets to exactly 30 um:
+
+- rfin runs from the pad's right edge (x = 80) to Lg's left edge (x = 110),
+  between y = 68 and 148 where the two face each other.
+- in runs from Lg's right edge (x = 325) to the core's left edge (x = 355),
+  between y = 140 and 215.
+- src drops from the core's bottom (y = 140) to the top of Ls (y = 110), which
+  lies within the core's width.
+- drain runs from the core's right edge (x = 450) to Ld's left edge (x = 480),
+  between y = 140 and 235.
+
+Lg's top is placed 20 um below the core's top, so its clearance ends 10 um
+above the core and the bias block can reach left over Lg while staying 10 um
+from the core. The rfout wire runs straight up at x = 443 from the core's top
+(y = 235) to the top edge, and its 138 um sets the macro's height. It passes
+32 um from Ld. Every other net's stated length is at least the distance between
+its ends, so the benches carry at least the load of its shortest route.
 
 Nets between blocks
 -------------------
