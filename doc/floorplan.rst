@@ -64,13 +64,13 @@ Block sizes
 -----------
 
 A block is sized from the devices in its current schematic. A MOS device
-counts its diffusions and gates along the channel (z1 = 0.34 um outside,
-z2 = 0.38 um between fingers) by one finger's width plus 0.9 um of end cap and
-contact head. A cap_cmim counts its plate as drawn plus 0.6 um of Metal5 on every side,
-and a resistor its body plus its contact heads. MOS area is placed at 20 %
-utilisation (ties, guard rings, dummies and wiring) and passive area at 70 %.
-lna_ctrl is its 80 cells plus the four pin drivers at 60 %, from the cell sizes
-in the kit's standard-cell LEF.
+counts its diffusions and gates along the channel (z1 = 0.34 um outside, z2 =
+0.38 um between fingers) by one finger's width plus 0.9 um of end cap and
+contact head. A cap_cmim counts its plate as drawn plus 0.6 um of Metal5 on
+every side, and a resistor its body plus its contact heads. MOS area is placed
+at 20 % utilisation (ties, guard rings, dummies and wiring) and passive area
+at 70 %. lna_ctrl is its 80 cells plus the four pin drivers at 60 %, from the
+cell sizes in the kit's standard-cell LEF.
 
 .. list-table::
    :header-rows: 1
