@@ -61,7 +61,13 @@ Results
 Rows kept
 ---------
 
-``signoff/crossings.toml`` keeps ss at 85 C, 1.08 V with bcs passives as its corner. It has the
-worst S11 of the grid, 0.83 dB inside the limit, and no locked corner covers it, because a
-row's ``at`` cannot set passives. Every other crossing that the table flags is added there as a
-corner when it misses or comes near an rf or startup row.
+Before the match was re-centred on the RF pin and on the finger-split core, the worst S11 of the
+grid was -8.83 dB at ss, 85 C, 1.08 V with bcs passives, 0.83 dB inside the limit. After it, no
+crossing misses a row or comes within its band, on either form. The worst S11 is -12.36 dB on the
+schematic (ff, -40 C, 1.08 V, bcs) and -10.89 dB on the finger-split core (ss, 85 C, 1.32 V,
+bcs). ``signoff/crossings.toml`` keeps ss at 85 C, 1.08 V with bcs passives as its corner,
+because it was the crossing that needed mending and it stays the corner where S11 of the
+extracted form is worst. No locked corner covers it, since a row's ``at`` cannot set passives.
+
+The copy with Cout 30 % small reads a least pad rise of 12.4 mV against 18.1 mV for the design,
+so a part with a weak output match reads low on the pad.

@@ -138,12 +138,24 @@ def sim(config, bench, corners, tag, samples=None, defines=(), from_logs=False, 
         log.write_text(result.stdout + result.stderr)
     runs = {}
     for line in result.stdout.splitlines():
+        # A mismatch run prints each figure's range over the samples, and its row line the count
+        spread = re.match(rf"^{bench} (\S+) mismatch: (.*)$", line)
+        if spread:
+            found = re.findall(r"(\w+)=([-+.\de]+)\.\.([-+.\de]+)\(sigma [^)]*\)", spread.group(2))
+            runs[(spread.group(1), "least")] = {key: float(low) for key, low, _ in found}
+            runs[(spread.group(1), "greatest")] = {key: float(high) for key, _, high in found}
+            continue
         match = re.match(rf"^{bench} (\S+?)(?: sample (\d+))?: (.*)$", line)
         if not match:
             continue
         figures = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", match.group(3)))
         runs[(match.group(1), match.group(2))] = {key: float(value) for key, value in figures.items()}
-    missing = [corner for corner in corners if not any(key[0] == corner for key in runs)]
+    if samples:
+        # Each sample ran in a folder of its own, so count the ones that left a log
+        for corner in corners:
+            folders = (OUT / tag / "spec" / bench).glob(f"{corner}_sample_*/run.log")
+            runs[(corner, "count")] = {"samples": float(len(list(folders)))}
+    missing = [corner for corner in corners if not any(key[0] == corner and key[1] != "count" for key in runs)]
     if result.returncode or missing:
         print(f"crossings: {bench} failed (exit {result.returncode}, no figures at {missing}); "
               f"see {OUT / (tag + '.log')}", file=sys.stderr)
@@ -160,6 +172,16 @@ def status(value, row, limits):
     if value > spec["max"]:
         return "miss"
     return "near" if value > spec["max"] - band else ""
+
+
+def sampled(runs, corner, name):
+    """Least and greatest of a figure over a corner's mismatch samples, or None unless all ran."""
+    count = runs.get((corner, "count"), {}).get("samples")
+    low = runs.get((corner, "least"), {}).get(name)
+    high = runs.get((corner, "greatest"), {}).get(name)
+    if count != SAMPLES or low is None or high is None:
+        return None
+    return low, high
 
 
 def figure(runs, corner, name):
@@ -213,8 +235,8 @@ def report(rf_forms, startup, testpath, cout, limits):
         core = figure(startup, corner, "core_ma")
         pd = figure(startup, corner, "pd_settle_ns")
         ramp = figure(startup, corner, "ramp_settle_ns")
-        rise = figure(testpath, corner, "rise_mv")
-        offset = figure(testpath, corner, "offset_mv")
+        rise = sampled(testpath, corner, "rise_mv")
+        offset = sampled(testpath, corner, "offset_mv")
         cells = [corner]
         cells.append(f"{core[0]:.3f}" if core else "no run")
         for row, found in (("startup_pd", pd), ("startup_ramp", ramp)):
@@ -226,13 +248,13 @@ def report(rf_forms, startup, testpath, cout, limits):
                 cells.append("no run")
                 flagged.add((corner, row, "fail"))
                 flags.append(f"{row} fail")
-        if len(rise) == SAMPLES:
-            mark = judge("test_rise", min(rise), corner)
+        if rise and offset:
+            mark = judge("test_rise", rise[0], corner)
             flags += [f"test_rise {mark}"] if mark else []
-            cells.append(f"{min(rise):.3g}")
-            cells.append(f"{min(offset):.3g} to {max(offset):.3g}" if len(offset) == SAMPLES else "missing")
+            cells.append(f"{rise[0]:.3g}")
+            cells.append(f"{offset[0]:.3g} to {offset[1]:.3g}")
         else:
-            cells += [f"{len(rise)} of {SAMPLES} samples", ""]
+            cells += [f"not {SAMPLES} samples", ""]
             flagged.add((corner, "test_rise", "fail"))
             flags.append("test_rise fail")
         body.append(cells + [", ".join(flags)])
@@ -240,14 +262,14 @@ def report(rf_forms, startup, testpath, cout, limits):
 
     lines.append(".. table:: testpath at typ with the design's Cout and with Cout 30 % small (8 samples)")
     lines.append("")
-    head = ["Core", "least rise_mv", "mean rise_mv"]
+    head = ["Core", "least rise_mv", "greatest rise_mv"]
     body = []
     for label, runs in cout:
-        rise = figure(runs, "typ", "rise_mv")
-        if len(rise) == SAMPLES:
-            body.append([label, f"{min(rise):.3g}", f"{sum(rise) / len(rise):.3g}"])
+        rise = sampled(runs, "typ", "rise_mv")
+        if rise:
+            body.append([label, f"{rise[0]:.3g}", f"{rise[1]:.3g}"])
         else:
-            body.append([label, f"{len(rise)} of {SAMPLES} samples", ""])
+            body.append([label, f"not {SAMPLES} samples", ""])
     lines += rst_table(head, body)
     return lines, flagged
 
@@ -271,7 +293,7 @@ def worst(runs_by_bench, limits, benches=("rf", "startup", "testpath")):
             continue
         pick = min if "min" in limits[row] else max
         value, (corner, sample) = pick(values)
-        where = corner + (f" sample {sample}" if sample else "")
+        where = corner if not sample else corner + (f" sample {sample}" if sample.isdigit() else f", {sample} of {SAMPLES} samples")
         lines.append(f"{row}: worst {value:.4g} at {where}")
     return lines
 
