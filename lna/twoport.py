@@ -111,7 +111,7 @@ class Corner:
         finger2 = scale2 / (M2_INSTANCES * M2_FINGERS)
         j1, j2 = current / scale1, current / scale2
 
-        # A narrow M2 can't carry a slow corner's current inside the table: clip it and report it
+        # A narrow M2 can't carry every corner's current inside the table: clip it and report it
         top2 = tables.rows(group2, finger2, "id")[:, -1] * (1 - 1e-9)
         outside = j2 > top2
         j2 = np.minimum(j2, top2)
@@ -362,7 +362,6 @@ class Evaluator:
         db = rfnet.db(sparameters(admittance(hot_bias, x, hot_omega, "receive", cout, self.cmim_hot, self.r2_hot)))
         result["s21_hot"] = db[:, int(np.argmin(abs(hot.freq - F0))), 1, 0]
         result["s11_hot"] = db[:, :, 0, 0].max(axis=1)
-        result["outside_hot"] = hot_bias["outside"]
 
         # FAST AND COLD, AT THE CORE CURRENT THAT LNA_BIAS GIVES THERE
         fast = self.fast_corner
@@ -376,6 +375,7 @@ class Evaluator:
             delta_max = np.maximum(delta_max, np.abs(delta).max(axis=1))
         result["k_min"] = k_min
         result["delta_max"] = delta_max
+        result["outside"] = bias["outside"] | split["outside"] | hot_bias["outside"] | fast_bias["outside"]
         result["fast_current"] = fast_bias["current"]
         return result
 
@@ -389,7 +389,7 @@ def cost_of(result):
     penalty += PENALTY_PER_DB * np.maximum(0, result["s11_fingers"] - S11_MAX_DB)
     penalty += PENALTY_PER_DB * np.maximum(0, result["s11_hot"] - S11_HOT_MAX_DB)
     penalty += PENALTY_PER_DB * np.maximum(0, S21_HOT_MIN_DB - result["s21_hot"])
-    penalty += PENALTY_PER_UNIT * result["outside_hot"]
+    penalty += PENALTY_PER_UNIT * result["outside"]
     penalty += PENALTY_PER_UNIT * np.maximum(0, K_MIN - result["k_min"])
     penalty += PENALTY_PER_UNIT * np.maximum(0, result["delta_max"] - DELTA_MAX)
     penalty += PENALTY_PER_UNIT * result["residual"]

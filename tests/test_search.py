@@ -147,20 +147,20 @@ def test_k_penalty_uses_fast_cold(evaluator):
             result[f"{name}_{state}"] = np.array([-20.0, -20.0])
         result[f"s12_{state}"] = np.array([-40.0, -40.0])
     result.update(s11_fingers=np.array([-20.0, -20.0]), s11_hot=np.array([-20.0, -20.0]),
-                  s21_hot=np.array([15.0, 15.0]), outside_hot=np.zeros(2, bool))
+                  s21_hot=np.array([15.0, 15.0]), outside=np.zeros(2, bool))
     assert twoport.cost_of(result) == pytest.approx([2.0 + 10 * 0.2, 2.0])
 
 
 def test_finger_form_and_slow_hot_enter_the_cost():
     base = {"nf": np.full(4, 2.0), "k_min": np.full(4, 2.0), "delta_max": np.full(4, 0.5), "residual": np.zeros(4),
             "s11_fingers": np.full(4, -20.0), "s11_hot": np.full(4, -20.0), "s21_hot": np.full(4, 15.0),
-            "outside_hot": np.zeros(4, bool)}
+            "outside": np.zeros(4, bool)}
     for state in twoport.STATES:
         base.update({f"s11_{state}": np.full(4, -20.0), f"s22_{state}": np.full(4, -20.0),
                      f"s12_{state}": np.full(4, -40.0)})
     base["s11_fingers"][1] = twoport.S11_MAX_DB + 2
     base["s21_hot"][2] = twoport.S21_HOT_MIN_DB - 2
-    base["outside_hot"][3] = True
+    base["outside"][3] = True
     expected = [2.0, 2.0 + 2 * twoport.PENALTY_PER_DB, 2.0 + 2 * twoport.PENALTY_PER_DB, 2.0 + twoport.PENALTY_PER_UNIT]
     assert twoport.cost_of(base) == pytest.approx(expected)
 
