@@ -79,9 +79,13 @@ RF pin and match
   at slow_hot carries the two-port's 0.3 to 0.45 dB lead over the rf bench.
 - **Operating point at slow_cold.** For some core sizes and wire nodes the
   receive-mode operating point of lna_rf at slow_cold failed its gmin, source
-  and transient steps (trouble at rfout and d2r). Taking out the ESD diodes,
-  or the buffer, or raising gmin each let it converge, so the circuit has one
-  solution and the solver was marginal. The benches run with rshunt=1e12.
+  and transient steps (trouble at rfout and d2r). On one deck of the
+  finger-split core the same run failed in about half of repeated tries, and
+  never with the ESD diodes taken out. rshunt = 1e12 made the operating point
+  converge, but the cold transients of top_rx and top_test then stopped at
+  10 ps on the ESD diodes. The benches run with gmin = 1e-11 and 300 DC
+  iterations, which converged in 8 of 8 tries of that deck and let the cold
+  top_rx and top_test runs finish.
 - **Flat cost near the optimum.** A 0.03 fF change in the buffer's input moved
   the search from W2 = 86 um to 95 um at nearly the same cost. The committed
   sizes are rebuilt from the tables byte for byte. Because M3 and m2r copy the
