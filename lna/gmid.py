@@ -38,10 +38,6 @@ M2_INSTANCES, M2_FINGERS = 10, 5
 M1_FINGER_UM = (0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
 M2_FINGER_UM = (0.4, 0.6, 0.9, 1.35, 2.0, 3.0, 4.5, 6.5)
 
-# Extraction gives one device per finger with pre_layout = 0, which has less gate capacitance than the
-# schematic's multi-finger card. Groups m1f and m2f hold that form, for the match only.
-FINGER_FORMS = {"m1f": "m1", "m2f": "m2"}
-
 # Terminal voltages as shares of vdd. M1 sits below the cascode with about 0.47 V across it at 1.2 V,
 # and M2 sees the rest up to its drain, with its source lifted by M1's drain.
 M1_VDS_SHARE = 0.39
@@ -49,6 +45,8 @@ M2_VSB_SHARE = 0.39
 M2_VDS_SHARE = 0.57
 BIAS_VDS_SHARE = 0.5
 
+# Extraction gives one device per finger with pre_layout = 0, which has less gate capacitance than the
+# schematic's multi-finger card. Groups m1f and m2f hold that form, for the match only.
 TERMINALS = ("g", "d", "s")
 RF_GROUPS = ("m1", "m2", "m1f", "m2f")
 
@@ -211,7 +209,7 @@ def reduce(plots, corner, device_kinds):
         y = np.array(rows[tag]["y"])
         entry = {}
         if kind["rfmode"]:
-            # A schematic instance's rg is that of all its fingers; a split finger's is its own
+            # One instance's rg is lp_rg over the finger count, for the schematic card and a split finger alike
             rg = first.vector(f"rg_{tag}")[0] / kind["fingers"]
             y = deembed_gate(y, rg)
             entry["rg_instance"] = rg
