@@ -1,0 +1,98 @@
+import math
+from dataclasses import dataclass
+
+import gdstk
+
+from layout.kit import box, pcell, shapes
+
+# RULES USED BELOW, um
+CONT = 0.16
+CONT_SPACE = 0.18
+VIA1 = 0.19
+VIA1_SPACE = 0.22
+ENDCAP = 0.05  # metal endcap over a cut
+POLY_ENDCAP = 0.18  # GatPoly past Activ
+POLY_ENCLOSURE = 0.07  # GatPoly around Cont
+GATE_BAR = 0.34  # GatPoly bar with one row of contacts
+STRAP = 0.30  # Metal1 and Metal2 straps: wide enough for a via with room, under the wide-metal rules
+
+
+@dataclass
+class Row:
+    """A drawn finger row and where its terminals can be reached, in the row's own um."""
+
+    cell: gdstk.Cell
+    width: float
+    height: float
+    gate: tuple  # Metal1 bar over the gate contacts
+    source: tuple  # Metal1 bar below the row
+    drain: tuple  # Metal2 bar above the gate bar
+    fingers: int
+
+
+def cut_count(length, size, space, margin):
+    return max(1, int(math.floor((length - 2 * margin - size) / (size + space))) + 1)
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size, space, margin):
+    """A centred column or row of square cuts filling a box less its margin."""
+    columns = cut_count(x1 - x0, size, space, margin)
+    rows = cut_count(y1 - y0, size, space, margin)
+    span_x = columns * size + (columns - 1) * space
+    span_y = rows * size + (rows - 1) * space
+    left = (x0 + x1 - span_x) / 2
+    bottom = (y0 + y1 - span_y) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x = left + i * (size + space)
+            y = bottom + j * (size + space)
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def finger_row(kind, prefix, finger_width, length, fingers):
+    """A MOS row of equal fingers with its gate bar on top, sources joined on Metal1 below and
+    drains joined on Metal2 above.
+
+    Even diffusion strips (counted from the left) are sources and odd ones drains, so an even
+    finger count puts sources at both ends."""
+    device = pcell(kind, prefix, w=f"{finger_width * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
+    cell = gdstk.Cell(f"{prefix}_row_{kind}_{fingers}x{finger_width:.3f}")
+    cell.add(gdstk.Reference(device))
+
+    strips = [s for s in shapes(device, "Metal1") if s[1] <= 0.0 and s[3] >= finger_width - 1e-6]
+    strips = sorted({(round(s[0], 3), round(s[2], 3)) for s in strips})
+    if len(strips) != fingers + 1:
+        raise RuntimeError(f"{kind} PCell gave {len(strips)} diffusion strips for {fingers} fingers")
+    poly = sorted(s for s in shapes(device, "GatPoly"))
+    top = finger_width + POLY_ENDCAP
+
+    # GATE BAR
+    middles = [(x0 + x1) / 2 for x0, _, x1, _ in poly]
+    reach = CONT / 2 + POLY_ENCLOSURE
+    box(cell, "GatPoly", middles[0] - reach, top - 0.01, middles[-1] + reach, top + GATE_BAR)
+    contact_y = top + GATE_BAR / 2 - CONT / 2
+    for middle in middles:
+        box(cell, "Cont", middle - CONT / 2, contact_y, middle + CONT / 2, contact_y + CONT)
+    reach = CONT / 2 + ENDCAP
+    gate = (middles[0] - reach, contact_y - ENDCAP, middles[-1] + reach, contact_y + CONT + ENDCAP)
+    box(cell, "Metal1", *gate)
+
+    # SOURCES ON METAL1 BELOW
+    source = (strips[0][0], -POLY_ENDCAP - 0.25 - STRAP, strips[-1][1], -POLY_ENDCAP - 0.25)
+    box(cell, "Metal1", *source)
+    for x0, x1 in strips[0::2]:
+        box(cell, "Metal1", x0, source[1], x1, 0.0)
+
+    # DRAINS ON METAL2 ABOVE
+    drain_bottom = gate[3] + 0.25
+    drain = (strips[1][0] - 0.07, drain_bottom, strips[-2][1] + 0.07, drain_bottom + STRAP)
+    box(cell, "Metal2", *drain)
+    for x0, x1 in strips[1::2]:
+        middle = (x0 + x1) / 2
+        half = STRAP / 2 - 0.005
+        box(cell, "Metal1", middle - half, 0.0, middle + half, finger_width)
+        box(cell, "Metal2", middle - half, 0.0, middle + half, drain[3])
+        cuts(cell, "Via1", middle - half, 0.0, middle + half, finger_width, VIA1, VIA1_SPACE, ENDCAP)
+
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return Row(cell, x1 - x0, y1 - y0, gate, source, drain, fingers)
