@@ -14,6 +14,7 @@ MODES = {"rx": dict(pd_core=0, pd_test=1, sel_pad=0), "test": dict(pd_core=0, pd
 # Output-noise groups by instance name in lna_rf and lna_core
 GROUPS = {"lg": (".rlg",), "ls": (".rls",), "ld": (".rld",), "m1": (".xcore.xm1",), "m2": (".xcore.xm2",),
           "r2": (".xcore.xr2",), "bias": (".xbias.",), "wires": (".rw_",), "gate_wiring": (".xcore.rg_",),
+          "drawn_gate": (".rcore_gate",), "drawn_wiring": (".rcore_in", ".rcore_src", ".rcore_drain"),
           "pin": (".xesd_",), "source": ("rport1",)}
 
 
@@ -64,6 +65,9 @@ def reduce(folder):
     figures["rg_share"] = rfnet.part_share(noise, "_rgate")
     for group, share in shares.items():
         figures[f"{group}_share"] = share
+
+    # M1's gate resistance as simulated: the RF card's own, plus the drawn gate put back in lna_rf
+    figures["gate_share"] = figures["rg_share"] + shares["drawn_gate"] + shares["gate_wiring"]
     return figures
 
 

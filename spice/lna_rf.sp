@@ -19,8 +19,20 @@ Ld vdd ld_mid {ld_h}
 Rld ld_mid ld_end {6.283185307*f0*ld_h/q_ind}
 
 * RECEIVE PATH
-xcore in gate_bias src drain rfout vcas vss lna_core
+xcore in_core gate_bias src_core drain_core rfout vcas vss lna_core
 xbias pd_core gate_bias vcas vbn vdd vss lna_bias
+
+* DRAWN RESISTANCE INSIDE LNA_CORE
+* Extraction keeps capacitance alone, and each extracted finger carries its own gate resistance in
+* parallel, so the gate, input, source and drain resistance of the drawn core are put back here from
+* its geometry (spice/lna_core_wiring.sp). M1's gate resistance is put ahead of Cin, because the order
+* of two series parts does not matter to the signal and R2 taps between them through 16 kohm. M2's
+* gate resistance cannot be put back outside the core, where Cvcas grounds its gates. Schematic runs
+* take spice/lna_core_wiring_none.sp, where every value is 0.
+Rcore_in in core_plate {max(rdrawn_in, 1e-6)}
+Rcore_gate core_plate in_core {max(rdrawn_gate_m1, 1e-6)}
+Rcore_src src_core src {max(rdrawn_src, 1e-6)}
+Rcore_drain drain_core drain {max(rdrawn_drain, 1e-6)}
 
 * TEST PATH
 xbuf rfout buf_out pd_test vbn vdd vss lna_buf
