@@ -69,5 +69,12 @@ check: test
 crossings: build fingers
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
+# LATCH-UP AND WIDE-METAL SPACING OF THE DRAWN BLOCKS
+LAYOUT_GDS ?= build/layout/lna_core.gds build/layout/lna_bias.gds
+
+.PHONY: rules
+rules:
+	$(PYTHON) -m lna.rules $(LAYOUT_GDS)
+
 clean:
 	rm -rf build
