@@ -11,7 +11,7 @@ BENCHES   := rf testpath power startup top_rx top_test
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build tables sizing ctrl fingers typ test check crossings clean
+.PHONY: all build tables sizing ctrl fingers typ test check crossings clean bias-layout
 
 all: build typ
 
@@ -53,6 +53,12 @@ $(CTRL)/cells_icarus.v: scripts/icarus_cells.py
 
 $(CTRL)/lna_ctrl_cosim.vvp: benches/ctrl_cosim.v $(CTRL)/lna_ctrl_syn.v $(CTRL)/cells_icarus.v
 	iverilog -g2012 -s lna_ctrl_cosim -o $@ $^ $(STDCELL)/verilog/sg13g2_udp.v
+
+# LAYOUT
+bias-layout: build/layout/lna_bias.gds
+
+build/layout/lna_bias.gds: layout/lna_bias.py layout/kit.py layout/mos.py
+	$(PYTHON) layout/lna_bias.py $@
 
 # TYPICAL RESULTS
 typ: build

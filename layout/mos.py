@@ -96,3 +96,52 @@ def finger_row(kind, prefix, finger_width, length, fingers):
 
     (x0, y0), (x1, y1) = cell.bounding_box()
     return Row(cell, x1 - x0, y1 - y0, gate, source, drain, fingers)
+
+
+@dataclass
+class Device:
+    """A MOS device with its gate bar on top and every diffusion strip left open on Metal1."""
+
+    cell: gdstk.Cell
+    width: float
+    finger_width: float
+    gate: tuple  # Metal1 strap over the gate contacts
+    strips: list  # (x0, x1) of each strip's Metal1, from y = 0 to the finger width
+
+
+_devices = {}
+
+
+def device(kind, prefix, finger_width, length, fingers):
+    """Fingers of one PCell with a common gate bar. The strips carry no straps, so a row of
+    fingers can give each strip its own net (mirror outputs) and a single finger can be wired
+    on Metal1."""
+    key = (kind, prefix, finger_width, length, fingers)
+    if key in _devices:
+        return _devices[key]
+    base = pcell(kind, prefix, w=f"{finger_width * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
+    cell = gdstk.Cell(f"{prefix}_dev_{kind}_{fingers}x{finger_width:.3f}x{length:.3f}")
+    cell.add(gdstk.Reference(base))
+
+    strips = [s for s in shapes(base, "Metal1") if s[1] <= 0.0 and s[3] >= finger_width - 1e-6]
+    strips = sorted({(round(s[0], 3), round(s[2], 3)) for s in strips})
+    if len(strips) != fingers + 1:
+        raise RuntimeError(f"{kind} PCell gave {len(strips)} diffusion strips for {fingers} fingers")
+    poly = sorted(s for s in shapes(base, "GatPoly"))
+    top = finger_width + POLY_ENDCAP
+
+    # GATE BAR
+    middles = sorted({round((x0 + x1) / 2, 4) for x0, _, x1, _ in poly})
+    reach = CONT / 2 + POLY_ENCLOSURE
+    box(cell, "GatPoly", middles[0] - reach, top - 0.01, middles[-1] + reach, top + GATE_BAR)
+    contact_y = top + GATE_BAR / 2 - CONT / 2
+    for middle in middles:
+        box(cell, "Cont", middle - CONT / 2, contact_y, middle + CONT / 2, contact_y + CONT)
+    reach = CONT / 2 + ENDCAP
+    gate = (middles[0] - reach, contact_y - ENDCAP, middles[-1] + reach, contact_y + CONT + ENDCAP)
+    box(cell, "Metal1", *gate)
+
+    (x0, _), (x1, _) = cell.bounding_box()
+    made = Device(cell, x1 - x0, finger_width, gate, strips)
+    _devices[key] = made
+    return made

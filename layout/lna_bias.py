@@ -1,0 +1,321 @@
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from layout.kit import box, pcell, place, port, write  # noqa: E402
+from layout.mos import VIA1, VIA1_SPACE, ENDCAP, cuts, device, finger_row  # noqa: E402
+
+PREFIX = "bias"
+WIDTH, HEIGHT = 110.0, 70.0
+CUT = 0.19  # Via1 to Via3
+PAD = 0.29  # metal around a cut
+COLUMN = 0.29  # Metal2 risers
+TRACK = 0.30  # Metal3 tracks
+TRACK_PITCH = 0.72
+TRUNK = 0.50  # Metal4 trunks
+SPACE = 0.22  # between wires of different nets on Metal2 to Metal4
+METALS = {1: ("Metal1", "Metal2"), 2: ("Metal2", "Metal3"), 3: ("Metal3", "Metal4")}
+CUTS = {1: "Via1", 2: "Via2", 3: "Via3"}
+
+top = gdstk.Cell("lna_bias")
+wires = []  # (layer, box, net) on Metal2 to Metal4, for the spacing check below
+
+
+def metal(layer, net, x0, y0, x1, y1):
+    x0, x1 = min(x0, x1), max(x0, x1)
+    y0, y1 = min(y0, y1), max(y0, y1)
+    box(top, layer, x0, y0, x1, y1)
+    if layer in ("Metal2", "Metal3", "Metal4"):
+        wires.append((layer, (x0, y0, x1, y1), net))
+
+
+def via(level, net, x, y):
+    lower, upper = METALS[level]
+    half = PAD / 2
+    metal(lower, net, x - half, y - half, x + half, y + half)
+    metal(upper, net, x - half, y - half, x + half, y + half)
+    box(top, CUTS[level], x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+
+def check_spacing():
+    """Different nets on one routing layer must keep SPACE apart."""
+    failures = []
+    for i, (layer, a, net_a) in enumerate(wires):
+        for layer_b, b, net_b in wires[i + 1:]:
+            if layer_b != layer or net_b == net_a:
+                continue
+            if a[0] - SPACE < b[2] and b[0] - SPACE < a[2] and a[1] - SPACE < b[3] and b[1] - SPACE < a[3]:
+                failures.append(f"{layer}: {net_a} {a} against {net_b} {b}")
+    if failures:
+        raise RuntimeError("wires too close:\n" + "\n".join(failures[:20]))
+
+
+# CHANNELS: Metal3 tracks, one a net, joined across channels by Metal4 trunks
+CHANNELS = {
+    "n": (9.0, ["nbd", "na", "nref", "nb", "sense", "pd", "pdb", "vbn", "gate_bias", "vcas", "rs", "d2r"]),
+    "p1": (44.0, ["nb", "nref", "d2r", "vbn", "sense", "pd"]),
+    "p2": (58.7, ["nb", "nref", "d2r", "vbn", "pd", "pdb", "vcas"]),
+}
+TRUNKS = {"pd": 3.0, "sense": 4.5, "pdb": 6.0, "nref": 7.5, "nb": 9.0, "vbn": 10.5,
+          "vcas": 84.0, "gate_bias": 86.5, "d2r": 103.5}
+track_y = {(name, net): base + index * TRACK_PITCH
+           for name, (base, nets) in CHANNELS.items() for index, net in enumerate(nets)}
+track_x = {key: [] for key in track_y}
+trunk_y = {net: [] for net in TRUNKS}
+
+
+def riser(channel, net, x, y):
+    """A Metal2 column from (x, y) to the net's track, with the cut onto the track."""
+    target = track_y[(channel, net)]
+    metal("Metal2", net, x - COLUMN / 2, y, x + COLUMN / 2, target + PAD / 2 if target > y else target - PAD / 2)
+    via(2, net, x, target)
+    track_x[(channel, net)].append(x)
+
+
+# DEVICES AND THEIR STRIPS
+def wide_strip(net, x0, x1, y0, y1):
+    """A strip widened to a Metal1 column with Via1 cuts along it, to be lifted to Metal2."""
+    middle = (x0 + x1) / 2
+    half = COLUMN / 2 - 0.005
+    # a strip under 0.33 um is lengthened downwards to the Metal1 minimum area (M1.d)
+    box(top, "Metal1", middle - half, min(y0, y1 - 0.33), middle + half, y1)
+    metal("Metal2", net, middle - half, y0, middle + half, y1)
+    cuts(top, "Via1", middle - half, y0, middle + half, y1, VIA1, VIA1_SPACE, ENDCAP)
+    return middle
+
+
+def single(spec, x, y, rail, rail_top, channel):
+    """A device of one or a few fingers: strips on the rail's net drop to it on Metal1, every other
+    strip and the gate rise to the channel. Returns the x where the next device may start."""
+    kind, finger_width, length, fingers, nets, gate_net = spec
+    made = device(kind, PREFIX, finger_width, length, fingers)
+    place(top, made.cell, x, y)
+    if gate_net == "tie":
+        x0, x1 = made.strips[0][0], made.strips[-1][1]
+        box(top, "Metal1", x + x0, rail_top, x + x1, y + made.gate[3])
+        return x + made.width + 0.6
+    for (x0, x1), net in zip(made.strips, nets):
+        if net == rail:
+            box(top, "Metal1", x + x0, rail_top, x + x1, y)
+        else:
+            middle = wide_strip(net, x + x0, x + x1, y, y + finger_width)
+            riser(channel, net, middle, y + finger_width)
+    gate_x = x + (made.strips[-1][0] + made.strips[-1][1]) / 2 + 0.6
+    g0, g1, g2, g3 = made.gate
+    middle_y = y + (g1 + g3) / 2
+    box(top, "Metal1", x + g0, y + g1, gate_x + PAD / 2, y + g3)
+    via(1, gate_net, gate_x, middle_y)
+    riser(channel, gate_net, gate_x, middle_y)
+    return gate_x + 0.75
+
+
+# SUPPLY STRAPS
+port(top, "Metal1", "vss", 0.0, 0.0, WIDTH, 2.0)
+port(top, "Metal1", "vdd", 0.0, HEIGHT - 2.0, WIDTH, HEIGHT)
+tap_p = pcell("ptap1", PREFIX, w="1u", l="1u")
+tap_n = pcell("ntap1", PREFIX, w="1u", l="1u")
+for index in range(27):
+    place(top, tap_p, 1.5 + 4.0 * index, 0.5)
+
+# NMOS ROW
+# Every device sits on the vss strap. The gm pair is B B A B B between tied dummies, single
+# 0.6 um fingers in one orientation, so that its centroid is shared.
+ROW_N = 3.2
+GM_PAIR = ("nmos", 0.6, 0.13, 1)
+gm_b = GM_PAIR + (["rs", "nbd"], "nref")
+gm_a = GM_PAIR + (["vss", "na"], "nref")
+dummy = GM_PAIR + ([], "tie")
+row_n = [
+    dummy, gm_b, gm_b, gm_a, gm_b, gm_b, dummy,
+    ("nmos", 4.0, 1.0, 1, ["na", "nref"], "nref"),  # xmxa
+    ("nmos", 4.0, 1.0, 1, ["nbd", "nb"], "nref"),  # xmxb
+    ("nmos", 0.3, 0.13, 1, ["vss", "sense"], "nref"),  # xmnsd
+    ("nmos", 1.0, 0.13, 1, ["vss", "nb"], "sense"),  # xmst
+    ("nmos", 0.5, 0.13, 1, ["vss", "pdb"], "pd"),  # xmnpdi
+    ("nmos", 1.0, 0.13, 1, ["vss", "nref"], "pd"),  # xmnpd_nref
+    ("nmos", 0.5, 0.13, 1, ["vss", "sense"], "pd"),  # xmnpd_sense
+    ("nmos", 0.5, 0.13, 1, ["vss", "vbn"], "pd"),  # xmnpd_vbn
+    ("nmos", 2.0, 1.0, 1, ["vss", "vbn"], "vbn"),  # xmnbn
+    ("nmos", 0.5, 1.0, 1, ["vss", "gate_bias"], "vbn"),  # xmsh
+    ("nmos", 2.0, 0.13, 1, ["vss", "gate_bias"], "pd"),  # xmnpd_gate
+    ("nmos", 1.0, 0.13, 1, ["vss", "vcas"], "pd"),  # xmnpd_vcas
+]
+x = 3.0
+for spec in row_n:
+    x = single(spec, x, ROW_N, "vss", 2.0, "n")
+
+# M3 AND THE M2 REPLICA
+# Both M3 units come from the call that draws the core's M1 unit, in its orientation.
+m3 = finger_row("nmos", PREFIX, 1.81, 0.13, 4)
+m2r = finger_row("nmos", PREFIX, 1.95, 0.13, 5)
+m3_x = [x + 0.6, x + 0.6 + m3.width + 0.6]
+m2r_x = m3_x[1] + m3.width + 1.5
+for unit_x in m3_x:
+    place(top, m3.cell, unit_x, ROW_N)
+    s0, s1, s2, s3 = m3.source
+    box(top, "Metal1", unit_x + s0, 2.0, unit_x + s2, ROW_N + s1)
+g0, g1, g2, g3 = m3.gate
+gate_x = m3_x[0] + g0 - 0.6
+box(top, "Metal1", gate_x - PAD / 2, ROW_N + g1, m3_x[1] + g2, ROW_N + g3)
+via(1, "gate_bias", gate_x, ROW_N + (g1 + g3) / 2)
+riser("n", "gate_bias", gate_x, ROW_N + (g1 + g3) / 2)
+box(top, "Metal1", m3_x[0] + m3.source[0], ROW_N + m3.source[1], m3_x[1] + m3.source[2], ROW_N + m3.source[3])
+
+# m3d runs from the M3 drain bars down the gap to the replica's source bar
+d0, d1, d2, d3 = m3.drain
+link_x = m3_x[1] + m3.width + 0.75
+metal("Metal2", "m3d", m3_x[0] + d0, ROW_N + d1, link_x + PAD / 2, ROW_N + d3)
+s0, s1, s2, s3 = m2r.source
+link_y = ROW_N + (s1 + s3) / 2
+metal("Metal2", "m3d", link_x - COLUMN / 2, link_y, link_x + COLUMN / 2, ROW_N + d3)
+via(1, "m3d", link_x, link_y)
+box(top, "Metal1", link_x - PAD / 2, ROW_N + s1, m2r_x + s2, ROW_N + s3)
+
+# The odd finger count leaves the replica's last drain column short of its bar.
+place(top, m2r.cell, m2r_x, ROW_N)
+d0, d1, d2, d3 = m2r.drain
+metal("Metal2", "d2r", m2r_x + d0, ROW_N + d1, m2r_x + m2r.width - 0.025, ROW_N + d3)
+riser("n", "d2r", m2r_x + (d0 + d2) / 2, ROW_N + d3)
+g0, g1, g2, g3 = m2r.gate
+gate_x = m2r_x + m2r.width + 0.45
+box(top, "Metal1", m2r_x + g0, ROW_N + g1, gate_x + PAD / 2, ROW_N + g3)
+via(1, "vcas", gate_x, ROW_N + (g1 + g3) / 2)
+riser("n", "vcas", gate_x, ROW_N + (g1 + g3) / 2)
+row_n_end = gate_x + 0.5
+
+# RESISTORS
+# Both lie along x, turned from the PCell's vertical body, with their heads lifted to the channel.
+RES_Y = 18.6
+
+
+def resistor(width, length, right, nets):
+    made = pcell("rppd", PREFIX, w=f"{width}u", l=f"{length}u")
+    place(top, made, right, RES_Y, rotation=1.5707963267948966)
+    middle_y = RES_Y + width / 2
+    heads = [right + 0.28, right - length - 0.28]  # the PCell's lower and upper heads
+    for head_x, net in zip(heads, nets):
+        via(1, net, head_x, middle_y)
+        if net == "vss":
+            metal("Metal2", net, head_x - COLUMN / 2, 1.0, head_x + COLUMN / 2, middle_y)
+            via(1, net, head_x, 1.0)
+        else:
+            riser("n", net, head_x, middle_y)
+
+
+resistor(1.0, 20.8, 22.3, ["rs", "vss"])  # xrref
+resistor(0.5, 52.0, 80.0, ["gate_bias", "d2r"])  # xrsh
+
+# SHUNT CAPACITOR
+# Its bottom plate (gate_bias) and top plate (d2r) drop onto their own trunks through via stacks.
+CAP_X, CAP_Y = 89.1, 19.0
+cap = pcell("cmim", PREFIX, w="10u", l="10u")
+place(top, cap, CAP_X, CAP_Y)
+cap_mid = CAP_Y + 5.0
+bottom_stack = pcell("via_stack", PREFIX, b_layer="Metal4", t_layer="Metal5", vn_columns=2, vn_rows=2)
+top_stack = pcell("via_stack", PREFIX, b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                  vt1_columns=1, vt1_rows=1)
+place(top, bottom_stack, TRUNKS["gate_bias"], cap_mid)
+box(top, "Metal5", TRUNKS["gate_bias"], cap_mid - 0.35, CAP_X - 0.5, cap_mid + 0.35)
+trunk_y["gate_bias"].append(cap_mid)
+place(top, top_stack, TRUNKS["d2r"], cap_mid)
+box(top, "TopMetal1", CAP_X + 9.9, cap_mid - 0.82, TRUNKS["d2r"] + 0.82, cap_mid + 0.82)
+trunk_y["d2r"].append(cap_mid)
+
+# SUBSTRATE TIES BELOW THE NWELL, joined to vss at the right edge
+TIE_Y = 31.0
+for index in range(26):
+    place(top, tap_p, 2.5 + 4.0 * index, TIE_Y)
+box(top, "Metal1", 2.0, TIE_Y, WIDTH - 0.5, TIE_Y + 1.0)
+box(top, "Metal1", WIDTH - 1.5, 2.0, WIDTH - 0.5, TIE_Y + 1.0)
+
+# PMOS MIRROR
+# Two rows of 7 um / 1.25 um fingers in one orientation, sources on vdd below, every drain strip
+# (two fingers) lifted to its own net. xmpa (nb), xmpb (nref) and xmp4 (vbn) sit among the xmp3 and
+# xmp5 strips (d2r). Row one has 53 fingers, so its right end is a single d2r finger.
+ROWS_P = [
+    (35.73, 53, {5: "nb", 11: "nref", 17: "vbn", 23: "nref"}, "p1"),
+    (50.43, 52, {7: "vbn", 19: "nb"}, "p2"),
+]
+MIRROR_X = 2.5
+NWELL_Y = 33.0
+box(top, "NWell", 0.0, NWELL_Y, WIDTH - 3.0, HEIGHT - 2.5)
+box(top, "Metal1", 0.5, ROWS_P[0][0] - 0.73, 1.5, HEIGHT - 2.0)
+drains = {}
+for row_y, fingers, special, channel in ROWS_P:
+    mirror = device("pmos", PREFIX, 7.0, 1.25, fingers)
+    place(top, mirror.cell, MIRROR_X, row_y)
+    bar = (0.5, row_y - 0.73, WIDTH - 7.0, row_y - 0.43)
+    box(top, "Metal1", *bar)
+    for index in range(22):
+        tap_x = MIRROR_X + 0.5 + 4.5 * index
+        place(top, tap_n, tap_x, bar[1] - 1.3)
+        box(top, "Metal1", tap_x + 0.08, bar[1] - 0.4, tap_x + 0.92, bar[1])
+    number = 0
+    for index, (x0, x1) in enumerate(mirror.strips):
+        if index % 2 == 0:
+            box(top, "Metal1", MIRROR_X + x0, bar[3], MIRROR_X + x1, row_y)
+            continue
+        number += 1
+        net = special.get(number, "d2r")
+        drains[net] = drains.get(net, 0) + (1 if index == len(mirror.strips) - 1 else 2)
+        middle = wide_strip(net, MIRROR_X + x0, MIRROR_X + x1, row_y, row_y + 7.0)
+        riser(channel, net, middle, row_y + 7.0)
+    g0, g1, g2, g3 = mirror.gate
+    for index in range(4, fingers, 12):
+        x0, x1 = mirror.strips[index]
+        tap_x = MIRROR_X + (x0 + x1) / 2
+        via(1, "nb", tap_x, row_y + (g1 + g3) / 2)
+        riser(channel, "nb", tap_x, row_y + (g1 + g3) / 2)
+    mirror_end = MIRROR_X + mirror.width
+
+    # small PMOS beside the mirror, on the same source bar
+    extra = ([("pmos", 0.5, 8.0, 1, ["vdd", "sense"], "pd")] if channel == "p1" else  # xmpsu
+             [("pmos", 2.0, 0.13, 2, ["vdd", "vcas", "vdd"], "pd"),  # xmpcas
+              ("pmos", 1.0, 0.13, 1, ["vdd", "pdb"], "pd"),  # xmppdi
+              ("pmos", 1.0, 0.13, 1, ["vdd", "nb"], "pdb")])  # xmppd_nb
+    x = mirror_end + 1.5
+    for spec in extra:
+        x = single(spec, x, row_y, "vdd", bar[3], channel)
+if drains != {"d2r": 93, "nb": 4, "nref": 4, "vbn": 4}:
+    raise RuntimeError(f"mirror drains {drains}")
+
+# TRACKS AND TRUNKS
+for (channel, net), xs in track_x.items():
+    if not xs:
+        continue
+    y = track_y[(channel, net)]
+    if net in TRUNKS:
+        via(3, net, TRUNKS[net], y)
+        xs = xs + [TRUNKS[net]]
+        trunk_y[net].append(y)
+    if (channel, net) == ("n", "vbn"):
+        xs = xs + [WIDTH]
+    metal("Metal3", net, min(xs) - PAD / 2, y - TRACK / 2, min(max(xs) + PAD / 2, WIDTH), y + TRACK / 2)
+for net, ys in trunk_y.items():
+    x = TRUNKS[net]
+    if net in ("gate_bias", "vcas"):
+        ys = ys + [0.0]
+    if net == "pd":
+        ys = ys + [HEIGHT - 0.6]
+    metal("Metal4", net, x - TRUNK / 2, min(ys) - (0 if min(ys) == 0.0 else PAD / 2), x + TRUNK / 2,
+          max(ys) + PAD / 2)
+
+# PORTS
+port(top, "Metal4", "gate_bias", TRUNKS["gate_bias"] - TRUNK / 2, 0.0, TRUNKS["gate_bias"] + TRUNK / 2, 1.0)
+port(top, "Metal4", "vcas", TRUNKS["vcas"] - TRUNK / 2, 0.0, TRUNKS["vcas"] + TRUNK / 2, 1.0)
+vbn_y = track_y[("n", "vbn")]
+port(top, "Metal3", "vbn", WIDTH - 1.0, vbn_y - TRACK / 2, WIDTH, vbn_y + TRACK / 2)
+pd_x = TRUNKS["pd"]
+via(3, "pd", pd_x, HEIGHT - 0.6)
+via(2, "pd", pd_x, HEIGHT - 0.6)
+box(top, "Metal3", pd_x - 0.2, HEIGHT - 0.8, pd_x + 0.2, HEIGHT - 0.4)
+port(top, "Metal2", "pd", pd_x - 0.3, HEIGHT - 1.0, pd_x + 0.3, HEIGHT)
+
+check_spacing()
+(left, bottom), (right, upper) = top.bounding_box()
+if left < 0.0 or bottom < 0.0 or right > WIDTH or upper > HEIGHT:
+    raise RuntimeError(f"drawn outside the footprint: {left, bottom, right, upper}")
+write(top, sys.argv[1] if len(sys.argv) > 1 else "build/layout/lna_bias.gds")
