@@ -186,3 +186,18 @@ Test path
   finish the first at typ within 10 minutes. One transient now reads the pad at
   test_ready with the -40 dBm tone and steps the tone to -30 dBm after the pad
   has settled, as a tester does.
+
+Layout
+------
+
+- **Replica drain left open.** finger_row ends its Metal2 drain bar at the
+  second strip from the right, which is a drain only for an even finger
+  count. With the 5 fingers of the M2 unit the last drain column stopped
+  0.195 um short of the bar, which would leave that finger's drain open and
+  break the Metal2 spacing rule. It was seen in the drawn coordinates before
+  the first run. lna_bias draws a Metal2 patch from the bar over the last
+  column, and finger_row itself is unchanged because the core draws M1 with it.
+- **Metal1 area on a narrow finger (M1.d).** The drain strip of xmnsd
+  (w = 0.3 um), widened to 0.28 um to take its Via1, held 0.084 um2 against the
+  0.09 um2 minimum. A strip shorter than 0.33 um is now lengthened downwards,
+  away from the gate strap.
