@@ -201,3 +201,12 @@ Layout
   (w = 0.3 um), widened to 0.28 um to take its Via1, held 0.084 um2 against the
   0.09 um2 minimum. A strip shorter than 0.33 um is now lengthened downwards,
   away from the gate strap.
+- **Start-up settling with the drawn bias, open.** With the extracted lna_bias
+  in lna_rf, the core current settles within 5 % in 320 ns after the release of
+  pd at typ and 367 ns at slow_hot, against 156 and 242 ns on the schematic.
+  The settled current is unchanged (4.453 mA at typ). The schematic's
+  overshoot after the release already reaches 4.3 % of the 5 % band, and the
+  wiring capacitance takes it to 9.3 %, so the current must wait for the
+  overshoot to decay. With every wiring capacitor removed from the extracted
+  netlist the settling is 158 ns, and with only those on nb removed it is
+  279 ns, so no single net explains it. Both figures are inside the 1 us limit.
