@@ -43,5 +43,5 @@ xm2_10 drain vcas mid vss sg13_lv_nmos w=9.75u l=0.13u ng=5 rfmode=1
 xcin in gate cap_cmim w=36.45u l=36.45u  $ 2.0 pF
 xr2 gate_bias gate vss rppd w=0.5u l=32.12u  $ 16.4 kohm
 xcout drain out cap_cmim w=9.47u l=9.47u  $ 135 fF, series arm of the output L-match with Ld
-xcvcas vcas vss cap_cmim w=60u l=60u  $ 5.4 pF, 4.5 ohm at 6.5 GHz against 1/gm of M2 near 25 ohm; 1.35 pF cost 0.9 dB of S21
+xcvcas vcas vss cap_cmim w=80u l=45u  $ 5.4 pF, 4.5 ohm at 6.5 GHz against 1/gm of M2 near 25 ohm; 1.35 pF cost 0.9 dB of S21. 80 by 45 um fits the block with the area of a 60 um square and 0.4 fF more edge
 .ends lna_core
