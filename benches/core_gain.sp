@@ -18,9 +18,10 @@ Ld ld_top ld_mid {ld_h}
 Rld ld_mid drain {6.283185307*f0*ld_h/q_ind}
 
 * IDEAL BIAS
-* The servo holds the core at its typical current at every corner. The 1 F node keeps gate_bias
-* at AC ground, so the servo's gain does not reach the gate through R2.
-bservo servo 0 v=0.5+1e4*(i_core-i(vsense))
+* The servo holds the core within 1 % of its typical current at every corner. Its output is bounded
+* to 0.25 to 0.85 V because an unbounded one settled at -27 V with the current through M1's gate.
+* The 1 F node keeps gate_bias at AC ground, so the servo's gain does not reach the gate through R2.
+bservo servo 0 v=0.55+0.3*tanh(100*(i_core-i(vsense))/i_core)
 rservo servo gate_bias 1meg
 cservo gate_bias 0 1
 
