@@ -8,10 +8,11 @@ CORNERS   := typ slow_hot slow_cold fast_cold
 GMID_DEPS := spice/lna_bias.sp lna/gmid.py lna/fingers.py lna/floorplan.py lna/ngspice.py lna/raw.py signoff/lna.limits.toml
 BUFFER_DEPS := lna/buffer.py $(GMID_DEPS) spice/lna_buf.sp spice/lna_det.sp spice/lna_rf.sp
 BENCHES   := rf testpath power startup top_rx top_test
+LAYOUTS   := build/layout/lna_core.gds
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build tables sizing ctrl fingers typ test check crossings clean
+.PHONY: all build tables sizing ctrl fingers layout wiring plots typ test check crossings clean
 
 all: build typ
 
@@ -36,6 +37,24 @@ fingers: spice/lna_core_fingers.sp
 
 spice/lna_core_fingers.sp: spice/lna_core.sp scripts/finger_split.py lna/fingers.py lna/floorplan.py
 	$(PYTHON) scripts/finger_split.py spice/lna_core.sp --out $@
+
+# LAYOUTS, never committed
+layout: $(LAYOUTS)
+
+build/layout/lna_core.gds: layout/lna_core.py layout/kit.py layout/mos.py
+	$(PYTHON) layout/lna_core.py $@
+
+# DRAWN WIRING RESISTANCE OF THE CORE, committed beside its generator
+wiring: spice/lna_core_wiring.sp
+
+spice/lna_core_wiring.sp: layout/lna_core.py layout/kit.py layout/mos.py lna/floorplan.py
+	$(PYTHON) layout/lna_core.py --wiring $@
+
+# LAYOUT PLOTS, committed
+plots: doc/lna_core.png
+
+doc/lna_core.png: build/layout/lna_core.gds scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py $< $@
 
 # CONTROL LOGIC
 ctrl: $(CTRL)/lna_ctrl.sp $(CTRL)/lna_ctrl_cosim.vvp $(CTRL)/cells_icarus.v
@@ -62,7 +81,7 @@ typ: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES, outside CI, rewrites doc/crossings_table.rst

@@ -65,8 +65,10 @@ VSS_PORT = (2.0, 93.3, 12.0, SIDE)
 SRC_RAIL = 0.87  # rail below a row's source bar, Metal1 to Metal5
 PAD_HALF = 0.185  # gate pad and riser at each end of a unit
 PAD_TALL = 0.35
+ISLAND_HALF = 0.6  # gate lift above the drain bars, clear of the drain strips
 SPINE = (CENTRE_X - 1.0, CENTRE_X + 1.0)  # M1 gate spine on Metal5
 SPINE_GAP = 0.5
+SRC_JOIN = 2.0  # TopMetal1 joins of the source strips at the row ends
 TRUNK = (CIN_AT[0] + CIN_SIDE - 1.0, 0.5, SPINE[1], 3.2)  # Cin's plate to the spine, Metal2 to Metal5
 VCAS_JUNCTION = (CENTRE_X - 2.0, 42.5, CENTRE_X + 2.0, 46.5)
 TIE_CLEARANCE = 2.0  # ptap ring outside the M2 row
@@ -162,17 +164,17 @@ def risers(top, info, bus_top):
 def draw_m1(top, drawn):
     row = finger_row("nmos", "core_m1", M1["finger"], M1["length"], M1["fingers"])
     left, right = row_span(M1, row)
-    spines = (left - 1.9, right + 1.06)  # left edges of the two mid spines, Metal3
+    spines = (left - 2.3, right + 1.46)  # left edges of the two mid spines, Metal3
     rows = []
     for y0 in ROW_Y:
         info = draw_row(top, row, M1, y0)
         x0, ry0, x1, ry1 = info["rail"]
 
         # SOURCE: rail to Metal5, split around the gate spine, then onto the TopMetal1 plate
-        drawn.add_cuts("src", stack(top, x0, ry0, x1, ry1, "Metal1", "Metal4"))
+        drawn.add_cuts("src", stack(top, x0, ry0, x1, ry1, "Metal1", "Metal3"))
         halves = ((x0, SPINE[0] - SPINE_GAP), (SPINE[1] + SPINE_GAP, x1))
         for a, b in halves:
-            drawn.add_cuts("src", stack(top, a, ry0, b, ry1, "Metal4", "Metal5"))
+            drawn.add_cuts("src", stack(top, a, ry0, b, ry1, "Metal3", "Metal5"))
             drawn.add_cuts("src", {"TopVia1": cut_array(top, "TopVia1", a, ry0 - 0.32, b, ry1 + 0.32)})
 
         # MID: Via2 on every drain bar onto a Metal3 line between the spines
@@ -181,10 +183,13 @@ def draw_m1(top, drawn):
         for x in info["origins"]:
             cut_array(top, "Via2", x + drain[0], y0 + drain[1], x + drain[2], y0 + drain[3])
 
-        # GATE: risers onto a Metal2 to Metal5 bus above the mid line
-        bus = (info["pads"][0] - PAD_HALF, y0 + drain[3] + 0.36, info["pads"][-1] + PAD_HALF, y0 + drain[3] + 1.36)
+        # GATE: risers lifted at each pad onto a Metal4 and Metal5 bus, kept off Metal2 and Metal3 and
+        # away from the mid line to hold down the gate's coupling to mid
+        bus = (info["pads"][0] - PAD_HALF, y0 + drain[3] + 0.6, info["pads"][-1] + PAD_HALF, y0 + drain[3] + 1.6)
         risers(top, info, bus[3])
-        info["bus_cuts"] = stack(top, *bus, "Metal2", "Metal5")
+        for x in info["pads"]:
+            info["pad_cuts"] = stack(top, x - ISLAND_HALF, bus[1], x + ISLAND_HALF, bus[3], "Metal2", "Metal4")
+        info["bus_cuts"] = stack(top, *bus, "Metal4", "Metal5")
         info["bus"] = bus
         rows.append(info)
 
@@ -193,14 +198,22 @@ def draw_m1(top, drawn):
         rect(top, "Metal3", x, ROW_Y[0] + row.drain[1] - 0.05, x + 0.8, M2_Y + row.source[3] - 0.2)
 
     # GATE TRUNK from Cin's plate to the spine, and the spine through both buses
-    stack(top, *TRUNK, "Metal2", "Metal5")
-    rect(top, "Metal5", SPINE[0], TRUNK[1], SPINE[1], rows[-1]["bus"][3])
+    stack(top, *TRUNK, "Metal4", "Metal5")
+    # The spine has no cuts of its own, because the trunk's and the buses' Via4 arrays join its two
+    # metals where it crosses them, and a second array there would overlap theirs.
+    for metal in ("Metal4", "Metal5"):
+        rect(top, metal, SPINE[0], TRUNK[1], SPINE[1], rows[-1]["bus"][3])
 
-    # SOURCE PLATE and the src port
-    plate = (rows[0]["rail"][0] - 0.5, rows[0]["rail"][1] - 0.8, rows[0]["rail"][2] + 0.5, rows[-1]["bus"][3] + 0.1)
-    rect(top, "TopMetal1", *plate)
-    lift = (SRC_PORT[0], plate[1], SRC_PORT[2], SRC_PORT[3])
+    # SOURCE STRIPS on TopMetal1 over the rails alone, joined at both ends, and the src port
+    strips = [(r["rail"][0] - 0.5, r["rail"][1] - 0.5, r["rail"][2] + 0.5, r["rail"][3] + 0.5) for r in rows]
+    for strip in strips:
+        rect(top, "TopMetal1", *strip)
+    for x in (strips[0][0], strips[0][2] - SRC_JOIN):
+        rect(top, "TopMetal1", x, strips[0][1], x + SRC_JOIN, strips[-1][3])
+    lift = (SRC_PORT[0], strips[0][3] - 5.85, SRC_PORT[2], strips[0][3])
+    rect(top, "TopMetal1", *lift)
     drawn.add_cuts("src_port", stack(top, *lift, "TopMetal1", "TopMetal2", metals=False))
+    plate = dict(strips=strips, join=SRC_JOIN)
     port(top, "TopMetal2", "src", *SRC_PORT)
     drawn.rows["m1"] = dict(row=row, rows=rows, plate=plate, lift=lift)
 
@@ -276,7 +289,7 @@ def draw_passives(top, drawn):
     x, y = R2_AT
     low = (x - 0.25, 1.6, x + R2[0] + 0.25, 2.6)
     rect(top, "Metal1", low[0], low[1], low[2], y - 0.13)
-    stack(top, *low, "Metal1", "Metal2")  # the gate trunk carries it on from Metal2
+    stack(top, *low, "Metal1", "Metal4")  # the gate trunk carries it on from Metal4
     high = (x - 0.25, y + R2[1] + 0.55, x + R2[0] + 0.25, y + R2[1] + 1.55)
     rect(top, "Metal1", high[0], y + R2[1] + 0.13, high[2], high[3])
     stack(top, *high, "Metal1", "Metal4")
@@ -405,15 +418,15 @@ def gate_network(kind, parts, drawn):
     net = Network()
 
     def part(name, value):
-        return value if name in parts else TINY
+        return max(value, TINY) if name in parts else TINY
 
     for index, unit in enumerate(info["rows"]):
         pads = unit["pads"]
         bus = unit["bus"]
-        layers = ["Metal2", "Metal3", "Metal4", "Metal5"] if kind == "m1" else ["Metal2", "Metal3", "Metal4"]
+        layers = ["Metal4", "Metal5"] if kind == "m1" else ["Metal2", "Metal3", "Metal4"]
         bus_sheet = stacked_sheet(layers)
         riser = sheet("Metal2") * ((bus[1] + bus[3]) / 2 - unit["middle"]) / (2 * PAD_HALF)
-        cuts_per_pad = 2
+        lift = VIAS["Via1"] / 2 + sum(VIAS[name] / count for name, count in unit.get("pad_cuts", {}).items())
         points = sorted([(x, "pad") for x in pads] + [(x + c, "finger") for x in unit["origins"] for c in poly])
         for k, (x, what) in enumerate(points):
             name = f"{index}.line.{k}"
@@ -421,27 +434,29 @@ def gate_network(kind, parts, drawn):
                 net.add(name, "channel", part("poly", finger_poly(spec["finger"], spec["length"])) + part("contacts", VIAS["Cont"]))
             else:
                 pad = pads.index(x)
-                net.add(name, f"{index}.bus.{pad}", part("vias", VIAS["Via1"] / cuts_per_pad) + part("bus", riser))
+                net.add(name, f"{index}.bus.{pad}", part("vias", lift) + part("bus", riser))
             if k:
                 net.add(f"{index}.line.{k - 1}", name, part("strap", sheet("Metal1") * (x - points[k - 1][0]) / line_width))
         for pad in range(1, len(pads)):
             net.add(f"{index}.bus.{pad - 1}", f"{index}.bus.{pad}", part("bus", bus_sheet * (pads[pad] - pads[pad - 1]) / (bus[3] - bus[1])))
 
-        # the feed lands at the bus centre, between its two middle pads, through the bus's via levels
+        # the feed lands at the bus centre, between its two middle pads, through the bus's via levels;
+        # the M1 spine carries Metal4 too, so only M2's bus is entered through its vias
         centre = len(pads) // 2
-        levels = sum(VIAS[name] / count for name, count in unit["bus_cuts"].items())
+        levels = 0.0 if kind == "m1" else sum(VIAS[name] / count for name, count in unit["bus_cuts"].items())
         net.add(f"{index}.feed", f"{index}.bus.{centre}", part("vias", levels))
 
     if kind == "m1":
         rows = info["rows"]
         trunk_length = SPINE[0] - TRUNK[0] + (SPINE[1] - SPINE[0]) / 2
-        trunk = stacked_sheet(["Metal2", "Metal3", "Metal4", "Metal5"]) * trunk_length / (TRUNK[3] - TRUNK[1])
+        trunk = stacked_sheet(["Metal4", "Metal5"]) * trunk_length / (TRUNK[3] - TRUNK[1])
         width = SPINE[1] - SPINE[0]
         first = (rows[0]["bus"][1] + rows[0]["bus"][3]) / 2 - (TRUNK[1] + TRUNK[3]) / 2
         second = (rows[1]["bus"][1] + rows[1]["bus"][3]) / 2 - (rows[0]["bus"][1] + rows[0]["bus"][3]) / 2
-        net.add("gate", "spine.0", part("bus", trunk + sheet("Metal5") * first / width))
+        spine = stacked_sheet(["Metal4", "Metal5"])
+        net.add("gate", "spine.0", part("bus", trunk + spine * first / width))
         net.add("spine.0", "0.feed", TINY)
-        net.add("spine.0", "1.feed", part("bus", sheet("Metal5") * second / width))
+        net.add("spine.0", "1.feed", part("bus", spine * second / width))
     else:
         feed = drawn.rows["vcas_feed"]
         length = VCAS_JUNCTION[1] + (VCAS_JUNCTION[3] - VCAS_JUNCTION[1]) / 2 - (feed[1] + 0.25)
@@ -495,12 +510,17 @@ def path_resistance(drawn):
     strip = sheet("Metal1") * (M1["finger"] / 0.16 / 3 + (-row.source[3]) / 0.16)
     rail_height = row.source[3] - row.source[1] + SRC_RAIL
     levels = {name: VIAS[name] / count for name, count in drawn.cuts["src"].items()}
-    plate, lift = m1["plate"], m1["lift"]
-    side = max(lift[0] - plate[0], plate[2] - lift[2])
+    # the lower strip drains to the port from both sides, the upper one to its ends and down the joins
+    strips, lift = m1["plate"]["strips"], m1["lift"]
+    tall = strips[0][3] - strips[0][1]
+    side = max(lift[0] - strips[0][0], strips[0][2] - lift[2])
+    lower = sheet("TopMetal1") * side / tall / 3 / 2
+    upper = sheet("TopMetal1") * ((strips[1][2] - strips[1][0]) / tall / 12
+                                  + (strips[1][1] - strips[0][3]) / m1["plate"]["join"] / 2 + side / tall / 2)
     paths["src"] = {
         "strips": weighted(shares, strip) / units,
         "vias": sum(levels.values()),
-        "plate": sheet("TopMetal1") * side / (plate[3] - plate[1]) / 3 / 2,
+        "plate": lower * upper / (lower + upper),
         "port vias": VIAS["TopVia2"] / drawn.cuts["src_port"]["TopVia2"],
         "rails": sheet("Metal1") * rail_height / (m1["rows"][0]["rail"][2] - m1["rows"][0]["rail"][0]) / rows,
     }
