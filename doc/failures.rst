@@ -92,6 +92,45 @@ RF pin and match
   units that the search sizes, the corner current ratios are rounded to 1 %
   so that the sizes and the tables stay consistent.
 
+Layout of the core
+------------------
+
+Every item below was met while drawing lna_core and signing it off on its own
+(``signoff run signoff/lna_core.toml -j 1``).
+
+- **Odd finger count in a finger row.** The finger row's Metal2 drain bar runs
+  from the first drain strip to the last strip but one. With the five fingers of
+  M2 the last strip is a drain, so it was left off the bar. The core draws each
+  M2 unit's bar again out to that strip.
+- **Cuts off the grid.** Via arrays centred in their boxes landed between the
+  5 nm grid points, and the deck reported every cut level as off the grid, with
+  V2.a to V4.a, TV1.a and TV2.a widths and TV1.b and TV2.b spaces from the
+  rounding. The arrays and boxes of the core are now snapped to the 5 nm grid.
+- **Port without a label.** Extraction stopped because the drain port had its
+  TopMetal2 drawn but no label. Every port now goes through the labelled-port
+  call.
+- **pSD notch between tie strips.** ptap1 strips 0.3 um apart left their pSD
+  0.24 um apart, under the 0.31 um of pSD.b. The strips of the ring are now
+  0.5 um apart.
+- **Servo of the gain bench.** An unbounded servo on gate_bias settled at
+  -27 V, with the 7 mA of the core flowing through M1's gate, and S21 read
+  -4.5 dB. The servo is bounded to 0.25 to 0.85 V, and holds the core within
+  1 % of 4.5 mA at every corner.
+- **Gate coupling to mid.** With the M1 gate bus stacked from Metal2 to Metal5
+  0.31 um beside the Metal3 mid line, the gate carried 25 fF to mid and 25 fF
+  to src, and the extracted rf bench read S21 of 14.18 dB at typ and 12.95 dB
+  at slow_hot with the schematic's Lg and Ld. The bus is now Metal4 and Metal5
+  only, 0.55 um above the mid line and lifted at each pad, and the TopMetal1
+  source plate covers only the source rails. That gives 9.5 fF to mid, 18 fF
+  to src, and 14.82 and 13.59 dB.
+- **Overlapping Via4 arrays.** The gate spine and the gate trunk each drew a
+  Via4 array where they overlap, and the merged cuts failed V4.a, V4.b and
+  M5.c1. The spine now has no cuts of its own, because the trunk's and the
+  buses' arrays join its two metals.
+- **Gate lift beside the mid spine.** The 1.2 um Metal3 gate lifts at the row
+  ends came 0.07 um from the Metal3 mid spines (M3.b). The spines moved out
+  by 0.4 um.
+
 Search
 ------
 
