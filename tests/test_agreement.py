@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -17,11 +18,24 @@ LIMIT_DB = 0.5
 S11_LIMIT_DB = 1.5  # S11 near -15 dB moves by several dB for a small shift of the match
 
 
+# lna_rf's Lg and Ld are re-centred on the extracted core, so the search is held to the assembly with
+# its own inductors
+def search_assembly(folder):
+    sizes = json.loads((ROOT / "sizing" / "lna_sizes.json").read_text())["sizes"]
+    text, count = re.subn(r"(?m)^(\.param lg_h=)\S+( ls_h=\S+ ld_h=)\S+",
+                          rf"\g<1>{sizes['lg_nh']}n\g<2>{sizes['ld_nh']}n", (ROOT / "spice" / "lna_rf.sp").read_text())
+    assert count == 1, "no .param line with lg_h, ls_h and ld_h in lna_rf"
+    path = folder / "lna_rf_search.sp"
+    path.write_text(text)
+    return path
+
+
 def typical_rf_deck(folder, core="lna_core.sp"):
     """The rf bench at the typical corner of the limits, with the configuration's options and the leaf cells."""
     corner = gmid.corners()["typ"]
     options = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())["spice"]["options"]
     deck = (ROOT / "benches" / "rf.sp").read_text()
+    deck = deck.replace("$ROOT/spice/lna_rf.sp", str(search_assembly(folder)))
     deck = deck.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     title, body = deck.split("\n", 1)
     header = [title, *ngspice.corner_lines(corner), f".param vdd={corner['vdd']:g}", f".option {options}"]
