@@ -34,13 +34,12 @@ STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 
 # DEVICES, as in the schematic
-M1 = dict(finger=1.81, length=0.13, fingers=4, columns=10, rows=2, pitch=3.2)
-M2 = dict(finger=1.95, length=0.13, fingers=5, columns=10, rows=1, pitch=3.7)
+M1 = dict(finger=1.81, length=0.13, fingers=4, columns=10, pitch=3.2)
+M2 = dict(finger=1.95, length=0.13, fingers=5, columns=10, pitch=3.7)
 CIN_SIDE = 36.45
 COUT_SIDE = 9.47
 CVCAS = (80.0, 45.0)  # w, l
 R2 = (0.5, 32.12)
-MIM_MARGIN = 0.6  # Metal5 past the MIM plate
 PLATE_INSET = 0.325  # TopMetal1 plate inside the MIM plate
 
 # PLACEMENT, lower left corners in um
@@ -66,10 +65,10 @@ SRC_RAIL = 0.87  # rail below a row's source bar, Metal1 to Metal5
 PAD_HALF = 0.185  # gate pad and riser at each end of a unit
 PAD_TALL = 0.35
 ISLAND_HALF = 0.6  # gate lift above the drain bars, clear of the drain strips
-SPINE = (CENTRE_X - 1.0, CENTRE_X + 1.0)  # M1 gate spine on Metal5
+SPINE = (CENTRE_X - 1.0, CENTRE_X + 1.0)  # M1 gate spine, Metal4 and Metal5
 SPINE_GAP = 0.5
 SRC_JOIN = 2.0  # TopMetal1 joins of the source strips at the row ends
-TRUNK = (CIN_AT[0] + CIN_SIDE - 1.0, 0.5, SPINE[1], 3.2)  # Cin's plate to the spine, Metal2 to Metal5
+TRUNK = (CIN_AT[0] + CIN_SIDE - 1.0, 0.5, SPINE[1], 3.2)  # Cin's plate to the spine, Metal4 and Metal5
 VCAS_JUNCTION = (CENTRE_X - 2.0, 42.5, CENTRE_X + 2.0, 46.5)
 TIE_CLEARANCE = 2.0  # ptap ring outside the M2 row
 
