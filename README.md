@@ -119,6 +119,9 @@ make            # tables, logic netlist, then every bench at typ
 make check      # pytest, then signoff run on each configuration in signoff/
 make sizing     # reruns the firefly search and rewrites sizing/lna_sizes.json
 make fingers    # types out spice/lna_core_fingers.sp from spice/lna_core.sp
+make layout     # draws build/layout/lna_core.gds (never committed)
+make wiring     # rewrites spice/lna_core_wiring.sp, the drawn gate and wiring resistance
+make plots      # redraws doc/lna_core.png from the GDS
 make crossings  # rf, startup and testpath at the crossings, outside CI (JOBS=N)
 ```
 
