@@ -8,14 +8,15 @@ CORNERS   := typ slow_hot slow_cold fast_cold
 GMID_DEPS := spice/lna_bias.sp lna/gmid.py lna/fingers.py lna/floorplan.py lna/ngspice.py lna/raw.py signoff/lna.limits.toml
 BUFFER_DEPS := lna/buffer.py $(GMID_DEPS) spice/lna_buf.sp spice/lna_det.sp spice/lna_rf.sp
 BENCHES   := rf testpath power startup top_rx top_test
+LAYOUTS   := build/layout/lna_core.gds build/layout/lna_bias.gds
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build tables sizing ctrl fingers typ test check crossings clean bias-layout
+.PHONY: all build tables sizing ctrl fingers layout wiring plots rules typ test check crossings clean
 
 all: build typ
 
-build: tables ctrl
+build: tables ctrl layout
 
 # GM/ID TABLES
 tables: $(CORNERS:%=$(GMID)/%.npz) $(CORNERS:%=$(GMID)/%_buffer.npz)
@@ -37,6 +38,24 @@ fingers: spice/lna_core_fingers.sp
 spice/lna_core_fingers.sp: spice/lna_core.sp scripts/finger_split.py lna/fingers.py lna/floorplan.py
 	$(PYTHON) scripts/finger_split.py spice/lna_core.sp --out $@
 
+# LAYOUTS, never committed
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py layout/kit.py layout/mos.py
+	$(PYTHON) layout/$*.py $@
+
+# DRAWN WIRING RESISTANCE OF THE CORE, committed beside its generator
+wiring: spice/lna_core_wiring.sp
+
+spice/lna_core_wiring.sp: layout/lna_core.py layout/kit.py layout/mos.py lna/floorplan.py
+	$(PYTHON) layout/lna_core.py --wiring $@
+
+# LAYOUT PLOTS, committed
+plots: doc/lna_core.png doc/lna_bias.png
+
+doc/%.png: build/layout/%.gds scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py $< $@
+
 # CONTROL LOGIC
 ctrl: $(CTRL)/lna_ctrl.sp $(CTRL)/lna_ctrl_cosim.vvp $(CTRL)/cells_icarus.v
 
@@ -54,12 +73,6 @@ $(CTRL)/cells_icarus.v: scripts/icarus_cells.py
 $(CTRL)/lna_ctrl_cosim.vvp: benches/ctrl_cosim.v $(CTRL)/lna_ctrl_syn.v $(CTRL)/cells_icarus.v
 	iverilog -g2012 -s lna_ctrl_cosim -o $@ $^ $(STDCELL)/verilog/sg13g2_udp.v
 
-# LAYOUT
-bias-layout: build/layout/lna_bias.gds
-
-build/layout/lna_bias.gds: layout/lna_bias.py layout/kit.py layout/mos.py
-	$(PYTHON) layout/lna_bias.py $@
-
 # TYPICAL RESULTS
 typ: build
 	@for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --corner typ || exit 1; done
@@ -68,7 +81,7 @@ typ: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test rules
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES, outside CI, rewrites doc/crossings_table.rst
@@ -76,11 +89,8 @@ crossings: build fingers
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 # LATCH-UP AND WIDE-METAL SPACING OF THE DRAWN BLOCKS
-LAYOUT_GDS ?= build/layout/lna_core.gds build/layout/lna_bias.gds
-
-.PHONY: rules
-rules:
-	$(PYTHON) -m lna.rules $(LAYOUT_GDS)
+rules: layout
+	$(PYTHON) -m lna.rules $(LAYOUTS)
 
 clean:
 	rm -rf build

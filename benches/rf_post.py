@@ -18,6 +18,32 @@ GROUPS = {"lg": (".rlg",), "ls": (".rls",), "ld": (".rld",), "m1": (".xcore.xm1"
           "pin": (".xesd_",), "source": ("rport1",)}
 
 
+def extracted_groups(folder):
+    """Noise groups of the extracted core, whose devices are renamed X0, X1 and so on, found by the
+    nets of each device in the run's copy of lna_core (cells.spice). Empty where the core is not
+    in that file, as in a deck that includes its cells itself."""
+    path = Path(folder) / "cells.spice"
+    groups = {"m1": [], "m2": [], "r2": []}
+    if not path.exists():
+        return groups
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "lna_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 4 and words[0].startswith("x"):
+            word = f".xcore.{words[0]}."
+            if "sg13_lv_nmos" in words and words[2] == "gate":
+                groups["m1"].append(word)
+            elif "sg13_lv_nmos" in words and words[2] == "vcas":
+                groups["m2"].append(word)
+            elif "rppd" in words and "gate_bias" in words[1:3]:
+                groups["r2"].append(word)
+    return groups
+
+
 def check_mode(folder, mode):
     plot = raw.plot(folder / f"rf_{mode}_op.raw")
     levels = {pin: float(plot.vector(f"v({pin})")[0]) for pin in MODES[mode]}
@@ -61,7 +87,10 @@ def reduce(folder):
     figures["k_min_test"], figures["delta_max_test"] = rfnet.stability(test, *SPAN)
 
     # SHARES OF THE OUTPUT NOISE
-    shares = rfnet.shares(noise, GROUPS)
+    groups = {name: tuple(words) for name, words in GROUPS.items()}
+    for name, words in extracted_groups(folder).items():
+        groups[name] += tuple(words)
+    shares = rfnet.shares(noise, groups)
     figures["rg_share"] = rfnet.part_share(noise, "_rgate")
     for group, share in shares.items():
         figures[f"{group}_share"] = share

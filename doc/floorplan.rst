@@ -9,8 +9,10 @@ the RF output and the test pad line leave through the top edge. The three
 spirals keep 30 um of clear space to any other metal, which sets most of the
 gaps below.
 
-Nothing is drawn yet. Every figure here comes from the current schematics in
-spice/ and from the kit's extraction data, and `lna/floorplan.py` holds the same
+lna_core and lna_bias are drawn to their placed sizes (95 by 95 um and 110 by
+70 um, see the layout note). The block sizes below are the estimates from the
+schematics that set those footprints. Every figure here comes from the current
+schematics in spice/ and from the kit's extraction data, and `lna/floorplan.py` holds the same
 numbers for the benches, the two-port and the finger-split core
 (`python3 -m lna.floorplan` prints them).
 
@@ -120,7 +122,9 @@ Lg, Ls and Ld are square spirals on TopMetal2 with 8 um lines and the 5 um
 space that TopMetal2 needs beside wide lines. Their outer sides come from the
 modified Wheeler expression of Mohan, del Mar Hershenson, Boyd and Lee
 ("Simple Accurate Expressions for Planar Spiral Inductances", square spiral,
-K1 = 2.34, K2 = 2.75), solved for the inductance of the current sizing.
+K1 = 2.34, K2 = 2.75), solved for the inductances of lna_rf. Lg and Ld were
+re-centred 6 and 7 % below the search's values on the extracted core, so their
+placed squares keep the room of the search's 212.7 and 237.9 um spirals.
 
 .. list-table::
    :header-rows: 1
@@ -131,9 +135,9 @@ K1 = 2.34, K2 = 2.75), solved for the inductance of the current sizing.
      - Outer side (um)
      - Placed (um)
    * - Lg
-     - 2.417
+     - 2.272
      - 2.5
-     - 212.7
+     - 204.1
      - 215
    * - Ls
      - 0.259
@@ -141,9 +145,9 @@ K1 = 2.34, K2 = 2.75), solved for the inductance of the current sizing.
      - 78.1
      - 80
    * - Ld
-     - 2.844
+     - 2.645
      - 2.5
-     - 237.9
+     - 226.2
      - 240
 
 Each spiral's inner end leaves on a TopMetal1 underpass, which is part of the
@@ -393,7 +397,9 @@ the wiring between blocks costs a few hundredths of a dB. The gate wiring
 inside the core matters more (below).
 
 In lna_rf the wire ends on the inductor side are the nodes lg_end, ls_end and
-ld_end, so the core keeps its port nodes in, src and drain.
+ld_end, and the core ends are in, src and drain. The drawn core's own gate,
+input, source and drain resistance sits between those nodes and the core's
+ports (in_core, src_core and drain_core), from spice/lna_core_wiring.sp.
 
 Gate wiring of a finger group
 -----------------------------

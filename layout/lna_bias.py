@@ -174,10 +174,9 @@ metal("Metal2", "m3d", link_x - COLUMN / 2, link_y, link_x + COLUMN / 2, ROW_N +
 via(1, "m3d", link_x, link_y)
 box(top, "Metal1", link_x - PAD / 2, ROW_N + s1, m2r_x + s2, ROW_N + s3)
 
-# The odd finger count leaves the replica's last drain column short of its bar.
 place(top, m2r.cell, m2r_x, ROW_N)
 d0, d1, d2, d3 = m2r.drain
-metal("Metal2", "d2r", m2r_x + d0, ROW_N + d1, m2r_x + m2r.width - 0.025, ROW_N + d3)
+metal("Metal2", "d2r", m2r_x + d0, ROW_N + d1, m2r_x + d2, ROW_N + d3)
 riser("n", "d2r", m2r_x + (d0 + d2) / 2, ROW_N + d3)
 g0, g1, g2, g3 = m2r.gate
 gate_x = m2r_x + m2r.width + 0.45

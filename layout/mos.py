@@ -85,9 +85,10 @@ def finger_row(kind, prefix, finger_width, length, fingers):
 
     # DRAINS ON METAL2 ABOVE
     drain_bottom = gate[3] + 0.25
-    drain = (strips[1][0] - 0.07, drain_bottom, strips[-2][1] + 0.07, drain_bottom + STRAP)
+    drains = strips[1::2]
+    drain = (drains[0][0] - 0.07, drain_bottom, drains[-1][1] + 0.07, drain_bottom + STRAP)
     box(cell, "Metal2", *drain)
-    for x0, x1 in strips[1::2]:
+    for x0, x1 in drains:
         middle = (x0 + x1) / 2
         half = STRAP / 2 - 0.005
         box(cell, "Metal1", middle - half, 0.0, middle + half, finger_width)
