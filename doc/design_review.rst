@@ -160,11 +160,13 @@ A second reading of the plan raised two more cases.
        of the drawn input, source and drain wiring never reaches the NF row.
        Three ohms ahead of M1 at slow_hot take a 3.90 dB part to 4.03 dB.
      - high
-     - The wire and via resistance of the input, source and drain paths is to
-       be computed from the drawn geometry and placed in series at the core's
-       ports in lna_rf for the extracted rf runs.
-     - Not built yet, because no block is drawn. It stands in signoff/pending.
-     - no
+     - The wire and via resistance of the input, source and drain paths is
+       computed from the drawn core (spice/lna_core_wiring.sp, doc/layout.rst)
+       and placed in series at the core's ports in lna_rf for the runs of
+       signoff/lna.toml, which use the extracted core.
+     - rf and every other bench of signoff/lna.toml with the core extracted;
+       tests/test_core_wiring.py holds the file to its generator.
+     - yes
    * - R2
      - pd rises and clk stops in the same cycle. pd must pass the two-flop
        synchroniser, so pd_core stays low and the core keeps drawing about
@@ -223,13 +225,14 @@ or the plan.
      - Extracted fingers each carry their own gate resistance in parallel, so
        the extracted NF reads better than the drawn circuit.
      - medium
-     - The finger-split copy of lna_core carries the gate contacts, strap and
-       bus of each finger group from the floorplan. The drawn gate and wiring
-       resistance is to be computed from the layout and added in lna_rf for
-       the extracted runs.
-     - rf on the finger-split copy prints rg_share and gate_wiring_share. The
-       extracted rows wait on the layout.
-     - partly
+     - The drawn gate resistance of M1 (poly, contacts, strap, vias and bus)
+       is computed from the layout and added in series at the input in lna_rf.
+       M2's cannot be put back outside the core, where Cvcas grounds its
+       gates, and is left out.
+     - rf prints rg_share, drawn_gate_share and gate_share. At typ with the
+       core extracted M1's gate carries 3.7 % of the output noise against
+       4.2 % on the schematic, and NF is 2.03 dB against 2.04 dB.
+     - yes
    * - C4
      - At 1.08 V the reference cascode xmxb left saturation at slow_hot, and
        xm2r was in triode at typ, so m3d did not follow M1's drain.
@@ -284,7 +287,10 @@ or the plan.
        finger form too, and the search centres S11 on both forms.
      - rf on both forms at the locked corners and over the crossings grid;
        the agreement test holds the search's finger-form S21 and S11 to the rf
-       bench on the copy. The rerun on the extracted core waits on the layout.
+       bench on the copy. The drawn core was extracted and run at typ and
+       slow_hot first, S11 read -11.0 and -12.1 dB, and Lg and Ld were
+       re-centred 6 and 7 % down (doc/layout.rst). The crossings grid still
+       runs on the schematic and the finger-split copy.
      - partly
    * - C10
      - The worst S11 of the grid sat at ss, 85 C, 1.08 V with bcs passives,

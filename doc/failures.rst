@@ -92,16 +92,19 @@ RF pin and match
   units that the search sizes, the corner current ratios are rounded to 1 %
   so that the sizes and the tables stay consistent.
 
-Layout of the core
-------------------
+Layout
+------
 
-Every item below was met while drawing lna_core and signing it off on its own
-(``signoff run signoff/lna_core.toml -j 1``).
+Every item below was met while drawing lna_core and lna_bias and signing them
+off on their own (``signoff run signoff/lna_core.toml -j 1``, and the same for
+lna_bias).
 
-- **Odd finger count in a finger row.** The finger row's Metal2 drain bar runs
+- **Odd finger count in a finger row.** The finger row's Metal2 drain bar ran
   from the first drain strip to the last strip but one. With the five fingers of
-  M2 the last strip is a drain, so it was left off the bar. The core draws each
-  M2 unit's bar again out to that strip.
+  M2 and of the bias's replica the last strip is a drain, so it stopped 0.195 um
+  short of the bar, which left that finger's drain open and broke the Metal2
+  spacing. Both blocks first drew a patch over the last column. The bar now
+  ends at the last drain strip for any finger count, and the patches are gone.
 - **Cuts off the grid.** Via arrays centred in their boxes landed between the
   5 nm grid points, and the deck reported every cut level as off the grid, with
   V2.a to V4.a, TV1.a and TV2.a widths and TV1.b and TV2.b spaces from the
@@ -226,16 +229,6 @@ Test path
   test_ready with the -40 dBm tone and steps the tone to -30 dBm after the pad
   has settled, as a tester does.
 
-Layout
-------
-
-- **Replica drain left open.** finger_row ends its Metal2 drain bar at the
-  second strip from the right, which is a drain only for an even finger
-  count. With the 5 fingers of the M2 unit the last drain column stopped
-  0.195 um short of the bar, which would leave that finger's drain open and
-  break the Metal2 spacing rule. It was seen in the drawn coordinates before
-  the first run. lna_bias draws a Metal2 patch from the bar over the last
-  column, and finger_row itself is unchanged because the core draws M1 with it.
 - **Metal1 area on a narrow finger (M1.d).** The drain strip of xmnsd
   (w = 0.3 um), widened to 0.28 um to take its Via1, held 0.084 um2 against the
   0.09 um2 minimum. A strip shorter than 0.33 um is now lengthened downwards,
@@ -249,3 +242,15 @@ Layout
   overshoot to decay. With every wiring capacitor removed from the extracted
   netlist the settling is 158 ns, and with only those on nb removed it is
   279 ns, so no single net explains it. Both figures are inside the 1 us limit.
+- **Test-mode stability with the drawn core, open.** With both blocks
+  extracted, Rollett K in test mode falls to 0.69 at 20 GHz at typ (2.83 on the
+  schematic). The drawn core's drain and output carry less loss at 20 GHz
+  (abs(S22) 0.986 in receive mode), and the test buffer's follower, whose
+  input conductance turns negative above about 10 GHz, takes it to 0.996. K in
+  receive mode, the specification's row, is 2.28. A 230 ohm gate stopper ahead
+  of the buffer's coupling capacitor gives K of 2.29 at typ and 2.13 at
+  fast_cold in test mode, for 0.01 dB of S21. It is not yet in lna_buf,
+  because the buffer's input admittance is an input of the search: with the
+  stopper the search moves to W2 = 81 um and Ld = 3.11 nH for a cost 0.03 %
+  higher, and the core would have to be drawn again. It goes in with the
+  drawing of lna_buf and one more search pass.

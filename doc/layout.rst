@@ -1,0 +1,288 @@
+Layout
+======
+
+lna_core and lna_bias are drawn by short scripts, ``layout/lna_core.py`` and
+``layout/lna_bias.py``. They place the kit's PCells, made one at a time through
+KLayout's Python module (``layout/kit.py``), and draw the wires with gdstk.
+``layout/mos.py`` turns a multi-finger nmos or pmos into a finger row with its
+gate bar, its sources joined on Metal1 below and its drains joined on Metal2
+above. ``make layout`` writes the GDS into build/layout, and ``make plots``
+redraws the two pictures below from it. No GDS is committed.
+
+Both blocks keep the footprints of the floorplan note, so the nets between
+blocks keep their lengths. The test-path blocks are not drawn yet and run from
+their schematics.
+
+lna_core
+--------
+
+.. image:: lna_core.png
+
+The block is 95 by 95 um. M1 is two rows of ten identical units of four
+1.81 um fingers, every unit drawn by the same call in the same orientation, so
+the bias block's M3 copies it exactly. M2 is one row of ten units of five
+1.95 um fingers above them. A ring of substrate ties closes around the arrays
+and is joined to vss through Cvcas's bottom plate. The gate is fed at the
+centre of the M1 rows from Cin's bottom plate through a Metal4 and Metal5
+trunk and spine, kept 0.55 um clear of the mid line, because a gate bus beside
+it put 25 fF on mid and cost 0.5 dB of S21. The sources rise to a TopMetal1
+plate over the source rails and leave at the bottom for Ls. The drains leave on
+the right for Ld.
+
+Cvcas is 80 by 45 um, the area of the 60 um square that the schematic first
+had, so that Cin, Cvcas and Cout fit the square footprint. The RF ports are
+10 um of TopMetal2 (out is 5 um) as the floorplan's net table gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Side
+     - Metal
+     - Cuts inside the core
+   * - in
+     - left
+     - TopMetal2
+     - 25 TopVia2 onto Cin's top plate
+   * - src
+     - bottom, centred on the arrays
+     - TopMetal2
+     - 15 TopVia2, 64 TopVia1 on the source rails
+   * - drain
+     - right
+     - TopMetal2
+     - 20 TopVia2, 41 TopVia1 on the drain rail
+   * - out
+     - top, x = 85.5 to 90.5 um
+     - TopMetal2
+     - none
+   * - gate_bias, vcas
+     - top, x = 39.6 and 45 um
+     - Metal4
+     - none
+   * - vss
+     - top left
+     - Metal5
+     - none
+
+lna_bias
+--------
+
+.. image:: lna_bias.png
+
+The block is 110 by 70 um, with a 2 um vss strap along the bottom and a 2 um vdd
+strap along the top. Every NMOS device sits on the vss strap in one row:
+
+- the constant-gm pair as single 0.6 um fingers in one orientation, B B A B B
+  between two dummies whose terminals are all on vss;
+- the cascodes xmxa and xmxb side by side;
+- the start-up and power-down devices;
+- the two M3 units, each from the call that draws the core's M1 unit and in its
+  orientation, with the M2 replica beside them.
+
+The PMOS mirror is two rows of 7 um by 1.25 um fingers in one orientation in a
+shared NWell, with 1 um ntap1 ties every 4.5 um under each row's source bar.
+Each drain strip is lifted to its own net, and the strips of xmpa, xmpb and
+xmp4 sit among those of xmp3 and xmp5 (positions 5, 11, 17 and 23 of the
+first row and 7 and 19 of the second). The resistors lie straight along x
+above the NMOS row, and csh sits at the right. The signals run on Metal3 tracks
+in three channels, joined by Metal4 trunks. gate_bias and vcas leave on Metal4
+at the bottom edge toward the core, vbn on Metal3 at the right and pd on Metal2
+at the top left.
+
+The PMOS rows have no dummies, and xmp5's three fingers are not a group of their
+own, because LVS merges them with xmp3's strips on d2r.
+
+Sign-off of each block
+----------------------
+
+Each block has its own configuration of kind analog with the typical corner and
+two extremes, and one row on a short bench of the block alone. Both end
+SIGNOFF PASS (``signoff run signoff/lna_core.toml -j 1``, the same for
+lna_bias), with no DRC error and no rule waived.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Row
+     - Limit
+     - tt
+     - slow_hot
+     - fast_cold
+     - Wiring capacitance
+   * - lna_core
+     - gain at 6.5 GHz between the lumped Lg, Ls and Ld, 50 ohm and the 150 fF
+       mixer load, core held at 4.5 mA (core_gain)
+     - >= 13.5 dB
+     - 15.46 dB
+     - 14.67 dB
+     - 15.62 dB
+     - 248 fF
+   * - lna_bias
+     - core current that the loaded bias sets through the M1 array (bias_dc)
+     - 4.05 to 5.60 mA
+     - 4.718 mA
+     - 4.176 mA
+     - 5.438 mA
+     - 437 fF
+
+The gain row's bar is the budget of the whole LNA at slow_hot with the core
+extracted. The current row's bar is the schematic's range over the three
+corners widened by 3 %, so that a mirror error in the layout shows here before
+it moves the rf rows.
+
+Drawn gate and wiring resistance
+--------------------------------
+
+Extraction keeps capacitance alone, and each extracted finger carries the RF
+card's own gate resistance in parallel with the others. The gate, input,
+source and drain resistance of the drawn core is therefore worked out from its
+geometry by ``python3 layout/lna_core.py --wiring`` (``make wiring``) into
+``spice/lna_core_wiring.sp``, and lna_rf puts it in series with the core's
+ports in every run of ``signoff/lna.toml``. The poly of a finger is contacted at
+one end and counts a third of its resistance. Sheets are 7 ohm/sq for the
+salicided GatPoly and the metal figures of the floorplan note, and a cut
+counts at the kit's RPV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Total (ohm)
+     - Parts (ohm)
+   * - M1 gate
+     - 1.898
+     - poly 0.575, contacts 0.188, strap 0.010, vias 0.412, bus 0.713
+   * - M2 gate
+     - 2.966
+     - poly 0.971, contacts 0.300, strap 0.022, vias 0.645, bus 1.028
+   * - input
+     - 0.052
+     - port 0.008, TopVia2 0.044
+   * - source
+     - 0.284
+     - strips 0.013, vias 0.182, plate 0.013, port vias 0.073, rails 0.002
+   * - drain
+     - 0.632
+     - strips 0.077, bars 0.023, vias 0.416, plate 0.062, port vias 0.055
+
+Two parts are counted twice, on the safe side. The poly of M1's fingers is in
+the RF card's per-finger gate resistance as well, and the port cuts are in the
+floorplan's wire resistance too. M2's gate resistance is not put back, because
+Cvcas grounds M2's gates inside the core, where lna_rf cannot reach.
+
+In the rf bench at typ with both blocks extracted, M1's gate carries 3.7 % of
+the output noise (1.2 % from the cards' per-finger resistance and 2.5 % from
+the drawn gate), against 4.2 % from the card on the schematic. The bench prints
+them as rg_share, drawn_gate_share and gate_share.
+
+Centring on the extracted core
+------------------------------
+
+lna_core was extracted as soon as it matched, and rf was run on it at typ and
+slow_hot before any other corner (``signoff sim signoff/lna.toml rf --corner
+typ``), first without the drawn resistance. The match moved, so Lg and Ld,
+which lie outside the drawn core, were re-centred. Every attempt is below,
+figures at typ and slow_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Lg, Ld (nH)
+     - S21 (dB)
+     - S11 (dB)
+     - NF (dB)
+   * - schematic
+     - 2.417, 2.844
+     - 15.15, 14.14
+     - -15.18, -18.20
+     - 2.06, 2.57
+   * - first drawing
+     - 2.417, 2.844
+     - 14.72, 13.49
+     - -10.99, -12.07
+     - 1.91, 2.43
+   * - first drawing
+     - 2.345, 2.730
+     - 14.93, 13.80
+     - -11.21, -12.42
+     - 1.90, 2.41
+   * - first drawing
+     - 2.272, 2.645
+     - 14.98, 13.96
+     - -11.55, -12.52
+     - 1.88, 2.40
+   * - first drawing
+     - 2.248, 2.616
+     - 14.97, 14.00
+     - -11.43, -12.30
+     - 1.88, 2.39
+   * - gate pads and a stacked trunk
+     - 2.417, 2.844
+     - 14.18, 12.95
+     - -9.84, -10.65
+     - 1.97, 2.51
+   * - gate pads and a stacked trunk
+     - 2.272, 2.645
+     - 14.51, 13.48
+     - -10.29, -11.32
+     - 1.93, 2.47
+   * - final
+     - 2.417, 2.844
+     - 14.82, 13.59
+     - -11.57, -12.78
+     - 1.88, 2.38
+   * - final, kept
+     - 2.272, 2.645
+     - 15.13, 14.10
+     - -11.68, -12.69
+     - 1.85, 2.35
+   * - final
+     - 2.296, 2.645
+     - 15.10, 14.07
+     - -11.67, -12.70
+     - 1.86, 2.36
+   * - final
+     - 2.296, 2.616
+     - 15.08, 14.09
+     - -11.52, -12.48
+     - 1.86, 2.34
+   * - final, with the drawn resistance and the drawn bias
+     - 2.272, 2.645
+     - 14.69, 13.67
+     - -12.90, -13.97
+     - 2.03, 2.55
+
+The extracted noise figure without the drawn resistance read 0.2 dB better than
+the schematic's, as the per-finger gate resistance predicted. With it, the noise
+figure is back within 0.03 dB of the schematic's, and the added input
+resistance deepens S11 by 1.2 dB at the cost of 0.4 dB of S21. The budget
+targets with the core extracted (S21 >= 13.5 dB and NF <= 3.6 dB at slow_hot,
+S11 <= -9.5 dB) hold at both corners.
+
+Project rules
+-------------
+
+``python3 -m lna.rules`` (``make rules``, run in CI) measures two rules that the
+kit's deck as signoff runs it does not hold to. LU.b asks that every part of an
+N+ area outside an NWell lie within 20 um of a substrate tie, measured as a
+round distance from the farthest point. The kit's own latch-up check only asks
+that each N+ area touch a grown tie. The wide-metal rules ask for 0.22 um
+between Metal1 shapes where one is wider than 0.3 um over a run above 1 um,
+0.24 um on Metal2 to Metal5 for widths above 0.39 um, 0.6 um where width and run
+pass 10 um, and 5 um on TopMetal2 for widths above 5 um over 50 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - LU.b, farthest N+ point from a tie
+     - Least wide-metal margin
+   * - lna_core
+     - 12.00 um
+     - +0.06 um (Metal4)
+   * - lna_bias
+     - 5.90 um
+     - +0.25 um (Metal1)
