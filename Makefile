@@ -9,14 +9,15 @@ GMID_DEPS := spice/lna_bias.sp lna/gmid.py lna/fingers.py lna/floorplan.py lna/n
 BUFFER_DEPS := lna/buffer.py $(GMID_DEPS) spice/lna_buf.sp spice/lna_det.sp spice/lna_rf.sp
 BENCHES   := rf testpath power startup top_rx top_test
 LAYOUTS   := build/layout/lna_core.gds build/layout/lna_bias.gds
+EXTRACTED := $(LAYOUTS:build/layout/%.gds=build/extracted/%_merged.spice)
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build tables sizing ctrl fingers layout wiring plots rules typ test check crossings clean
+.PHONY: all build tables sizing ctrl fingers layout extracted wiring plots rules typ test check crossings clean
 
 all: build typ
 
-build: tables ctrl layout
+build: tables ctrl layout extracted
 
 # GM/ID TABLES
 tables: $(CORNERS:%=$(GMID)/%.npz) $(CORNERS:%=$(GMID)/%_buffer.npz)
@@ -43,6 +44,13 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.py layout/kit.py layout/mos.py
 	$(PYTHON) layout/$*.py $@
+
+# EXTRACTED BLOCKS, with equal parallel fingers joined by m for the benches of lna.toml
+extracted: $(EXTRACTED)
+
+build/extracted/%_merged.spice: build/layout/%.gds scripts/merge_fingers.py signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice --out $@
 
 # DRAWN WIRING RESISTANCE OF THE CORE, committed beside its generator
 wiring: spice/lna_core_wiring.sp
