@@ -39,9 +39,11 @@ xmp3_6 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
 xmp3_7 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
 xmp3_8 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
 xmp3_9 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
-xm2r d2r vcas m3d vss sg13_lv_nmos w=9.75u l=0.13u ng=5 rfmode=1  $ M2 unit
-xm3_1 m3d gate_bias vss vss sg13_lv_nmos w=7.24u l=0.13u ng=4 rfmode=1  $ M1 unit
-xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=7.24u l=0.13u ng=4 rfmode=1  $ M1 unit
+* m3 and m2r carry the DC card alone. The RF card's gate network changes nothing at DC, and on the
+* extracted fingers it held the power-down transient to 40 fs steps at slow_cold.
+xm2r d2r vcas m3d vss sg13_lv_nmos w=9.75u l=0.13u ng=5  $ M2 unit
+xm3_1 m3d gate_bias vss vss sg13_lv_nmos w=7.24u l=0.13u ng=4  $ M1 unit
+xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=7.24u l=0.13u ng=4  $ M1 unit
 
 * LEVEL SHIFT
 * m2r's drain must sit 0.3 to 0.36 V above m3d, more than gate_bias does at fast corners, so the
