@@ -28,35 +28,41 @@ gives, on which S11 is centred too. The result is committed in
 
 ## Results
 
-Every figure below is from the schematic with the RF pin, the test tap at
-rfout and the floorplan's wire loads, and with Lg and Ld as the search sized
-them (2.417 and 2.844 nH). The behavioural model does not exist yet. Least
-and greatest are taken over the four locked corners and, for the test rise,
-over the 8 fixed-seed mismatch samples at each.
+lna_core and lna_bias are drawn, extracted and signed off on their own
+(doc/layout.rst). The extracted columns run both blocks from their extraction
+with the drawn gate and wiring resistance of the core in lna_rf, and the test
+path (lna_buf, lna_det, lna_tmux) from its schematics. They come from the
+clean-clone run of `.ci/run` on 7d1f036 (`signoff run signoff/lna.toml`). The
+schematic columns are the earlier clean-clone run on 4055c2e, with every block
+from its schematic and Lg and Ld as the search sized them (2.417 and 2.844 nH).
+Lg and Ld were since re-centred on the extracted core to 2.272 and 2.645 nH.
+Least and greatest are taken over the four locked corners and, for the test
+rise, over the 8 fixed-seed mismatch samples at each. The behavioural model
+does not exist yet.
 
-lna_core has since been drawn (`layout/lna_core.py`, `doc/lna_core.png`) and
-signs off on its own (`signoff/lna_core.toml`), and `signoff/lna.toml` now
-simulates its extracted netlist. Lg and Ld in lna_rf were re-centred on it to
-2.272 and 2.645 nH. With them, the extracted rf bench reads S21 of 15.13 and
-14.10 dB, S11 of -11.68 and -12.69 dB and NF of 1.85 and 2.35 dB at typ and
-slow_hot, before the drawn gate and wiring resistance of
-`spice/lna_core_wiring.sp` is added. The table has not been rerun since.
+| Row | Limit | Schematic typ | Schematic least, greatest | Extracted typ | Extracted least, greatest | Run |
+|---|---|---|---|---|---|---|
+| S21 at 6.5 GHz | >= 12 dB | 15.15 dB | 14.14 (slow_hot), 15.76 (fast_cold) | 14.69 dB | 13.67 (slow_hot), 15.24 (fast_cold) | rf |
+| NF at 6.5 GHz, 290 K source | <= 4.0 dB | 2.06 dB | 1.58 (fast_cold), 2.57 (slow_hot) | 2.03 dB | 1.56 (fast_cold), 2.55 (slow_hot) | rf |
+| S11, 6.25 to 6.75 GHz | <= -8 dB | -15.18 dB | -18.20 (slow_hot), -12.72 (fast_cold) | -12.89 dB | -13.97 (slow_hot), -11.29 (fast_cold) | rf |
+| Rollett K, 0.1 to 20 GHz | > 1 | 2.84 | 2.63, 3.49 | 2.28 | 2.12 (slow_cold), 2.48 (slow_hot) | rf |
+| abs(delta), 0.1 to 20 GHz | < 1 | 0.9930 | 0.9926, 0.9939 | 0.9932 | 0.9927 (fast_cold), 0.9940 (slow_cold) | rf |
+| Test pad rise, -40 to -30 dBm, 8 mismatch samples | >= 4 mV | 18.1 to 25.1 mV | 9.55 (slow_hot), 41.3 (fast_cold) | see range | 4.53 (slow_hot, sample 1), 37.7 (fast_cold, sample 6) | testpath |
+| Supply power, receive mode | <= 12 mW | 6.01 mW | typ only | 5.96 mW | typ only | power |
+| Gain of the whole circuit, logic acting | >= 12 dB | 15.05 dB | 14.02 (slow_hot), 15.70 (fast_cold) | 14.60 dB | 13.56 (slow_hot), 15.20 (fast_cold) | top_rx |
+| Pad rise of the whole circuit, read at test_ready | >= 4 mV | 22.0 mV | 11.7 (slow_hot), 37.0 (fast_cold) | 19.7 mV | 10.3 (slow_hot), 32.8 (fast_cold) | top_test |
+| Pad error at test_ready (project row) | <= 0.4 mV | 0.005 mV | 0.0002, 0.032 mV | 0.020 mV | 0.009 (slow_cold), 0.037 (fast_cold) mV | top_test |
+| Core current within 5 % after pd release | <= 1000 ns | 156 ns | 156 (typ), 242 (slow_hot) | 321 ns | 268 (fast_cold), 407 (slow_cold) | startup |
+| Core current within 5 % after a 10 us ramp | <= 1000 ns | 0 ns | 0, 0 | 0 ns | 0, 0 (every corner) | startup |
+| NF at typ (stretch) | <= 3.0 dB | 2.06 dB | typ only | 2.03 dB | typ only | rf |
 
-| Row | Limit | typ | Least | Greatest | Run |
-|---|---|---|---|---|---|
-| S21 at 6.5 GHz | >= 12 dB | 15.15 dB | 14.14 dB (slow_hot) | 15.76 dB (fast_cold) | rf |
-| NF at 6.5 GHz, 290 K source | <= 4.0 dB | 2.06 dB | 1.58 dB (fast_cold) | 2.57 dB (slow_hot) | rf |
-| S11, 6.25 to 6.75 GHz | <= -8 dB | -15.18 dB | -18.20 dB (slow_hot) | -12.72 dB (fast_cold) | rf |
-| Rollett K, 0.1 to 20 GHz | > 1 | 2.84 | 2.63 (fast_cold) | 3.49 (slow_cold) | rf |
-| abs(delta), 0.1 to 20 GHz | < 1 | 0.9930 | 0.9926 (fast_cold) | 0.9939 (slow_cold) | rf |
-| Test pad rise, -40 to -30 dBm, 8 mismatch samples | >= 4 mV | 18.1 to 25.1 mV | 9.55 mV (slow_hot, sample 4) | 41.3 mV (fast_cold, sample 8) | testpath |
-| Supply power, receive mode | <= 12 mW | 6.01 mW | typ only | typ only | power |
-| Gain of the whole circuit, logic acting | >= 12 dB | 15.05 dB | 14.02 dB (slow_hot) | 15.70 dB (fast_cold) | top_rx |
-| Pad rise of the whole circuit, read at test_ready | >= 4 mV | 22.0 mV | 11.7 mV (slow_hot) | 37.0 mV (fast_cold) | top_test |
-| Pad error at test_ready (project row) | <= 0.4 mV | 0.005 mV | 0.0002 mV (fast_cold) | 0.032 mV (slow_cold) | top_test |
-| Core current within 5 % after pd release | <= 1000 ns | 156 ns | 156 ns (typ) | 242 ns (slow_hot) | startup |
-| Core current within 5 % after a 10 us ramp | <= 1000 ns | 0 ns | 0 ns | 0 ns (every corner) | startup |
-| NF at typ (stretch) | <= 3.0 dB | 2.06 dB | typ only | typ only | rf |
+The budget targets with the core extracted hold: S21 of 13.67 dB and NF of
+2.55 dB at slow_hot, and S11 of -11.29 dB or better. The least test rise,
+4.53 mV, is inside the 4 mV row but below the 8 mV aimed at for the extracted
+test path. Joining the drawn blocks' fingers by m changed the order of the
+mismatch draws, so the 8 samples are new ones, and the spread is wider than
+the earlier 8 showed. The drawn bias settles the core current after pd release
+in up to 407 ns, against 242 ns on the schematic (doc/failures.rst).
 
 | Corner | Process | Supply | Temperature | Passives (rppd, MIM) |
 |---|---|---|---|---|
@@ -65,15 +71,17 @@ slow_hot, before the drawn gate and wiring resistance of
 | slow_cold | ss | 1.08 V | -40 C | wcs |
 | fast_cold | ff | 1.32 V | -40 C | bcs |
 
-Every figure in the table comes from one run of `.ci/run` on a clean clone
-(`signoff run signoff/lna.toml`, ending SIGNOFF OPEN in 17 minutes on 8 cores).
 The model rows (model_s21, iip3), the logic's bench and reset test, and the
 flow's slack and violation rows have no bench yet and stand in
 `signoff/pending` with every other part not built. abs(delta) sits near 1 at
 0.1 GHz, where both ports see the DC blocks and reflect almost fully, so that
-row has little margin.
+row has little margin. In test mode, Rollett K with the drawn core falls below
+1 near 20 GHz. That is no row of the specification, and it is listed in
+`signoff/pending` with its fix.
 
-The same CI run signs off `signoff/crossings.toml` (SIGNOFF PASS), which holds
+The crossings figures below are from the schematic and the finger-split
+copy, before Lg and Ld were re-centred. The same CI run signs off
+`signoff/crossings.toml` (SIGNOFF PASS), which holds
 the rf and startup rows at ss, 85 C, 1.08 V with bcs passives, a crossing that
 no locked corner covers, and catches the planted fault that removes the
 reference's start-up device (startup_pd reads 1e6 ns). `make crossings` runs
@@ -86,31 +94,29 @@ worst S21 14.00 dB (ff, 85 C, 1.08 V, wcs), and the least test rise 9.82 mV
 least test rise at typ from 18.1 to 12.4 mV, so a weak output match reads low
 on the pad.
 
-The finger-split copy of lna_core (`spice/lna_core_fingers.sp`) stands for the
-extracted core: one device per finger with pre_layout = 0 and the floorplan's
-gate wiring. On it, rf reads S21 of 16.33 and 15.65 dB and S11 of -12.49 and
--12.27 dB at typ and slow_hot (`signoff sim signoff/lna.toml rf --corner typ -D
-core=spice/lna_core_fingers.sp`). Its noise figure, 1.83 and 2.29 dB, reads
-better than the schematic's because each finger's gate resistance is in
-parallel with the others; the drawn gate resistance is to be added for the
-extracted runs.
+The finger-split copy of lna_core (`spice/lna_core_fingers.sp`) stood for the
+extracted core before it was drawn. Its noise figure read better than the
+schematic's because each finger's gate resistance is in parallel with the
+others, and the extracted core without the drawn resistance did the same
+(1.85 against 2.06 dB at typ). With the drawn gate and wiring resistance put
+back, M1's gate carries 3.7 % of the output noise at typ against 4.2 % on the
+schematic (rf prints rg_share, drawn_gate_share and gate_share).
 
 ## CI time by stage
 
-| Stage | Schematic, measured | Finger-split core, projected |
+| Stage | Schematic, clean clone on 4055c2e | Both blocks extracted, clean clone on 7d1f036 |
 |---|---|---|
 | install | 2 s | 2 s |
-| build (tables, buffer characterisation, logic) | 206 s | 206 s |
-| pytest | 52 s | 52 s |
-| signoff run of crossings.toml | 15 s | about 50 s |
-| signoff run of lna.toml, with the fault rerun | 762 s | about 1600 s |
-| total | 1038 s | about 1910 s |
+| build (tables, buffer characterisation, logic, layouts, extraction) | 206 s | 125 s |
+| signoff run of crossings.toml (spec) | 15 s | 13 s |
+| signoff run of lna.toml, with the fault rerun | 762 s | 402 s for the spec, and 387 s for the fault rerun taken alone with `--only faults` |
 
-The schematic column is the clean-clone run above. The finger-split column
-scales each bench by its measured slow_cold CPU ratio in the bench table below
-and packs the runs on 8 cores, longest first, with no allowance for contention.
-The drawn design would then take about 32 minutes, past the 30-minute aim of
-CI and well inside its 120-minute limit. That is listed in `signoff/pending`.
+The run on 7d1f036 stopped at its fault check, because the fault's patch
+removed the start-up device from the schematic alone, while the drawn bias
+kept it; the patch now removes it from the layout script too and rebuilds the
+extraction. Its pytest and the stages not listed printed no time of their own.
+The fault rerun remakes the layouts and the extraction in the copy and runs
+startup at the four corners, which takes as long as the rest of the spec.
 
 ## Use
 
@@ -119,9 +125,11 @@ make            # tables, logic netlist, then every bench at typ
 make check      # pytest, then signoff run on each configuration in signoff/
 make sizing     # reruns the firefly search and rewrites sizing/lna_sizes.json
 make fingers    # types out spice/lna_core_fingers.sp from spice/lna_core.sp
-make layout     # draws build/layout/lna_core.gds (never committed)
+make layout     # draws build/layout/lna_core.gds and lna_bias.gds (never committed)
+make extracted  # extracts both with signoff and joins equal parallel fingers by m
+make rules      # LU.b and the wide-metal spacing on both layouts
 make wiring     # rewrites spice/lna_core_wiring.sp, the drawn gate and wiring resistance
-make plots      # redraws doc/lna_core.png from the GDS
+make plots      # redraws doc/lna_core.png and doc/lna_bias.png from the GDS
 make crossings  # rf, startup and testpath at the crossings, outside CI (JOBS=N)
 ```
 
@@ -171,25 +179,23 @@ synchroniser flops, the sequencer and that break-before-make step.
 
 ## Benches
 
-| Bench | Simulates | Prints | CPU at slow_cold, schematic | CPU at slow_cold, finger-split core |
-|---|---|---|---|---|
-| rf | lna_rf, AC from each port and .noise, receive and test mode | s21_db s11_db s22_db s12_db k_min delta_max nf_db s21_test_db, noise shares | 4 s | 16 s |
-| testpath | lna_rf in test mode, -40 then -30 dBm tone | rise_mv offset_mv | 54 s a sample | 148 s a sample |
-| power | lna_top with the logic as kit cells at transistor level, receive mode | power_mw | 389 s | 410 s |
-| startup | lna_rf, pd release and a 10 us supply ramp against a forced start through a kit device | core_ma pd_settle_ns ramp_settle_ns | 15 s | 48 s |
-| top_rx | lna_top from reset and wake into receive, logic in Icarus through d_cosim | gain_db | 97 s | 295 s |
-| top_test | lna_top from receive into test mode, tone from just before pd_test falls, pad read at test_ready | pad_rise_mv ready_error_mv | 376 s | 1160 s |
+| Bench | Simulates | Prints | CPU at slow_cold, schematic | CPU at slow_cold, finger-split core | CPU at slow_cold, both blocks extracted |
+|---|---|---|---|---|---|
+| rf | lna_rf, AC from each port and .noise, receive and test mode | s21_db s11_db s22_db s12_db k_min delta_max nf_db s21_test_db, noise shares | 4 s | 16 s | 5 s |
+| testpath | lna_rf in test mode, -40 then -30 dBm tone | rise_mv offset_mv | 54 s a sample | 148 s a sample | 26 s a sample |
+| power | lna_top with the logic as kit cells at transistor level, receive mode | power_mw | 389 s | 410 s | 435 s |
+| startup | lna_rf, pd release and a 10 us supply ramp against a forced start through a kit device | core_ma pd_settle_ns ramp_settle_ns | 15 s | 48 s | 17 s |
+| top_rx | lna_top from reset and wake into receive, logic in Icarus through d_cosim | gain_db | 97 s | 295 s | 46 s |
+| top_test | lna_top from receive into test mode, tone from just before pd_test falls, pad read at test_ready | pad_rise_mv ready_error_mv | 376 s | 1160 s | 281 s |
 
 The CPU times are user and system time of one ngspice run at slow_cold, taken
-with `/usr/bin/time` around `signoff sim` on a copy of `signoff/lna.toml` with
-longer minutes, once with the schematic and once with
-`-D core=spice/lna_core_fingers.sp`. They were taken before the last resize of
-the core and the test path, which changed no device count. The finger-split
-copy stands for the extracted core (one device per finger, as extraction gives
-them), so these are the projections for the drawn core. Each bench's `minutes`
-in `signoff/lna.toml` is two to three times its finger-split time, except
-top_test, which has 30 minutes, 1.55 times its finger-split time (listed in
-`signoff/pending`).
+with `/usr/bin/time` around `signoff sim`. The schematic and finger-split
+columns were taken before the last resize of the core and test path, which
+changed no device count. The extracted column runs both drawn blocks from
+their extraction with equal parallel fingers joined by m; with one device a
+finger the bias alone made top_rx pass its 12 minutes and power take 630 s.
+top_test's figure was taken while m3 and m2r still carried the RF card. Each
+bench's `minutes` in `signoff/lna.toml` is at least twice its extracted time.
 
 S-parameters, Rollett K, delta and the noise figure are reduced from the raw
 files by `lna/rfnet.py`. The noise factor is F = 1 + N_added / N_source, with the
@@ -209,6 +215,6 @@ garbled raw files.
 | sizing/ | the search result, generated by `python3 -m lna.search` |
 | scripts/ | synthesis, the gate netlist writer, the Icarus copy of the kit cells, the finger split and the crossings runner |
 | signoff/ | configurations (lna.toml, crossings.toml), the locked limits and the pending list |
-| layout/ | the kit's PCells in gdstk, finger rows and the drawn lna_core with its wiring resistance |
+| layout/ | the kit's PCells in gdstk, finger rows, and the drawn lna_core (with its wiring resistance) and lna_bias |
 | tests/ | pytest, with the project's own test inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | floorplan, crossings, design review and design failures |
+| doc/ | floorplan, layout, crossings, design review and design failures, and the layout pictures |
