@@ -218,8 +218,9 @@ or the plan.
        its length, width, layer, capacitance and series resistance from the
        kit's figures. lna_rf and the two-port take them from lna/floorplan.py,
        and the search floors S21 at slow_hot.
-     - tests/test_floorplan.py holds lna_rf to the floorplan. Extracted rf at
-       every corner waits on the layout.
+     - tests/test_floorplan.py holds lna_rf to the floorplan. rf at every
+       locked corner runs with lna_core and lna_bias extracted in CI; the test
+       path is not drawn yet.
      - partly
    * - C3
      - Extracted fingers each carry their own gate resistance in parallel, so
@@ -308,8 +309,12 @@ or the plan.
      - high
      - Every bench was timed at slow_cold on the finger-split core. top_test
        now starts its tone just before pd_test falls and reads the -30 dBm
-       level earlier, and the minutes follow the finger-split times.
-     - README bench table; .ci/run prints each stage's wall time.
+       level earlier. The drawn blocks run from their extraction with equal
+       parallel fingers joined by m (scripts/merge_fingers.py), which gives the
+       kit's cards the same currents and the same mismatch spread, and the
+       minutes follow the extracted times.
+     - README bench table with the extracted CPU times;
+       tests/test_merge_fingers.py; .ci/run prints each stage's wall time.
      - yes
    * - C12
      - The planned model fault (the buffer tap) moves S21 by under 0.3 dB,

@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -42,7 +43,17 @@ def _library():
         base = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
         sys.path += [str(base), str(base / "pycell4klayout-api/source/python")]
         import pya
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        # The kit's library writes its preprocessed modules under fixed names in the temporary
+        # folder and removes them, so two layout scripts at once (make -j) race on them. Each
+        # import gets a folder of its own.
+        shared = tempfile.tempdir
+        tempfile.tempdir = tempfile.mkdtemp(prefix="pcells_")
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+            tempfile.tempdir = shared
 
         _PCELLS = pya
     return _PCELLS
