@@ -49,25 +49,23 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space, margin):
             box(cell, layer, x, y, x + size, y + size)
 
 
-def finger_row(kind, prefix, finger_width, length, fingers):
-    """A MOS row of equal fingers with its gate bar on top, sources joined on Metal1 below and
-    drains joined on Metal2 above.
+def gated_fingers(kind, prefix, finger_width, length, fingers, name):
+    """Fingers of one PCell in a cell of their own, with a GatPoly gate bar on top and a Metal1
+    strap over its contacts. Returns the cell, the (x0, x1) of every diffusion strip's Metal1
+    and the gate strap."""
+    base = pcell(kind, prefix, w=f"{finger_width * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(base))
 
-    Even diffusion strips (counted from the left) are sources and odd ones drains, so an even
-    finger count puts sources at both ends."""
-    device = pcell(kind, prefix, w=f"{finger_width * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
-    cell = gdstk.Cell(f"{prefix}_row_{kind}_{fingers}x{finger_width:.3f}")
-    cell.add(gdstk.Reference(device))
-
-    strips = [s for s in shapes(device, "Metal1") if s[1] <= 0.0 and s[3] >= finger_width - 1e-6]
+    strips = [s for s in shapes(base, "Metal1") if s[1] <= 0.0 and s[3] >= finger_width - 1e-6]
     strips = sorted({(round(s[0], 3), round(s[2], 3)) for s in strips})
     if len(strips) != fingers + 1:
         raise RuntimeError(f"{kind} PCell gave {len(strips)} diffusion strips for {fingers} fingers")
-    poly = sorted(s for s in shapes(device, "GatPoly"))
+    poly = sorted(s for s in shapes(base, "GatPoly"))
     top = finger_width + POLY_ENDCAP
 
     # GATE BAR
-    middles = [(x0 + x1) / 2 for x0, _, x1, _ in poly]
+    middles = sorted({round((x0 + x1) / 2, 4) for x0, _, x1, _ in poly})
     reach = CONT / 2 + POLY_ENCLOSURE
     box(cell, "GatPoly", middles[0] - reach, top - 0.01, middles[-1] + reach, top + GATE_BAR)
     contact_y = top + GATE_BAR / 2 - CONT / 2
@@ -76,6 +74,17 @@ def finger_row(kind, prefix, finger_width, length, fingers):
     reach = CONT / 2 + ENDCAP
     gate = (middles[0] - reach, contact_y - ENDCAP, middles[-1] + reach, contact_y + CONT + ENDCAP)
     box(cell, "Metal1", *gate)
+    return cell, strips, gate
+
+
+def finger_row(kind, prefix, finger_width, length, fingers):
+    """A MOS row of equal fingers with its gate bar on top, sources joined on Metal1 below and
+    drains joined on Metal2 above.
+
+    Even diffusion strips (counted from the left) are sources and odd ones drains, so an even
+    finger count puts sources at both ends."""
+    name = f"{prefix}_row_{kind}_{fingers}x{finger_width:.3f}"
+    cell, strips, gate = gated_fingers(kind, prefix, finger_width, length, fingers, name)
 
     # SOURCES ON METAL1 BELOW
     source = (strips[0][0], -POLY_ENDCAP - 0.25 - STRAP, strips[-1][1], -POLY_ENDCAP - 0.25)
@@ -120,27 +129,8 @@ def device(kind, prefix, finger_width, length, fingers):
     key = (kind, prefix, finger_width, length, fingers)
     if key in _devices:
         return _devices[key]
-    base = pcell(kind, prefix, w=f"{finger_width * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
-    cell = gdstk.Cell(f"{prefix}_dev_{kind}_{fingers}x{finger_width:.3f}x{length:.3f}")
-    cell.add(gdstk.Reference(base))
-
-    strips = [s for s in shapes(base, "Metal1") if s[1] <= 0.0 and s[3] >= finger_width - 1e-6]
-    strips = sorted({(round(s[0], 3), round(s[2], 3)) for s in strips})
-    if len(strips) != fingers + 1:
-        raise RuntimeError(f"{kind} PCell gave {len(strips)} diffusion strips for {fingers} fingers")
-    poly = sorted(s for s in shapes(base, "GatPoly"))
-    top = finger_width + POLY_ENDCAP
-
-    # GATE BAR
-    middles = sorted({round((x0 + x1) / 2, 4) for x0, _, x1, _ in poly})
-    reach = CONT / 2 + POLY_ENCLOSURE
-    box(cell, "GatPoly", middles[0] - reach, top - 0.01, middles[-1] + reach, top + GATE_BAR)
-    contact_y = top + GATE_BAR / 2 - CONT / 2
-    for middle in middles:
-        box(cell, "Cont", middle - CONT / 2, contact_y, middle + CONT / 2, contact_y + CONT)
-    reach = CONT / 2 + ENDCAP
-    gate = (middles[0] - reach, contact_y - ENDCAP, middles[-1] + reach, contact_y + CONT + ENDCAP)
-    box(cell, "Metal1", *gate)
+    name = f"{prefix}_dev_{kind}_{fingers}x{finger_width:.3f}x{length:.3f}"
+    cell, strips, gate = gated_fingers(kind, prefix, finger_width, length, fingers, name)
 
     (x0, _), (x1, _) = cell.bounding_box()
     made = Device(cell, x1 - x0, finger_width, gate, strips)
