@@ -95,9 +95,9 @@ RF pin and match
 Layout
 ------
 
-Every item below was met while drawing lna_core and lna_bias and signing them
-off on their own (``signoff run signoff/lna_core.toml -j 1``, and the same for
-lna_bias).
+Every item below was met while drawing lna_core, lna_bias and lna_tmux and
+signing them off on their own (``signoff run signoff/lna_core.toml -j 1``, and
+the same for the other two).
 
 - **Odd finger count in a finger row.** The finger row's Metal2 drain bar ran
   from the first drain strip to the last strip but one. With the five fingers of
@@ -133,6 +133,21 @@ lna_bias).
 - **Gate lift beside the mid spine.** The 1.2 um Metal3 gate lifts at the row
   ends came 0.07 um from the Metal3 mid spines (M3.b). The spines moved out
   by 0.4 um.
+- **Strip drops across the switch block.** The first lna_tmux script passed a
+  strip's (x0, x1) pair where the box call takes a corner, so each drop from a
+  source strip to its rail became a Metal1 sheet over most of the block.
+  ``python3 -m lna.rules`` caught it as a 0.13 um space to the wide vss strap
+  (M1.e and M1.f). The drops now take the strip's ends one by one.
+- **Gate landing of xn2 (M1.d).** The 0.29 um square Metal1 landing of the
+  Via1 on xn2's 0.26 um gate strap held 0.084 um2 against the 0.09 um2 minimum.
+  The landing is 0.4 um wide and 0.29 um tall.
+- **Narrow fingers in the switch.** With xn1 drawn as eight 2.5 um fingers in
+  place of the schematic's two 10 um ones, the extracted on-resistance at
+  slow_cold rose from 0.968 to 0.999 kohm at 0.3 V and from 1.871 to
+  1.950 kohm at 0.38 V, close to the 2 kohm that the detector's range allows.
+  The schematic with ng = 8 gives the same figures, so the rise is the model's
+  narrow-channel effect and not the wiring. xp1 split into 2.5 um fingers moves
+  nothing. xn1 is now four 5 um fingers, which gives 0.983 and 1.908 kohm.
 
 Search
 ------
