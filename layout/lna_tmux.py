@@ -127,8 +127,9 @@ box(top, "Metal1", strips[0][0], VSS_TOP, strips[0][1], d0)
 box(top, "Metal1", strips[1][0], ROW_N - 0.73, strips[1][1], d1)
 shunt_via = gate[0] - 0.5
 box(top, "Metal1", shunt_via - PAD / 2, gate[1], gate[2], gate[3])
-stack("selb", shunt_via, (gate[1] + gate[3]) / 2, 1, 2)
-metal("Metal2", "selb", SELB_X, (gate[1] + gate[3]) / 2 - PAD / 2, shunt_via, (gate[1] + gate[3]) / 2 + PAD / 2)
+shunt_gate_y = (gate[1] + gate[3]) / 2
+stack("selb", shunt_via, shunt_gate_y, 1, 2)
+metal("Metal2", "selb", SELB_X, shunt_gate_y - PAD / 2, shunt_via, shunt_gate_y + PAD / 2)
 shunt_mid = strips[1][0]
 
 # IN-SIDE HALF: xn1 (4 x 5 um) and xp1 (4 x 2.5 um), sources on mid and drains on in
