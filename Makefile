@@ -8,7 +8,7 @@ CORNERS   := typ slow_hot slow_cold fast_cold
 GMID_DEPS := spice/lna_bias.sp lna/gmid.py lna/fingers.py lna/floorplan.py lna/ngspice.py lna/raw.py signoff/lna.limits.toml
 BUFFER_DEPS := lna/buffer.py $(GMID_DEPS) spice/lna_buf.sp spice/lna_det.sp spice/lna_rf.sp
 BENCHES   := rf testpath power startup top_rx top_test
-LAYOUTS   := build/layout/lna_core.gds build/layout/lna_bias.gds
+LAYOUTS   := $(patsubst %,build/layout/%.gds,lna_core lna_bias lna_tmux)
 EXTRACTED := $(LAYOUTS:build/layout/%.gds=build/extracted/%_merged.spice)
 
 export TMPDIR ?= /tmp
@@ -59,7 +59,7 @@ spice/lna_core_wiring.sp: layout/lna_core.py layout/kit.py layout/mos.py lna/flo
 	$(PYTHON) layout/lna_core.py --wiring $@
 
 # LAYOUT PLOTS, committed
-plots: doc/lna_core.png doc/lna_bias.png
+plots: $(LAYOUTS:build/layout/%.gds=doc/%.png)
 
 doc/%.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
