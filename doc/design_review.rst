@@ -311,8 +311,9 @@ or the plan.
        now starts its tone just before pd_test falls and reads the -30 dBm
        level earlier. The drawn blocks run from their extraction with equal
        parallel fingers joined by m (scripts/merge_fingers.py), which gives the
-       kit's cards the same currents and the same mismatch spread, and the
-       minutes follow the extracted times.
+       kit's cards the same currents and the same threshold spread. The cards
+       draw width and length offsets once an instance, so a merged device
+       shares one such draw. The minutes follow the extracted times.
      - README bench table with the extracted CPU times;
        tests/test_merge_fingers.py; .ci/run prints each stage's wall time.
      - yes

@@ -9,9 +9,12 @@ MOS = re.compile(r"^(x\S*)\s+(\S+\s+\S+\s+\S+\s+\S+)\s+(sg13_lv_[np]mos)\s+(.*)$
 def merge(text):
     """Join MOS fingers that share all four nets and every parameter into one device with m.
 
-    The kit's cards take m as PSP's mult, and scale the mismatch of a device by 1/sqrt(m), so
-    the merged device carries the same current, capacitance, noise and mismatch spread as its
-    fingers. Every other line is kept as it is."""
+    The kit's cards take m as PSP's mult and scale the threshold and mobility mismatch of a
+    device by 1/sqrt(m), so the merged device carries the same current, capacitance and noise
+    as its fingers, and the same threshold and mobility spread. The cards draw the width and
+    length offsets once an instance, so the merged fingers share one such draw where separate
+    fingers would average theirs. Every other line is kept as it is.
+    """
     lines = text.splitlines()
     if any(line.startswith("+") for line in lines):
         raise ValueError("continuation lines are not handled")
