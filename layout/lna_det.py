@@ -1,0 +1,347 @@
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from layout.kit import box, pcell, place, port, write  # noqa: E402
+from layout.mos import VIA1, VIA1_SPACE, ENDCAP, cuts, device  # noqa: E402
+
+PREFIX = "det"
+WIDTH, HEIGHT = 55.0, 50.0
+CUT = 0.19  # Via1 to Via3
+PAD = 0.29  # metal around a cut
+COLUMN = 0.29  # Metal2 risers
+TRACK = 0.30  # Metal3 tracks
+TRACK_PITCH = 0.72
+TRUNK = 0.50  # Metal4 trunks
+SPACE = 0.22  # between wires of different nets on Metal2 to Metal4
+METALS = {1: ("Metal1", "Metal2"), 2: ("Metal2", "Metal3"), 3: ("Metal3", "Metal4")}
+CUTS = {1: "Via1", 2: "Via2", 3: "Via3"}
+
+top = gdstk.Cell("lna_det")
+wires = []  # (layer, box, net) on Metal2 to Metal4, for the spacing check below
+
+
+def metal(layer, net, x0, y0, x1, y1):
+    x0, x1 = min(x0, x1), max(x0, x1)
+    y0, y1 = min(y0, y1), max(y0, y1)
+    box(top, layer, x0, y0, x1, y1)
+    if layer in ("Metal2", "Metal3", "Metal4"):
+        wires.append((layer, (x0, y0, x1, y1), net))
+
+
+def via(level, net, x, y):
+    lower, upper = METALS[level]
+    half = PAD / 2
+    metal(lower, net, x - half, y - half, x + half, y + half)
+    metal(upper, net, x - half, y - half, x + half, y + half)
+    box(top, CUTS[level], x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+
+def stacked(net, x, y, levels):
+    """Vias stacked at one point, each middle metal padded to its minimum area."""
+    for level in levels:
+        via(level, net, x, y)
+    for level in levels[1:]:
+        metal(METALS[level][0], net, x - 0.19, y - 0.2, x + 0.19, y + 0.2)
+
+
+def check_spacing():
+    """Different nets on one routing layer must keep SPACE apart."""
+    failures = []
+    for i, (layer, a, net_a) in enumerate(wires):
+        for layer_b, b, net_b in wires[i + 1:]:
+            if layer_b != layer or net_b == net_a:
+                continue
+            if a[0] - SPACE < b[2] and b[0] - SPACE < a[2] and a[1] - SPACE < b[3] and b[1] - SPACE < a[3]:
+                failures.append(f"{layer}: {net_a} {a} against {net_b} {b}")
+    if failures:
+        raise RuntimeError("wires too close:\n" + "\n".join(failures[:20]))
+
+
+# CHANNELS: Metal3 tracks, one a net, joined across channels by Metal4 trunks
+# The tracks run over the devices where there is room, because only Metal2 rises through them.
+CHANNELS = {
+    "c0": (9.6, ["gbias", "gdet", "grep"]),
+    "c1": (23.5, ["nrep", "out", "pd", "pdb", "gbias", "src", "pgate", "vbn", "ddet", "drep", "gdet", "grep"]),
+    "c2": (40.7, ["out", "ddet"]),
+    "c3": (45.5, ["pd", "pdb", "pgate", "gbias", "drep", "nrep"]),
+    "c4": (49.3, ["top"]),
+}
+TRUNKS = {"out": 4.8, "vbn": 45.9, "gdet": 46.8, "grep": 47.8, "gbias": 48.6, "pgate": 49.4, "pdb": 50.2,
+          "pd": 51.0, "ddet": 51.8, "drep": 52.6, "nrep": 53.4}
+track_y = {(name, net): base + index * TRACK_PITCH
+           for name, (base, nets) in CHANNELS.items() for index, net in enumerate(nets)}
+track_x = {key: [] for key in track_y}
+trunk_y = {net: [] for net in TRUNKS}
+
+
+def riser(channel, net, x, y):
+    """A Metal2 column from (x, y) to the net's track, with the cut onto the track."""
+    target = track_y[(channel, net)]
+    metal("Metal2", net, x - COLUMN / 2, y, x + COLUMN / 2, target + PAD / 2 if target > y else target - PAD / 2)
+    if abs(target - y) < 0.3:  # Metal2 minimum area where the gate sits on its track
+        metal("Metal2", net, x - COLUMN / 2, target - 0.26, x + COLUMN / 2, target + 0.26)
+    via(2, net, x, target)
+    track_x[(channel, net)].append(x)
+
+
+# DEVICES AND THEIR STRIPS
+def wide_strip(net, x0, x1, y0, y1):
+    """A strip widened to a Metal1 column with Via1 cuts along it, to be lifted to Metal2."""
+    middle = (x0 + x1) / 2
+    half = COLUMN / 2 - 0.005
+    box(top, "Metal1", middle - half, min(y0, y1 - 0.33), middle + half, y1)
+    metal("Metal2", net, middle - half, y0, middle + half, y1)
+    cuts(top, "Via1", middle - half, y0, middle + half, y1, VIA1, VIA1_SPACE, ENDCAP)
+    return middle
+
+
+def single(spec, x, y, rail, rail_top, channel, gap=0.75):
+    """A device of one or a few fingers: strips on the rail's net drop to it on Metal1, every other
+    strip and the gate rise to the channel. Returns the x where the next device may start."""
+    kind, finger_width, length, fingers, nets, gate_net = spec
+    made = device(kind, PREFIX, finger_width, length, fingers)
+    place(top, made.cell, x, y)
+    if gate_net == "tie":
+        x0, x1 = made.strips[0][0], made.strips[-1][1]
+        box(top, "Metal1", x + x0, rail_top, x + x1, y + made.gate[3])
+        return x + made.width + 0.6
+    for (x0, x1), net in zip(made.strips, nets):
+        if net == rail:
+            box(top, "Metal1", x + x0, rail_top, x + x1, y)
+        else:
+            middle = wide_strip(net, x + x0, x + x1, y, y + finger_width)
+            riser(channel, net, middle, y + finger_width)
+    gate_x = x + (made.strips[-1][0] + made.strips[-1][1]) / 2 + 0.6
+    g0, g1, g2, g3 = made.gate
+    middle_y = y + (g1 + g3) / 2
+    box(top, "Metal1", x + g0, y + g1, gate_x + PAD / 2, y + g3)
+    via(1, gate_net, gate_x, middle_y)
+    riser(channel, gate_net, gate_x, middle_y)
+    return gate_x + gap
+
+
+def mirror(kind, x, y, finger_width, length, fingers, drains, gate_taps, rail, rail_top, channel):
+    """A mirror row of open fingers: even strips drop to the rail, odd strips rise to the net that
+    drains lists for them, and the gate is lifted above the source strips in gate_taps."""
+    made = device(kind, PREFIX, finger_width, length, fingers)
+    place(top, made.cell, x, y)
+    for index, (x0, x1) in enumerate(made.strips):
+        if index % 2 == 0:
+            box(top, "Metal1", x + x0, rail_top, x + x1, y)
+            continue
+        net = drains[index // 2]
+        middle = wide_strip(net, x + x0, x + x1, y, y + finger_width)
+        riser(channel, net, middle, y + finger_width)
+    g0, g1, g2, g3 = made.gate
+    for index in gate_taps:
+        x0, x1 = made.strips[index]
+        tap_x = x + (x0 + x1) / 2
+        via(1, gate_taps[index], tap_x, y + (g1 + g3) / 2)
+        riser(channel, gate_taps[index], tap_x, y + (g1 + g3) / 2)
+    return x + made.width
+
+
+# RESISTOR DIVIDER
+# Both lie along y as the PCell draws them, against the left edge. Their lower heads meet at out.
+RES_Y = 1.0
+RTOP_X, RBOT_X = 0.6, 2.5
+place(top, pcell("rppd", PREFIX, w="1u", l="47.75u"), RTOP_X, RES_Y)  # xrtop
+place(top, pcell("rppd", PREFIX, w="1u", l="11.69u"), RBOT_X, RES_Y)  # xrbot
+head_low = RES_Y - 0.28
+box(top, "Metal1", RTOP_X + 0.02, head_low - 0.15, TRUNKS["out"] + PAD / 2, head_low + 0.15)
+stacked("out", TRUNKS["out"], head_low, (1, 2, 3))
+trunk_y["out"].append(head_low)
+rtop_head = RES_Y + 47.75 + 0.28
+stacked("top", RTOP_X + 0.5, rtop_head, (1, 2))
+track_x[("c4", "top")].append(RTOP_X + 0.5)
+
+# SUPPLY STRAPS
+VSS_Y = (15.8, 17.3)
+VDD_Y = (48.0, 50.0)
+port(top, "Metal1", "vss", RBOT_X, VSS_Y[0], WIDTH, VSS_Y[1])
+port(top, "Metal1", "vdd", RBOT_X, VDD_Y[0], WIDTH, VDD_Y[1])
+box(top, "Metal1", RBOT_X + 0.02, RES_Y + 11.69 + 0.13, RBOT_X + 0.98, VSS_Y[0])  # xrbot to vss
+tap_p = pcell("ptap1", PREFIX, w="1u", l="1u")
+tap_n = pcell("ntap1", PREFIX, w="1u", l="1u")
+for index in range(13):
+    place(top, tap_p, 5.0 + 4.0 * index, VSS_Y[0] + 0.25)
+
+# CAPACITORS
+# cin and crep are alike and side by side, in one orientation; cf is beside them. The bottom plates
+# of cf and crep reach the vss strap through a Metal5 tongue and a stack of cuts.
+CF = (6.8, 0.6)
+CREP = (22.8, 2.6)
+CIN = (34.8, 2.6)
+place(top, pcell("cmim", PREFIX, w="14u", l="14u"), *CF)
+place(top, pcell("cmim", PREFIX, w="10u", l="10u"), *CREP)
+place(top, pcell("cmim", PREFIX, w="10u", l="10u"), *CIN)
+strap_mid = sum(VSS_Y) / 2
+for tongue_x, plate_top in ((CF[0] + 6.7, CF[1] + 14.6), (CREP[0] + 4.7, CREP[1] + 10.6)):
+    box(top, "Metal5", tongue_x - 0.5, plate_top - 0.1, tongue_x + 0.5, strap_mid + 0.35)
+    stacked("vss", tongue_x, strap_mid, (1, 2, 3))
+    box(top, "Via4", tongue_x - 0.095, strap_mid - 0.095, tongue_x + 0.095, strap_mid + 0.095)
+    box(top, "Metal4", tongue_x - 0.3, strap_mid - 0.3, tongue_x + 0.3, strap_mid + 0.3)
+
+# cf's top plate (out) goes left to the out trunk on TopMetal1
+cf_mid = CF[1] + 7.0
+place(top, pcell("via_stack", PREFIX, b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                 vt1_columns=1, vt1_rows=1), TRUNKS["out"], cf_mid)
+box(top, "TopMetal1", TRUNKS["out"] - 0.82, cf_mid - 0.82, CF[0] + 1.0, cf_mid + 0.82)
+trunk_y["out"].append(cf_mid)
+
+# crep's top plate (grep) drops above the plate onto its own track
+GREP_CAP = (CREP[0] + 8.2, 14.4)
+place(top, pcell("via_stack", PREFIX, b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                 vt1_columns=1, vt1_rows=1), *GREP_CAP)
+box(top, "TopMetal1", GREP_CAP[0] - 0.82, CREP[1] + 9.5, GREP_CAP[0] + 0.82, GREP_CAP[1] + 0.82)
+via(3, "grep", *GREP_CAP)
+CHANNELS["grep_cap"] = (GREP_CAP[1], ["grep"])
+track_y[("grep_cap", "grep")] = GREP_CAP[1]
+track_x[("grep_cap", "grep")] = [GREP_CAP[0]]
+
+# cin's top plate (in) comes down to the port, its bottom plate (gdet) right to its trunk
+IN_X = CIN[0] + 5.2
+place(top, pcell("via_stack", PREFIX, b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                 vt1_columns=1, vt1_rows=1), IN_X, 0.9)
+box(top, "TopMetal1", IN_X - 0.82, 0.08, IN_X + 0.82, CIN[1] + 1.0)
+port(top, "Metal3", "in", IN_X - 0.25, 0.0, IN_X + 0.25, 0.9)
+cin_mid = CIN[1] + 5.0
+box(top, "Metal5", CIN[0] + 10.0, cin_mid - 0.3, TRUNKS["gdet"] + 0.35, cin_mid + 0.3)
+place(top, pcell("via_stack", PREFIX, b_layer="Metal4", t_layer="Metal5", vn_columns=2, vn_rows=2),
+      TRUNKS["gdet"], cin_mid)
+trunk_y["gdet"].append(cin_mid)
+
+# GATE RETURNS
+# Both rhigh lie along x at the bottom right, their gbias heads to the right.
+for right, y, net in ((54.2, 1.0, "gdet"), (53.2, 2.5, "grep")):
+    place(top, pcell("rhigh", PREFIX, w="0.5u", l="3.3u"), right, y, rotation=1.5707963267948966)
+    for head_x, head_net in ((right + 0.28, "gbias"), (right - 3.58, net)):
+        via(1, head_net, head_x, y + 0.25)
+        riser("c0", head_net, head_x, y + 0.25)
+
+# NMOS ROW
+# Every device sits on the vss strap. The detector, the replica and the bias diode are single
+# 10 um fingers in one orientation, D B X R R X B D, so that the three share one centroid.
+ROW_N = 18.3
+rail_n = VSS_Y[1]
+x = mirror("nmos", 5.0, ROW_N, 4.0, 1.0, 18, ["out"] * 4 + ["nrep"] + ["out"] * 4,
+              {4: "nrep", 14: "nrep"}, "vss", rail_n, "c1")  # xnr1 (centre strip) and xnr2
+x += 0.7
+for spec in [
+    ("nmos", 0.5, 0.13, 1, ["vss", "pdb"], "pd"),  # xinvn
+    ("nmos", 0.5, 0.13, 1, ["vss", "gbias"], "pd"),  # xpulln
+    ("nmos", 1.0, 0.13, 1, ["vss", "src"], "pdb"),  # xsw
+    ("nmos", 2.0, 1.0, 1, ["src", "pgate"], "vbn"),  # xtail
+]:
+    x = single(spec, x, ROW_N, "vss", rail_n, "c1", gap=0.45)
+DETECTOR = ("nmos", 10.0, 0.25, 1)
+units = {"D": DETECTOR + ([], "tie"), "B": DETECTOR + (["vss", "gbias"], "gbias"),
+         "X": DETECTOR + (["vss", "ddet"], "gdet"), "R": DETECTOR + (["vss", "drep"], "grep")}
+x += 0.3
+for name in "DBXRRXBD":
+    x = single(units[name], x, ROW_N, "vss", rail_n, "c1", gap=0.4)
+if x > WIDTH - 0.5:
+    raise RuntimeError(f"NMOS row ends at {x:.2f}")
+
+# PMOS ROWS
+# One NWell. Row one is xhead and the detector mirror: 18 fingers of 2 um / 2 um with the two of
+# xpd1 (ddet) in the middle strip and xpd2's sixteen (out) around them. Row two starts with the
+# replica mirror, xpr1 (drep) and xpr2 (nrep) on two strips, in the same orientation.
+ROW_P1, ROW_P2 = 38.0, 42.6
+box(top, "NWell", 4.0, 35.3, WIDTH - 1.0, 47.9)
+box(top, "Metal1", RBOT_X, ROW_P1 - 0.73, RBOT_X + 1.0, VDD_Y[0])
+bar_p1 = (RBOT_X, ROW_P1 - 0.73, 51.5, ROW_P1 - 0.43)
+box(top, "Metal1", *bar_p1)
+for index in range(11):
+    tap_x = 4.6 + 4.5 * index
+    place(top, tap_n, tap_x, bar_p1[1] - 1.3)
+    box(top, "Metal1", tap_x + 0.08, bar_p1[1] - 0.4, tap_x + 0.92, bar_p1[1])
+
+xhead = device("pmos", PREFIX, 5.0, 0.13, 2)
+HEAD_X = 4.6
+place(top, xhead.cell, HEAD_X, ROW_P1)
+for (x0, x1), net in zip(xhead.strips, ["vdd", "top", "vdd"]):
+    if net == "vdd":
+        box(top, "Metal1", HEAD_X + x0, bar_p1[3], HEAD_X + x1, ROW_P1)
+    else:
+        head_top = wide_strip("top", HEAD_X + x0, HEAD_X + x1, ROW_P1, ROW_P1 + 5.0)
+        riser("c4", "top", head_top, ROW_P1 + 5.0)
+pd_x = HEAD_X + (xhead.strips[-1][0] + xhead.strips[-1][1]) / 2 + 0.6
+g0, g1, g2, g3 = xhead.gate
+box(top, "Metal1", HEAD_X + g0, ROW_P1 + g1, pd_x + PAD / 2, ROW_P1 + g3)
+via(1, "pd", pd_x, ROW_P1 + (g1 + g3) / 2)
+metal("Metal2", "pd", pd_x - COLUMN / 2, ROW_P1 + (g1 + g3) / 2, pd_x + COLUMN / 2, HEIGHT)
+via(2, "pd", pd_x, track_y[("c3", "pd")])
+track_x[("c3", "pd")].append(pd_x)
+port(top, "Metal2", "pd", pd_x - COLUMN / 2, HEIGHT - 0.6, pd_x + COLUMN / 2, HEIGHT)
+
+MIRROR_P = 7.6
+mirror("pmos", MIRROR_P, ROW_P1, 2.0, 2.0, 18, ["out"] * 4 + ["ddet"] + ["out"] * 4,
+       {4: "ddet", 14: "ddet"}, "vdd", bar_p1[3], "c2")  # xpd1 and xpd2
+
+# Row two's source bar stops short of xhead and reaches vdd at its right end.
+bar_p2 = (MIRROR_P - 0.3, ROW_P2 - 0.73, 40.0, ROW_P2 - 0.43)
+box(top, "Metal1", *bar_p2)
+box(top, "Metal1", bar_p2[2] - 0.5, bar_p2[1], bar_p2[2], VDD_Y[0])
+x = mirror("pmos", MIRROR_P, ROW_P2, 2.0, 2.0, 4, ["drep", "nrep"], {2: "drep"}, "vdd", bar_p2[3],
+              "c3")  # xpr1 and xpr2
+x += 0.6
+for spec, channel in [
+    (("pmos", 4.0, 1.0, 1, ["vdd", "pgate"], "pgate"), "c3"),  # xpdiode
+    (("pmos", 4.0, 1.0, 1, ["vdd", "gbias"], "pgate"), "c3"),  # xpfeed
+    (("pmos", 1.0, 0.13, 1, ["vdd", "pdb"], "pd"), "c3"),  # xinvp
+    (("pmos", 0.5, 0.13, 1, ["vdd", "pgate"], "pdb"), "c3"),  # xpullp
+    (("pmos", 0.5, 0.13, 1, ["vdd", "drep"], "pdb"), "c3"),  # xpullr
+]:
+    x = single(spec, x, ROW_P2, "vdd", bar_p2[3], channel)
+
+# xpulld drops its drain to the ddet track below the row and lifts its gate to pdb
+pull = device("pmos", PREFIX, 0.5, 0.13, 1)
+place(top, pull.cell, x, ROW_P2)
+(s0, s1), (d0, d1) = pull.strips
+box(top, "Metal1", x + s0, bar_p2[3], x + s1, ROW_P2)
+middle = wide_strip("ddet", x + d0, x + d1, ROW_P2, ROW_P2 + 0.5)
+riser("c2", "ddet", middle, ROW_P2)
+gate_x = x + (d0 + d1) / 2 + 0.6
+g0, g1, g2, g3 = pull.gate
+box(top, "Metal1", x + g0, ROW_P2 + g1, gate_x + PAD / 2, ROW_P2 + g3)
+via(1, "pdb", gate_x, ROW_P2 + (g1 + g3) / 2)
+riser("c3", "pdb", gate_x, ROW_P2 + (g1 + g3) / 2)
+if gate_x + 0.5 > bar_p2[2]:
+    raise RuntimeError(f"PMOS row two ends at {gate_x:.2f}")
+
+# TRACKS AND TRUNKS
+for (channel, net), xs in track_x.items():
+    if not xs:
+        continue
+    y = track_y[(channel, net)]
+    if net in TRUNKS and channel != "c4":
+        via(3, net, TRUNKS[net], y)
+        xs = xs + [TRUNKS[net]]
+        trunk_y[net].append(y)
+    metal("Metal3", net, min(xs) - PAD / 2, y - TRACK / 2, max(xs) + PAD / 2, y + TRACK / 2)
+
+# out leaves on the left edge toward the test switch
+OUT_Y = 21.1
+via(3, "out", TRUNKS["out"], OUT_Y)
+metal("Metal3", "out", 0.0, OUT_Y - TRACK / 2, TRUNKS["out"], OUT_Y + TRACK / 2)
+port(top, "Metal3", "out", 0.0, OUT_Y - TRACK / 2, 1.0, OUT_Y + TRACK / 2)
+
+# vbn comes up from the bottom edge on its trunk
+via(3, "vbn", TRUNKS["vbn"], 0.6)
+trunk_y["vbn"].append(0.6)
+port(top, "Metal3", "vbn", TRUNKS["vbn"] - 0.25, 0.0, TRUNKS["vbn"] + 0.25, 0.75)
+
+for net, ys in trunk_y.items():
+    x = TRUNKS[net]
+    metal("Metal4", net, x - TRUNK / 2, min(ys) - PAD / 2, x + TRUNK / 2, max(ys) + PAD / 2)
+
+check_spacing()
+(left, bottom), (right, upper) = top.bounding_box()
+if left < 0.0 or bottom < 0.0 or right > WIDTH or upper > HEIGHT:
+    raise RuntimeError(f"drawn outside the footprint: {left, bottom, right, upper}")
+write(top, sys.argv[1] if len(sys.argv) > 1 else "build/layout/lna_det.gds")
