@@ -65,13 +65,17 @@ def check_spacing():
 # The tracks run over the devices where there is room, because only Metal2 rises through them.
 CHANNELS = {
     "c0": (9.6, ["gbias", "gdet", "grep"]),
-    "c1": (23.5, ["nrep", "out", "pd", "pdb", "gbias", "src", "pgate", "vbn", "ddet", "drep", "gdet", "grep"]),
+    "c1": (23.5, ["nrep", "out", "pd", "pdb", "gbias", "src", "pgate", "", "gdet", "", "vbn", "ddet", "drep", "grep"]),
     "c2": (40.7, ["out", "ddet"]),
     "c3": (45.5, ["pd", "pdb", "pgate", "gbias", "drep", "nrep"]),
     "c4": (49.3, ["top"]),
 }
-TRUNKS = {"out": 4.8, "vbn": 45.9, "gdet": 46.8, "grep": 47.8, "gbias": 48.6, "pgate": 49.4, "pdb": 50.2,
-          "pd": 51.0, "ddet": 51.8, "drep": 52.6, "nrep": 53.4}
+TRUNKS = {"out": 4.8, "vbn": 33.8, "gdet": 46.2, "grep": 48.0, "gbias": 48.8, "pgate": 49.6, "pdb": 50.4,
+          "pd": 51.2, "ddet": 52.0, "drep": 52.8, "nrep": 53.6}
+# Every fF on gdet lowers the gate swing by about 1.3 % of the rise. The detector gates therefore
+# reach cin's plate on a trunk of their own over the left dummy, with a free track either side, and
+# the gdet trunk on the right only joins the gate return.
+GDET_UP = 39.3
 track_y = {(name, net): base + index * TRACK_PITCH
            for name, (base, nets) in CHANNELS.items() for index, net in enumerate(nets)}
 track_x = {key: [] for key in track_y}
@@ -215,6 +219,11 @@ place(top, pcell("via_stack", PREFIX, b_layer="Metal4", t_layer="Metal5", vn_col
       TRUNKS["gdet"], cin_mid)
 trunk_y["gdet"].append(cin_mid)
 
+gdet_tongue = CIN[1] + 11.4
+box(top, "Metal5", GDET_UP - 0.35, CIN[1] + 10.5, GDET_UP + 0.35, gdet_tongue + 0.31)
+place(top, pcell("via_stack", PREFIX, b_layer="Metal4", t_layer="Metal5", vn_columns=2, vn_rows=2),
+      GDET_UP, gdet_tongue)
+
 # GATE RETURNS
 # Both rhigh lie along x at the bottom right, their gbias heads to the right.
 for right, y, net in ((54.2, 1.0, "gdet"), (53.2, 2.5, "grep")):
@@ -248,9 +257,9 @@ if x > WIDTH - 0.5:
     raise RuntimeError(f"NMOS row ends at {x:.2f}")
 
 # PMOS ROWS
-# One NWell. Row one is xhead and the detector mirror: 18 fingers of 2 um / 2 um with the two of
-# xpd1 (ddet) in the middle strip and xpd2's sixteen (out) around them. Row two starts with the
-# replica mirror, xpr1 (drep) and xpr2 (nrep) on two strips, in the same orientation.
+# One NWell. Row one is xhead, xpd2's sixteen 2 um fingers and the xpd1 diode, a single 4 um finger as
+# in the schematic, at the row's end. Row two starts with the replica mirror, xpr1 (drep) and xpr2
+# (nrep) as two 4 um fingers on one shared source strip, in the same orientation.
 ROW_P1, ROW_P2 = 38.0, 42.6
 box(top, "NWell", 4.0, 35.3, WIDTH - 1.0, 47.9)
 box(top, "Metal1", RBOT_X, ROW_P1 - 0.73, RBOT_X + 1.0, VDD_Y[0])
@@ -280,17 +289,17 @@ track_x[("c3", "pd")].append(pd_x)
 port(top, "Metal2", "pd", pd_x - COLUMN / 2, HEIGHT - 0.6, pd_x + COLUMN / 2, HEIGHT)
 
 MIRROR_P = 7.6
-mirror("pmos", MIRROR_P, ROW_P1, 2.0, 2.0, 18, ["out"] * 4 + ["ddet"] + ["out"] * 4,
-       {4: "ddet", 14: "ddet"}, "vdd", bar_p1[3], "c2")  # xpd1 and xpd2
+x = mirror("pmos", MIRROR_P, ROW_P1, 2.0, 2.0, 16, ["out"] * 8, {4: "ddet", 12: "ddet"}, "vdd", bar_p1[3],
+           "c2")  # xpd2
+single(("pmos", 4.0, 2.0, 1, ["vdd", "ddet"], "ddet"), x + 0.6, ROW_P1, "vdd", bar_p1[3], "c2")  # xpd1
 
 # Row two's source bar stops short of xhead and reaches vdd at its right end.
 bar_p2 = (MIRROR_P - 0.3, ROW_P2 - 0.73, 40.0, ROW_P2 - 0.43)
 box(top, "Metal1", *bar_p2)
 box(top, "Metal1", bar_p2[2] - 0.5, bar_p2[1], bar_p2[2], VDD_Y[0])
-x = mirror("pmos", MIRROR_P, ROW_P2, 2.0, 2.0, 4, ["drep", "nrep"], {2: "drep"}, "vdd", bar_p2[3],
-              "c3")  # xpr1 and xpr2
-x += 0.6
+x = MIRROR_P
 for spec, channel in [
+    (("pmos", 4.0, 2.0, 2, ["drep", "vdd", "nrep"], "drep"), "c3"),  # xpr1 and xpr2
     (("pmos", 4.0, 1.0, 1, ["vdd", "pgate"], "pgate"), "c3"),  # xpdiode
     (("pmos", 4.0, 1.0, 1, ["vdd", "gbias"], "pgate"), "c3"),  # xpfeed
     (("pmos", 1.0, 0.13, 1, ["vdd", "pdb"], "pd"), "c3"),  # xinvp
@@ -319,7 +328,10 @@ for (channel, net), xs in track_x.items():
     if not xs:
         continue
     y = track_y[(channel, net)]
-    if net in TRUNKS and channel != "c4":
+    if (channel, net) == ("c1", "gdet"):
+        via(3, net, GDET_UP, y)
+        xs = xs + [GDET_UP]
+    elif net in TRUNKS and channel != "c4":
         via(3, net, TRUNKS[net], y)
         xs = xs + [TRUNKS[net]]
         trunk_y[net].append(y)
@@ -336,6 +348,8 @@ via(3, "vbn", TRUNKS["vbn"], 0.6)
 trunk_y["vbn"].append(0.6)
 port(top, "Metal3", "vbn", TRUNKS["vbn"] - 0.25, 0.0, TRUNKS["vbn"] + 0.25, 0.75)
 
+gdet_top = track_y[("c1", "gdet")]
+metal("Metal4", "gdet", GDET_UP - TRUNK / 2, gdet_tongue - 0.3, GDET_UP + TRUNK / 2, gdet_top + PAD / 2)
 for net, ys in trunk_y.items():
     x = TRUNKS[net]
     metal("Metal4", net, x - TRUNK / 2, min(ys) - PAD / 2, x + TRUNK / 2, max(ys) + PAD / 2)
