@@ -95,9 +95,9 @@ RF pin and match
 Layout
 ------
 
-Every item below was met while drawing lna_core and lna_bias and signing them
-off on their own (``signoff run signoff/lna_core.toml -j 1``, and the same for
-lna_bias).
+Every item below was met while drawing lna_core, lna_bias and lna_det and
+signing them off on their own (``signoff run signoff/lna_core.toml -j 1``, and
+the same for lna_bias and lna_det).
 
 - **Odd finger count in a finger row.** The finger row's Metal2 drain bar ran
   from the first drain strip to the last strip but one. With the five fingers of
@@ -133,6 +133,33 @@ lna_bias).
 - **Gate lift beside the mid spine.** The 1.2 um Metal3 gate lifts at the row
   ends came 0.07 um from the Metal3 mid spines (M3.b). The spines moved out
   by 0.4 um.
+- **Source bar across xhead.** In lna_det the source bar of the second PMOS
+  row ran from the left vdd link across the 5 um fingers of xhead in the first
+  row, and LVS found top joined to vdd. The bar now starts after xhead and
+  reaches the vdd strap at its right end.
+- **Resistor blocks too close.** The two rhigh gate returns lay 0.30 um apart
+  (EXTB.b, 0.31 um), and the two rppd of the divider 0.40 um apart (Sal.b,
+  0.42 um). They are 0.6 and 0.5 um apart now.
+- **Minimum area of stacked pads.** Via1 to Via3 stacked at one point left
+  0.29 um square Metal2 and Metal3 pads (M2.d and M3.d, 0.144 um2), and so did
+  a gate whose via sat on its own track. Stacked pads are 0.38 by 0.40 um, and
+  a riser is at least 0.52 um long.
+- **Mirror diodes split into narrow fingers.** xpd1, xpr1 and xpr2 were first
+  drawn as two 2 um fingers each, to share the rows of xpd2's 2 um fingers.
+  LVS merges them, but the kit's model shifts the threshold with the finger
+  width, so the detector mirror's ratio moved and the no-tone offset of the
+  extracted block fell from 31.28 to 17.67 mV at tt. They are single 4 um
+  fingers as in the schematic now, and the extracted offset equals the
+  schematic's within 0.01 mV at every corner.
+- **Rise lost on the detector gate.** The first drawing of lna_det put 15 fF
+  of wiring on gdet, mostly a 25 um Metal4 trunk 0.4 um beside vbn and grep,
+  and the rise of det_step fell from 19.22 mV (schematic) to 15.10 mV at tt.
+  The gates now reach cin's plate on a trunk of their own with free tracks
+  beside it, which leaves 11.2 fF and 16.53 mV. By the kit's Metal5 figures
+  cin's own bottom plate is about 2 fF of it. An intermediate drawing read
+  16.37 mV with 12.0 fF on gdet and 19.53 mV with those capacitors removed
+  from its extracted netlist, so each fF costs about 1.3 % of the rise. The
+  remaining loss, 13 to 16 % over the three corners, stays.
 
 Search
 ------
