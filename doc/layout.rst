@@ -10,8 +10,8 @@ above. ``make layout`` writes the GDS into build/layout, and ``make plots``
 redraws the two pictures below from it. No GDS is committed.
 
 Both blocks keep the footprints of the floorplan note, so the nets between
-blocks keep their lengths. The test-path blocks are not drawn yet and run from
-their schematics.
+blocks keep their lengths. lna_det is drawn the same way (``layout/lna_det.py``).
+lna_buf and lna_tmux are not drawn yet and run from their schematics.
 
 lna_core
 --------
@@ -93,13 +93,67 @@ at the top left.
 The PMOS rows have no dummies, and xmp5's three fingers are not a group of their
 own, because LVS merges them with xmp3's strips on d2r.
 
+lna_det
+-------
+
+.. image:: lna_det.png
+
+The block is 55 by 50 um, the floorplan's footprint, with a 1.5 um vss strap
+across the middle and a 2 um vdd strap along the top. The three capacitors sit
+side by side below the vss strap: cf on the left, then crep and cin, which are
+alike and in one orientation. The gate returns lie along x at the bottom right.
+The divider's two rppd run straight along y against the left edge as the PCell
+draws them, and their lower heads meet at out.
+
+Every NMOS device sits on the vss strap in one row:
+
+- xnr1 and xnr2 as one row of 18 fingers of 4 um, with xnr1's two fingers on
+  the centre drain strip and xnr2's sixteen around them;
+- the power-down devices and the tail of the gate bias;
+- the detector, the replica and the bias diode as single 10 um fingers in one
+  orientation, D B X R R X B D, where X is xdet, R xrep, B xbias and D a dummy
+  with every terminal on vss, so that the three share one centroid.
+
+The PMOS devices share one NWell, with 1 um ntap1 ties every 4.5 um under the
+first row. The first row holds xhead, xpd2's sixteen 2 um fingers and the xpd1
+diode beside them, a single 4 um finger as in the schematic. The second row
+starts with xpr1 and xpr2, two 4 um fingers on one shared source strip, in the
+orientation of the first row. The gate node gdet reaches cin's bottom plate on
+a Metal4 trunk of its own, with a free track either side, because every fF on
+it costs about 1.3 % of the rise (failures note, Layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Side
+     - Metal
+   * - in
+     - bottom, x = 40 um, onto cin's top plate
+     - Metal3
+   * - vbn
+     - bottom, x = 33.8 um
+     - Metal3
+   * - out
+     - left, y = 21.1 um
+     - Metal3
+   * - pd
+     - top, x = 6.4 um
+     - Metal2
+   * - vss
+     - strap, y = 15.8 to 17.3 um
+     - Metal1
+   * - vdd
+     - strap, y = 48 to 50 um
+     - Metal1
+
 Sign-off of each block
 ----------------------
 
 Each block has its own configuration of kind analog with the typical corner and
-two extremes, and one row on a short bench of the block alone. Both end
-SIGNOFF PASS (``signoff run signoff/lna_core.toml -j 1``, the same for
-lna_bias), with no DRC error and no rule waived.
+two extremes, and one or two rows on a short bench of the block alone. All
+three end SIGNOFF PASS (``signoff run signoff/lna_core.toml -j 1``, the same
+for lna_bias and lna_det), with no DRC error and no rule waived.
 
 .. list-table::
    :header-rows: 1
@@ -126,11 +180,34 @@ lna_bias), with no DRC error and no rule waived.
      - 4.176 mA
      - 5.438 mA
      - 437 fF
+   * - lna_det
+     - rise of out from a -40 to a -30 dBm tone at rfout, through the
+       schematic's lna_buf and into lna_tmux and the pad (det_step)
+     - 10.8 to 31.0 mV
+     - 16.53 mV
+     - 11.42 mV
+     - 23.29 mV
+     - 200 fF
+   * - lna_det
+     - level of out above vdd/5 with no tone (det_step)
+     - 26.0 to 36.0 mV
+     - 31.28 mV
+     - 29.18 mV
+     - 32.79 mV
+     - 200 fF
 
 The gain row's bar is the budget of the whole LNA at slow_hot with the core
 extracted. The current row's bar is the schematic's range over the three
 corners widened by 3 %, so that a mirror error in the layout shows here before
 it moves the rf rows.
+
+The tone in det_step is the rfout amplitude of testpath at typ on the
+schematic (16.8 and 53.1 mV peak), at every corner. The schematic's rise is
+19.22, 13.58 and 26.73 mV at tt, slow_hot and fast_cold, so the drawn gdet
+wiring costs 13 to 16 %. The rise row's bar is 20 % below the schematic's least
+and 15 % above its greatest. The offset of the drawn block equals the
+schematic's within 0.01 mV, and its bar is the schematic's range widened by
+10 %.
 
 Drawn gate and wiring resistance
 --------------------------------
