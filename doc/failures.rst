@@ -160,6 +160,14 @@ the same for lna_bias and lna_det).
   16.37 mV with 12.0 fF on gdet and 19.53 mV with those capacitors removed
   from its extracted netlist, so each fF costs about 1.3 % of the rise. The
   remaining loss, 13 to 16 % over the three corners, stays.
+- **Test rise with the drawn detector, open.** With lna_det extracted in
+  lna_rf, the testpath rise at slow_hot reads 3.76 to 10.01 mV over the 8
+  samples, and sample 1 is below the 4 mV row. With lna_det from its
+  schematic the same run reads 4.53 to 11.96 mV. At typ the drawn block reads
+  8.00 to 19.80 mV against 9.31 to 23.23 mV. The drawn block's devices add to
+  the mismatch draws, so a sample number is not the same draw in both runs.
+  The loss is the gdet wiring above, and closing it needs a change of the
+  detector's design, not of its drawing.
 
 Search
 ------
