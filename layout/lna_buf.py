@@ -1,0 +1,198 @@
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from layout.kit import box, pcell, place, port, write  # noqa: E402
+from layout.mos import VIA1, VIA1_SPACE, ENDCAP, cuts, device, finger_row  # noqa: E402
+
+PREFIX = "buf"
+WIDTH, HEIGHT = 30.0, 30.0
+CUT = 0.19  # Via1 to Via3
+PAD = 0.29  # metal around a cut
+COLUMN = 0.29
+TRACK = 0.30
+METALS = {1: ("Metal1", "Metal2"), 2: ("Metal2", "Metal3"), 3: ("Metal3", "Metal4")}
+CUTS = {1: "Via1", 2: "Via2", 3: "Via3"}
+
+top = gdstk.Cell("lna_buf")
+
+
+def via(level, x, y):
+    lower, upper = METALS[level]
+    half = PAD / 2
+    box(top, lower, x - half, y - half, x + half, y + half)
+    box(top, upper, x - half, y - half, x + half, y + half)
+    box(top, CUTS[level], x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+
+def column(layer, x, y0, y1, width=COLUMN):
+    box(top, layer, x - width / 2, min(y0, y1) - PAD / 2, x + width / 2, max(y0, y1) + PAD / 2)
+
+
+def track(layer, y, x0, x1, width=TRACK):
+    box(top, layer, min(x0, x1) - PAD / 2, y - width / 2, max(x0, x1) + PAD / 2, y + width / 2)
+
+
+def lifted_strip(x0, x1, y0, y1):
+    """A strip widened to a Metal1 column with Via1 cuts along it, covered by Metal2."""
+    middle = (x0 + x1) / 2
+    half = COLUMN / 2 - 0.005
+    box(top, "Metal1", middle - half, y0, middle + half, y1)
+    box(top, "Metal2", middle - half, y0, middle + half, y1)
+    cuts(top, "Via1", middle - half, y0, middle + half, y1, VIA1, VIA1_SPACE, ENDCAP)
+    return middle
+
+
+# SUPPLY STRAPS
+port(top, "Metal1", "vss", 0.0, 0.0, WIDTH, 2.0)
+port(top, "Metal1", "vdd", 0.0, HEIGHT - 2.0, WIDTH, HEIGHT)
+tap_p = pcell("ptap1", PREFIX, w="1u", l="1u")
+tap_n = pcell("ntap1", PREFIX, w="1u", l="1u")
+for index in range(7):
+    place(top, tap_p, 1.0 + 4.5 * index, 0.5)
+
+# TAIL
+# 22 vbn units as two rows of 11 fingers in one orientation, each row between tied dummies of the
+# same finger. The dummy columns carry vss up to the tie row above the tail.
+TAIL_X = 3.08
+TAIL_ROWS = (3.0, 7.5)
+DUMMY_X = (0.8, TAIL_X + 15.48 + 0.6)
+tail = finger_row("nmos", PREFIX, 2.0, 1.0, 11)
+dummy = device("nmos", PREFIX, 2.0, 1.0, 1)
+TIE_Y = 12.0
+STRIP_PITCH = dummy.strips[1][0] - dummy.strips[0][0]
+for row_y in TAIL_ROWS:
+    place(top, tail.cell, TAIL_X, row_y)
+    for dummy_x in DUMMY_X:
+        place(top, dummy.cell, dummy_x, row_y)
+for dummy_x in DUMMY_X:
+    x0, x1 = dummy.strips[0][0], dummy.strips[-1][1]
+    box(top, "Metal1", dummy_x + x0, 2.0, dummy_x + x1, TIE_Y + 0.5)
+
+# tail gates to vbn, on the left edge
+g0, g1, g2, g3 = tail.gate
+VBN_X = TAIL_X + g0 + 0.21
+gate_ys = [row_y + (g1 + g3) / 2 for row_y in TAIL_ROWS]
+for y in gate_ys:
+    via(1, VBN_X, y)
+column("Metal2", VBN_X, gate_ys[0], gate_ys[1])
+via(2, VBN_X, gate_ys[1])
+track("Metal3", gate_ys[1], PAD / 2, VBN_X)
+port(top, "Metal3", "vbn", 0.0, gate_ys[1] - TRACK / 2, 1.0, gate_ys[1] + TRACK / 2)
+
+# tail sources (src) rise on a Metal3 column at the fifth strip
+s0, s1, s2, s3 = tail.source
+SRC_X = TAIL_X + (dummy.strips[0][0] + dummy.strips[0][1]) / 2 + 4 * STRIP_PITCH
+source_ys = [row_y + (s1 + s3) / 2 for row_y in TAIL_ROWS]
+for y in source_ys:
+    via(1, SRC_X, y)
+    via(2, SRC_X, y)
+
+# TIE ROW above the tail, joined to vss by the dummy columns
+for index in range(8):
+    place(top, tap_p, 0.8 + 2.0 * index, TIE_Y)
+box(top, "Metal1", 0.8, TIE_Y + 0.03, 15.8, TIE_Y + 0.97)
+
+# POWER-DOWN SWITCH xsw, sources on the tie row
+SW_X, SW_Y = 1.0, 14.0
+switch = finger_row("nmos", PREFIX, 5.0, 0.13, 2)
+place(top, switch.cell, SW_X, SW_Y)
+s0, s1, s2, s3 = switch.source
+box(top, "Metal1", SW_X + s0, TIE_Y + 0.5, SW_X + s2, SW_Y + s3)
+d0, d1, d2, d3 = switch.drain
+switch_drain = (SW_X + (d0 + d2) / 2, SW_Y + (d1 + d3) / 2)
+via(2, *switch_drain)
+track("Metal3", switch_drain[1], switch_drain[0], SRC_X)
+column("Metal3", SRC_X, source_ys[0], switch_drain[1], TRACK)
+
+# INVERTER: xinvn on the tie row, xinvp turned over under the vdd strap
+INV_X = 4.54
+inv_n = device("nmos", PREFIX, 0.5, 0.13, 1)
+inv_p = device("pmos", PREFIX, 1.0, 0.13, 1)
+n_x = INV_X - (inv_n.strips[1][0] + inv_n.strips[1][1]) / 2
+place(top, inv_n.cell, n_x, SW_Y)
+x0, x1 = inv_n.strips[0]
+box(top, "Metal1", n_x + x0, TIE_Y + 0.5, n_x + x1, SW_Y + 0.5)
+lifted_strip(n_x + inv_n.strips[1][0], n_x + inv_n.strips[1][1], SW_Y, SW_Y + 0.5)
+
+P_Y = 26.5
+p_x = INV_X + (inv_p.strips[1][0] + inv_p.strips[1][1]) / 2
+place(top, inv_p.cell, p_x, P_Y, rotation=math.pi)
+x0, x1 = inv_p.strips[0]
+box(top, "Metal1", p_x - x1, P_Y, p_x - x0, HEIGHT - 2.0)
+lifted_strip(p_x - inv_p.strips[1][1], p_x - inv_p.strips[1][0], P_Y - 1.0, P_Y)
+box(top, "NWell", 1.6, 24.3, 6.2, HEIGHT - 1.6)
+place(top, tap_n, 2.2, 26.4)
+box(top, "Metal1", 2.28, 26.43, 3.12, HEIGHT - 2.0)
+
+# pdb from both drains to the switch gate
+column("Metal2", INV_X, SW_Y + 0.25, P_Y - 0.5)
+g0, g1, g2, g3 = switch.gate
+switch_gate_y = SW_Y + (g1 + g3) / 2
+box(top, "Metal1", SW_X + g2, SW_Y + g1, INV_X + PAD / 2, SW_Y + g3)
+via(1, INV_X, switch_gate_y)
+
+# pd from the top edge to both gates
+PD_X = 3.3
+n_gate_y = SW_Y + (inv_n.gate[1] + inv_n.gate[3]) / 2
+box(top, "Metal1", PD_X - PAD / 2, SW_Y + inv_n.gate[1], n_x + inv_n.gate[2], SW_Y + inv_n.gate[3])
+via(1, PD_X, n_gate_y)
+p_gate = (p_x - inv_p.gate[2], P_Y - inv_p.gate[3], p_x - inv_p.gate[0], P_Y - inv_p.gate[1])
+p_gate_y = (p_gate[1] + p_gate[3]) / 2
+box(top, "Metal1", PD_X - PAD / 2, p_gate[1], p_gate[2], p_gate[3])
+via(1, PD_X, p_gate_y)
+column("Metal2", PD_X, n_gate_y, HEIGHT - PAD / 2)
+port(top, "Metal2", "pd", PD_X - 0.3, HEIGHT - 1.0, PD_X + 0.3, HEIGHT)
+
+# FOLLOWER
+# Four 4 um fingers beside the coupling capacitor. The gate reaches the capacitor's bottom plate
+# through one via stack and 1 um of Metal5, so the 6.5 GHz path stays short and wide.
+FOLLOW_X, FOLLOW_Y = 12.8, 17.0
+OUT_X = 16.0
+follow = finger_row("nmos", PREFIX, 4.0, 0.13, 4)
+place(top, follow.cell, FOLLOW_X, FOLLOW_Y)
+s0, s1, s2, s3 = follow.source
+source_y = FOLLOW_Y + (s1 + s3) / 2
+box(top, "Metal1", FOLLOW_X + s0, FOLLOW_Y + s1, OUT_X + PAD / 2, FOLLOW_Y + s3)
+via(1, OUT_X, source_y)
+via(2, OUT_X, source_y)
+
+d0, d1, d2, d3 = follow.drain
+drain_x = FOLLOW_X + (d0 + d2) / 2
+column("Metal2", drain_x, FOLLOW_Y + d3, HEIGHT - 1.0)
+via(1, drain_x, HEIGHT - 1.0)
+
+STACK = (17.3, FOLLOW_Y + (follow.gate[1] + follow.gate[3]) / 2)
+g0, g1, g2, g3 = follow.gate
+box(top, "Metal1", FOLLOW_X + g0, FOLLOW_Y + g1, STACK[0], FOLLOW_Y + g3)
+place(top, pcell("via_stack", PREFIX, b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2), *STACK)
+
+# out: tail drains and the follower source on a Metal3 column up to the top edge
+d0, d1, d2, d3 = tail.drain
+for row_y in TAIL_ROWS:
+    via(2, OUT_X, row_y + (d1 + d3) / 2)
+column("Metal3", OUT_X, TAIL_ROWS[0] + (d1 + d3) / 2, HEIGHT - PAD / 2, TRACK)
+port(top, "Metal3", "out", OUT_X - TRACK / 2, HEIGHT - 1.0, OUT_X + TRACK / 2, HEIGHT)
+
+# COUPLING CAPACITOR, top plate on in at the right edge
+CAP_X, CAP_Y = 18.9, 15.4
+place(top, pcell("cmim", PREFIX, w="10u", l="10u"), CAP_X, CAP_Y)
+box(top, "Metal5", STACK[0], STACK[1] - 1.0, CAP_X, STACK[1] + 1.0)
+port(top, "TopMetal1", "in", CAP_X + 9.0, CAP_Y + 3.0, WIDTH, CAP_Y + 7.0)
+
+# GATE RESISTOR xrb along x above the follower, from vdd to the gate
+RB_Y, RB_RIGHT = 24.2, 17.6
+place(top, pcell("rhigh", PREFIX, w="0.5u", l="9u", b="0"), RB_RIGHT, RB_Y, rotation=math.pi / 2)
+head_right, head_left = RB_RIGHT + 0.28, RB_RIGHT - 9.0 - 0.28
+box(top, "Metal1", head_right - 0.23, STACK[1], head_right + 0.23, RB_Y + 0.48)
+box(top, "Metal1", STACK[0], STACK[1] - 0.31, head_right + 0.23, STACK[1] + 0.31)
+box(top, "Metal1", head_left - 0.15, RB_Y + 0.02, head_left + 0.15, HEIGHT - 2.0)
+
+(left, bottom), (right, upper) = top.bounding_box()
+if left < 0.0 or bottom < 0.0 or right > WIDTH or upper > HEIGHT:
+    raise RuntimeError(f"drawn outside the footprint: {left, bottom, right, upper}")
+write(top, sys.argv[1] if len(sys.argv) > 1 else "build/layout/lna_buf.gds")
