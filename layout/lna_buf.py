@@ -29,6 +29,13 @@ def via(level, x, y):
     box(top, CUTS[level], x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
 
 
+def lift(x, y):
+    """Metal1 to Metal3, with the Metal2 between stretched to its minimum area (M2.d)."""
+    via(1, x, y)
+    via(2, x, y)
+    box(top, "Metal2", x - PAD / 2, y - 0.26, x + PAD / 2, y + 0.26)
+
+
 def column(layer, x, y0, y1, width=COLUMN):
     box(top, layer, x - width / 2, min(y0, y1) - PAD / 2, x + width / 2, max(y0, y1) + PAD / 2)
 
@@ -89,8 +96,7 @@ s0, s1, s2, s3 = tail.source
 SRC_X = TAIL_X + (dummy.strips[0][0] + dummy.strips[0][1]) / 2 + 4 * STRIP_PITCH
 source_ys = [row_y + (s1 + s3) / 2 for row_y in TAIL_ROWS]
 for y in source_ys:
-    via(1, SRC_X, y)
-    via(2, SRC_X, y)
+    lift(SRC_X, y)
 
 # TIE ROW above the tail, joined to vss by the dummy columns
 for index in range(8):
@@ -158,8 +164,7 @@ place(top, follow.cell, FOLLOW_X, FOLLOW_Y)
 s0, s1, s2, s3 = follow.source
 source_y = FOLLOW_Y + (s1 + s3) / 2
 box(top, "Metal1", FOLLOW_X + s0, FOLLOW_Y + s1, OUT_X + PAD / 2, FOLLOW_Y + s3)
-via(1, OUT_X, source_y)
-via(2, OUT_X, source_y)
+lift(OUT_X, source_y)
 
 d0, d1, d2, d3 = follow.drain
 drain_x = FOLLOW_X + (d0 + d2) / 2
