@@ -7,7 +7,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from layout.kit import box, pcell, place, port, write  # noqa: E402
-from layout.mos import VIA1, VIA1_SPACE, ENDCAP, cuts, device, finger_row  # noqa: E402
+from layout.mos import ENDCAP, STRAP, VIA1, VIA1_SPACE, cuts, device, finger_row  # noqa: E402
 
 PREFIX = "buf"
 WIDTH, HEIGHT = 30.0, 30.0
@@ -44,10 +44,10 @@ def track(layer, y, x0, x1, width=TRACK):
     box(top, layer, min(x0, x1) - PAD / 2, y - width / 2, max(x0, x1) + PAD / 2, y + width / 2)
 
 
-def lifted_strip(x0, x1, y0, y1):
+def lifted_strip(x0, x1, y0, y1, width=COLUMN - 0.01):
     """A strip widened to a Metal1 column with Via1 cuts along it, covered by Metal2."""
     middle = (x0 + x1) / 2
-    half = COLUMN / 2 - 0.005
+    half = width / 2
     box(top, "Metal1", middle - half, y0, middle + half, y1)
     box(top, "Metal2", middle - half, y0, middle + half, y1)
     cuts(top, "Via1", middle - half, y0, middle + half, y1, VIA1, VIA1_SPACE, ENDCAP)
@@ -64,18 +64,33 @@ for index in range(7):
 
 # TAIL
 # 22 vbn units as two rows of 11 fingers in one orientation, each row between tied dummies of the
-# same finger. The dummy columns carry vss up to the tie row above the tail.
+# same finger. The drains are joined by a Metal3 bar across the middle of the fingers and the
+# sources by a Metal1 bar below, so no out wire runs beside the vbn gate strap.
 TAIL_X = 3.08
 TAIL_ROWS = (3.0, 7.5)
-DUMMY_X = (0.8, TAIL_X + 15.48 + 0.6)
-tail = finger_row("nmos", PREFIX, 2.0, 1.0, 11)
-dummy = device("nmos", PREFIX, 2.0, 1.0, 1)
+TAIL_FINGER = 2.0
+NARROW = 0.21  # Via1 with 10 nm of metal beside it, to keep the drain strips clear of the gates
+tail = device("nmos", PREFIX, TAIL_FINGER, 1.0, 11)
+dummy = device("nmos", PREFIX, TAIL_FINGER, 1.0, 1)
+DUMMY_X = (0.8, TAIL_X + tail.width + 0.6)
 TIE_Y = 12.0
-STRIP_PITCH = dummy.strips[1][0] - dummy.strips[0][0]
+SOURCE_BAR = (-0.73, -0.43)
 for row_y in TAIL_ROWS:
     place(top, tail.cell, TAIL_X, row_y)
     for dummy_x in DUMMY_X:
         place(top, dummy.cell, dummy_x, row_y)
+    box(top, "Metal1", TAIL_X + tail.strips[0][0], row_y + SOURCE_BAR[0], TAIL_X + tail.strips[-2][1],
+        row_y + SOURCE_BAR[1])
+    middle_y = row_y + TAIL_FINGER / 2
+    for index, (x0, x1) in enumerate(tail.strips):
+        if index % 2 == 0:
+            box(top, "Metal1", TAIL_X + x0, row_y + SOURCE_BAR[0], TAIL_X + x1, row_y)
+            continue
+        middle = lifted_strip(TAIL_X + x0, TAIL_X + x1, row_y, row_y + TAIL_FINGER, NARROW)
+        box(top, "Via2", middle - CUT / 2, middle_y - CUT / 2, middle + CUT / 2, middle_y + CUT / 2)
+    drains = tail.strips[1::2]
+    box(top, "Metal3", TAIL_X + drains[0][0] - 0.07, middle_y - TRACK / 2, TAIL_X + drains[-1][1] + 0.07,
+        middle_y + TRACK / 2)
 for dummy_x in DUMMY_X:
     x0, x1 = dummy.strips[0][0], dummy.strips[-1][1]
     box(top, "Metal1", dummy_x + x0, 2.0, dummy_x + x1, TIE_Y + 0.5)
@@ -91,12 +106,12 @@ via(2, VBN_X, gate_ys[1])
 track("Metal3", gate_ys[1], PAD / 2, VBN_X)
 port(top, "Metal3", "vbn", 0.0, gate_ys[1] - TRACK / 2, 1.0, gate_ys[1] + TRACK / 2)
 
-# tail sources (src) rise on a Metal3 column at the fifth strip
-s0, s1, s2, s3 = tail.source
-SRC_X = TAIL_X + (dummy.strips[0][0] + dummy.strips[0][1]) / 2 + 4 * STRIP_PITCH
-source_ys = [row_y + (s1 + s3) / 2 for row_y in TAIL_ROWS]
+# tail sources (src) rise on a Metal2 column over the fifth strip
+STRIP_PITCH = tail.strips[2][0] - tail.strips[0][0]
+SRC_X = TAIL_X + (tail.strips[4][0] + tail.strips[4][1]) / 2
+source_ys = [row_y + sum(SOURCE_BAR) / 2 for row_y in TAIL_ROWS]
 for y in source_ys:
-    lift(SRC_X, y)
+    via(1, SRC_X, y)
 
 # TIE ROW above the tail, joined to vss by the dummy columns
 for index in range(8):
@@ -113,7 +128,8 @@ d0, d1, d2, d3 = switch.drain
 switch_drain = (SW_X + (d0 + d2) / 2, SW_Y + (d1 + d3) / 2)
 via(2, *switch_drain)
 track("Metal3", switch_drain[1], switch_drain[0], SRC_X)
-column("Metal3", SRC_X, source_ys[0], switch_drain[1], TRACK)
+column("Metal2", SRC_X, source_ys[0], switch_drain[1])
+via(2, SRC_X, switch_drain[1])
 
 # INVERTER: xinvn on the tie row, xinvp turned over under the vdd strap
 INV_X = 4.54
@@ -156,19 +172,28 @@ port(top, "Metal2", "pd", PD_X - 0.3, HEIGHT - 1.0, PD_X + 0.3, HEIGHT)
 
 # FOLLOWER
 # Four 4 um fingers beside the coupling capacitor. The gate reaches the capacitor's bottom plate
-# through one via stack and 1 um of Metal5, so the 6.5 GHz path stays short and wide.
+# through one via stack and 1 um of Metal5, so the 6.5 GHz path stays short and wide. Sources are
+# joined on Metal1 below and the narrow drain strips rise on Metal2 past the gate strap to vdd.
 FOLLOW_X, FOLLOW_Y = 12.8, 17.0
+FOLLOW_FINGER = 4.0
 OUT_X = 16.0
-follow = finger_row("nmos", PREFIX, 4.0, 0.13, 4)
+follow = device("nmos", PREFIX, FOLLOW_FINGER, 0.13, 4)
 place(top, follow.cell, FOLLOW_X, FOLLOW_Y)
-s0, s1, s2, s3 = follow.source
-source_y = FOLLOW_Y + (s1 + s3) / 2
-box(top, "Metal1", FOLLOW_X + s0, FOLLOW_Y + s1, OUT_X + PAD / 2, FOLLOW_Y + s3)
+source_y = FOLLOW_Y + sum(SOURCE_BAR) / 2
+box(top, "Metal1", FOLLOW_X + follow.strips[0][0], FOLLOW_Y + SOURCE_BAR[0], OUT_X + PAD / 2,
+    FOLLOW_Y + SOURCE_BAR[1])
 lift(OUT_X, source_y)
-
-d0, d1, d2, d3 = follow.drain
-drain_x = FOLLOW_X + (d0 + d2) / 2
-column("Metal2", drain_x, FOLLOW_Y + d3, HEIGHT - 1.0)
+drain_top = FOLLOW_Y + follow.gate[3] + 0.6
+drain_xs = []
+for index, (x0, x1) in enumerate(follow.strips):
+    if index % 2 == 0:
+        box(top, "Metal1", FOLLOW_X + x0, FOLLOW_Y + SOURCE_BAR[0], FOLLOW_X + x1, FOLLOW_Y)
+        continue
+    drain_xs.append(lifted_strip(FOLLOW_X + x0, FOLLOW_X + x1, FOLLOW_Y, FOLLOW_Y + FOLLOW_FINGER, NARROW))
+    box(top, "Metal2", drain_xs[-1] - NARROW / 2, FOLLOW_Y, drain_xs[-1] + NARROW / 2, drain_top)
+box(top, "Metal2", drain_xs[0] - NARROW / 2, drain_top - STRAP, drain_xs[-1] + NARROW / 2, drain_top)
+drain_x = sum(drain_xs) / 2
+column("Metal2", drain_x, drain_top, HEIGHT - 1.0)
 via(1, drain_x, HEIGHT - 1.0)
 
 STACK = (17.3, FOLLOW_Y + (follow.gate[1] + follow.gate[3]) / 2)
@@ -177,10 +202,7 @@ box(top, "Metal1", FOLLOW_X + g0, FOLLOW_Y + g1, STACK[0], FOLLOW_Y + g3)
 place(top, pcell("via_stack", PREFIX, b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2), *STACK)
 
 # out: tail drains and the follower source on a Metal3 column up to the top edge
-d0, d1, d2, d3 = tail.drain
-for row_y in TAIL_ROWS:
-    via(2, OUT_X, row_y + (d1 + d3) / 2)
-column("Metal3", OUT_X, TAIL_ROWS[0] + (d1 + d3) / 2, HEIGHT - PAD / 2, TRACK)
+column("Metal3", OUT_X, TAIL_ROWS[0] + TAIL_FINGER / 2, HEIGHT - PAD / 2, TRACK)
 port(top, "Metal3", "out", OUT_X - TRACK / 2, HEIGHT - 1.0, OUT_X + TRACK / 2, HEIGHT)
 
 # COUPLING CAPACITOR, top plate on in at the right edge
