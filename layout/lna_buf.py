@@ -63,23 +63,24 @@ for index in range(7):
     place(top, tap_p, 1.0 + 4.5 * index, 0.5)
 
 # TAIL
-# 22 vbn units as two rows of 11 fingers in one orientation, each row between tied dummies of the
-# same finger. The drains are joined by a Metal3 bar across the middle of the fingers and the
-# sources by a Metal1 bar below, so no out wire runs beside the vbn gate strap.
+# 22 vbn units as rows of 12 and 10 fingers in one orientation, each between tied dummies of the
+# same finger. Even rows put sources at both ends, so every drain strip is shared as in the
+# schematic's ng = 22 card. The drains are joined by a Metal3 bar across the middle of the fingers
+# and the sources by a Metal1 bar below, so no out wire runs beside the vbn gate strap.
 TAIL_X = 3.08
-TAIL_ROWS = (3.0, 7.5)
+OUT_X = 16.0
+TAIL_ROWS = ((3.0, 12), (7.5, 10))
 TAIL_FINGER = 2.0
 NARROW = 0.21  # Via1 with 10 nm of metal beside it, to keep the drain strips clear of the gates
-tail = device("nmos", PREFIX, TAIL_FINGER, 1.0, 11)
 dummy = device("nmos", PREFIX, TAIL_FINGER, 1.0, 1)
-DUMMY_X = (0.8, TAIL_X + tail.width + 0.6)
 TIE_Y = 12.0
 SOURCE_BAR = (-0.73, -0.43)
-for row_y in TAIL_ROWS:
+for row_y, fingers in TAIL_ROWS:
+    tail = device("nmos", PREFIX, TAIL_FINGER, 1.0, fingers)
     place(top, tail.cell, TAIL_X, row_y)
-    for dummy_x in DUMMY_X:
+    for dummy_x in (0.8, TAIL_X + tail.width + 0.6):
         place(top, dummy.cell, dummy_x, row_y)
-    box(top, "Metal1", TAIL_X + tail.strips[0][0], row_y + SOURCE_BAR[0], TAIL_X + tail.strips[-2][1],
+    box(top, "Metal1", TAIL_X + tail.strips[0][0], row_y + SOURCE_BAR[0], TAIL_X + tail.strips[-1][1],
         row_y + SOURCE_BAR[1])
     middle_y = row_y + TAIL_FINGER / 2
     for index, (x0, x1) in enumerate(tail.strips):
@@ -89,16 +90,23 @@ for row_y in TAIL_ROWS:
         middle = lifted_strip(TAIL_X + x0, TAIL_X + x1, row_y, row_y + TAIL_FINGER, NARROW)
         box(top, "Via2", middle - CUT / 2, middle_y - CUT / 2, middle + CUT / 2, middle_y + CUT / 2)
     drains = tail.strips[1::2]
-    box(top, "Metal3", TAIL_X + drains[0][0] - 0.07, middle_y - TRACK / 2, TAIL_X + drains[-1][1] + 0.07,
-        middle_y + TRACK / 2)
-for dummy_x in DUMMY_X:
+    box(top, "Metal3", TAIL_X + drains[0][0] - 0.07, middle_y - TRACK / 2,
+        max(TAIL_X + drains[-1][1] + 0.07, OUT_X + TRACK / 2), middle_y + TRACK / 2)
+
+    # the right dummy drops to the vss strap (first row) or rises to the tie row (second)
+    dummy_x = TAIL_X + tail.width + 0.6
     x0, x1 = dummy.strips[0][0], dummy.strips[-1][1]
-    box(top, "Metal1", dummy_x + x0, 2.0, dummy_x + x1, TIE_Y + 0.5)
+    if row_y == TAIL_ROWS[0][0]:
+        box(top, "Metal1", dummy_x + x0, 2.0, dummy_x + x1, row_y + dummy.gate[3])
+    else:
+        box(top, "Metal1", dummy_x + x0, row_y - 0.2, dummy_x + x1, TIE_Y + 0.5)
+x0, x1 = dummy.strips[0][0], dummy.strips[-1][1]
+box(top, "Metal1", 0.8 + x0, 2.0, 0.8 + x1, TIE_Y + 0.5)
 
 # tail gates to vbn, on the left edge
 g0, g1, g2, g3 = tail.gate
 VBN_X = TAIL_X + g0 + 0.21
-gate_ys = [row_y + (g1 + g3) / 2 for row_y in TAIL_ROWS]
+gate_ys = [row_y + (g1 + g3) / 2 for row_y, _ in TAIL_ROWS]
 for y in gate_ys:
     via(1, VBN_X, y)
 column("Metal2", VBN_X, gate_ys[0], gate_ys[1])
@@ -107,16 +115,15 @@ track("Metal3", gate_ys[1], PAD / 2, VBN_X)
 port(top, "Metal3", "vbn", 0.0, gate_ys[1] - TRACK / 2, 1.0, gate_ys[1] + TRACK / 2)
 
 # tail sources (src) rise on a Metal2 column over the fifth strip
-STRIP_PITCH = tail.strips[2][0] - tail.strips[0][0]
 SRC_X = TAIL_X + (tail.strips[4][0] + tail.strips[4][1]) / 2
-source_ys = [row_y + sum(SOURCE_BAR) / 2 for row_y in TAIL_ROWS]
+source_ys = [row_y + sum(SOURCE_BAR) / 2 for row_y, _ in TAIL_ROWS]
 for y in source_ys:
     via(1, SRC_X, y)
 
 # TIE ROW above the tail, joined to vss by the dummy columns
-for index in range(8):
+for index in range(10):
     place(top, tap_p, 0.8 + 2.0 * index, TIE_Y)
-box(top, "Metal1", 0.8, TIE_Y + 0.03, 15.8, TIE_Y + 0.97)
+box(top, "Metal1", 0.8, TIE_Y + 0.03, 19.8, TIE_Y + 0.97)
 
 # POWER-DOWN SWITCH xsw, sources on the tie row
 SW_X, SW_Y = 1.0, 14.0
@@ -176,7 +183,6 @@ port(top, "Metal2", "pd", PD_X - 0.3, HEIGHT - 1.0, PD_X + 0.3, HEIGHT)
 # joined on Metal1 below and the narrow drain strips rise on Metal2 past the gate strap to vdd.
 FOLLOW_X, FOLLOW_Y = 12.8, 17.0
 FOLLOW_FINGER = 4.0
-OUT_X = 16.0
 follow = device("nmos", PREFIX, FOLLOW_FINGER, 0.13, 4)
 place(top, follow.cell, FOLLOW_X, FOLLOW_Y)
 source_y = FOLLOW_Y + sum(SOURCE_BAR) / 2
@@ -202,7 +208,7 @@ box(top, "Metal1", FOLLOW_X + g0, FOLLOW_Y + g1, STACK[0], FOLLOW_Y + g3)
 place(top, pcell("via_stack", PREFIX, b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2), *STACK)
 
 # out: tail drains and the follower source on a Metal3 column up to the top edge
-column("Metal3", OUT_X, TAIL_ROWS[0] + TAIL_FINGER / 2, HEIGHT - PAD / 2, TRACK)
+column("Metal3", OUT_X, TAIL_ROWS[0][0] + TAIL_FINGER / 2, HEIGHT - PAD / 2, TRACK)
 port(top, "Metal3", "out", OUT_X - TRACK / 2, HEIGHT - 1.0, OUT_X + TRACK / 2, HEIGHT)
 
 # COUPLING CAPACITOR, top plate on in at the right edge
