@@ -133,6 +133,28 @@ lna_bias).
 - **Gate lift beside the mid spine.** The 1.2 um Metal3 gate lifts at the row
   ends came 0.07 um from the Metal3 mid spines (M3.b). The spines moved out
   by 0.4 um.
+- **Metal2 between stacked cuts in lna_buf (M2.d).** Where a Via1 and a Via2
+  were stacked on the tail's source bars and the follower's source bar, the
+  Metal2 between them was a 0.29 um square, 0.084 um2 against the 0.144 um2
+  minimum. The Metal2 there is now 0.52 um long.
+- **Short drain bar in lna_buf.** With rows of 12 and 10 fingers, the Metal3
+  bar of the shorter row ended 0.05 um short of the out column, and LVS found
+  that row's drains on a net of their own. Each row's bar now runs to the
+  column.
+- **Buffer gain on extraction, open.** The first drawing of lna_buf read a
+  gain of 0.574 at slow_hot on the extracted netlist (buf_gain), against 0.628
+  on the schematic. With every wiring capacitor taken out of the extracted
+  netlist it read 0.625, so the per-finger devices cost 0.003 and the wiring
+  the rest: 12.8 fF on out (4.5 fF to vbn, 3.6 fF to vss, 2.4 fF to vdd and
+  2.2 fF to src) and 4.1 fF from the gate to vss and vdd, of which about
+  2 fF is the MIM's Metal5 bottom plate. The drains of the tail and of the follower are now
+  joined on a Metal3 bar across the fingers and on narrow strips, away from
+  their gate straps, and the tail is drawn as rows of 12 and 10 fingers so
+  that every drain strip is shared as in the ng = 22 card. That gives 0.581
+  at slow_hot, 0.602 at tt and 0.613 at fast_cold, and the block's row
+  (0.61 to 0.68) is met at fast_cold alone. What is left on out (10.7 fF) is
+  mostly the tail's own drain strips beside its gates and sources, so a
+  routing change alone is not expected to give back the 5 % that is missing.
 
 Search
 ------
