@@ -155,6 +155,17 @@ lna_bias).
   (0.61 to 0.68) is met at fast_cold alone. What is left on out (10.7 fF) is
   mostly the tail's own drain strips beside its gates and sources, so a
   routing change alone is not expected to give back the 5 % that is missing.
+- **Test path with the drawn buffer, open.** With lna_core, lna_bias and
+  lna_buf extracted in lna_rf, the least test rise over the 8 samples at
+  slow_hot is 3.73 mV against the 4 mV row (4.53 mV with the buffer's
+  schematic), and 7.81 mV at typ (9.31 mV). The buffer's gain enters the rise
+  squared, so the 7.5 % it loses on extraction costs about 14 % of the rise.
+  The samples are not the same draws in the two runs, because the buffer's
+  extracted devices change the order of the mismatch draws. In the rf bench
+  at typ, Rollett K in test mode falls from 0.69 to 0.18 at 20 GHz, and in
+  receive mode from 2.28 (at 13 GHz) to 1.78 (at 20 GHz), because the drawn
+  out and gate capacitance deepen the follower's negative input conductance
+  at high frequency. S21, NF and S11 move by 0.02 dB or less.
 
 Search
 ------
