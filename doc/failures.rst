@@ -152,9 +152,10 @@ lna_bias).
   their gate straps, and the tail is drawn as rows of 12 and 10 fingers so
   that every drain strip is shared as in the ng = 22 card. That gives 0.581
   at slow_hot, 0.602 at tt and 0.613 at fast_cold, and the block's row
-  (0.61 to 0.68) is met at fast_cold alone. What is left on out (10.7 fF) is
-  mostly the tail's own drain strips beside its gates and sources, so a
-  routing change alone is not expected to give back the 5 % that is missing.
+  (0.61 to 0.68) is met at fast_cold alone. Of the 10.7 fF left on out, 6.6 fF
+  belongs to the tail's rows and bars alone (extracted as a cell of their
+  own), mostly drain strips beside their gates and sources, so a routing
+  change alone is not expected to give back the 5 % that is missing.
 - **Test path with the drawn buffer, open.** With lna_core, lna_bias and
   lna_buf extracted in lna_rf, the least test rise over the 8 samples at
   slow_hot is 3.73 mV against the 4 mV row (4.53 mV with the buffer's
