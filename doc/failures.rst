@@ -183,6 +183,40 @@ the other four).
   the mismatch draws, so a sample number is not the same draw in both runs.
   The loss is the gdet wiring above, and closing it needs a change of the
   detector's design, not of its drawing.
+- **Metal2 between stacked cuts in lna_buf (M2.d).** Where a Via1 and a Via2
+  were stacked on the tail's source bars and the follower's source bar, the
+  Metal2 between them was a 0.29 um square, 0.084 um2 against the 0.144 um2
+  minimum. The Metal2 there is now 0.52 um long.
+- **Short drain bar in lna_buf.** With rows of 12 and 10 fingers, the Metal3
+  bar of the shorter row ended 0.05 um short of the out column, and LVS found
+  that row's drains on a net of their own. Each row's bar now runs to the
+  column.
+- **Buffer gain on extraction, open.** The first drawing of lna_buf read a
+  gain of 0.574 at slow_hot on the extracted netlist (buf_gain), against 0.628
+  on the schematic. With every wiring capacitor taken out of the extracted
+  netlist it read 0.625, so the per-finger devices cost 0.003 and the wiring
+  the rest: 12.8 fF on out (4.5 fF to vbn, 3.6 fF to vss, 2.4 fF to vdd and
+  2.2 fF to src) and 4.1 fF from the gate to vss and vdd, of which about
+  2 fF is the MIM's Metal5 bottom plate. The drains of the tail and of the follower are now
+  joined on a Metal3 bar across the fingers and on narrow strips, away from
+  their gate straps, and the tail is drawn as rows of 12 and 10 fingers so
+  that every drain strip is shared as in the ng = 22 card. That gives 0.581
+  at slow_hot, 0.602 at tt and 0.613 at fast_cold, and the block's row
+  (0.61 to 0.68) is met at fast_cold alone. Of the 10.7 fF left on out, 6.6 fF
+  belongs to the tail's rows and bars alone (extracted as a cell of their
+  own), mostly drain strips beside their gates and sources, so a routing
+  change alone is not expected to give back the 5 % that is missing.
+- **Test path with the drawn buffer, open.** With lna_core, lna_bias and
+  lna_buf extracted in lna_rf, the least test rise over the 8 samples at
+  slow_hot is 3.73 mV against the 4 mV row (4.53 mV with the buffer's
+  schematic), and 7.81 mV at typ (9.31 mV). The buffer's gain enters the rise
+  squared, so the 7.5 % it loses on extraction costs about 14 % of the rise.
+  The samples are not the same draws in the two runs, because the buffer's
+  extracted devices change the order of the mismatch draws. In the rf bench
+  at typ, Rollett K in test mode falls from 0.69 to 0.18 at 20 GHz, and in
+  receive mode from 2.28 (at 13 GHz) to 1.78 (at 20 GHz), because the drawn
+  out and gate capacitance deepen the follower's negative input conductance
+  at high frequency. S21, NF and S11 move by 0.02 dB or less.
 
 Search
 ------
