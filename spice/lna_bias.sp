@@ -1,29 +1,32 @@
 .subckt lna_bias pd gate_bias vcas vbn vdd vss
 
 * CONSTANT-GM REFERENCE
-* mna and mnb are single 0.6 um fingers at l = 0.13 um, so they run at M1's current density and
-* gm of M1 follows 1/rref across process and temperature. Long-channel devices here left gm of M1
-* 23 % low at slow_cold.
-xmna na nref vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1  $ 1x, 20 uA
-xmnb1 nbd nref rs vss sg13_lv_nmos w=0.6u l=0.13u ng=1  $ 4x, K = 4
-xmnb2 nbd nref rs vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmnb3 nbd nref rs vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmnb4 nbd nref rs vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xrref rs vss vss rppd w=1u l=20.8u  $ 5.4 kohm, 20 uA and 38 mS of M1 at typ
+* mna and mnb are 0.6 um fingers at l = 0.13 um, so they run at M1's current density and gm of M1
+* follows 1/rref across process and temperature. Long-channel devices here left gm of M1 23 % low at
+* slow_cold. Their threshold mismatch enters the drop across rref directly. With one finger for mna
+* and four for mnb, S21 spread with a sigma of 0.48 dB at slow_hot over 32 samples, 12.41 dB the
+* least. Four times the fingers and four rref in parallel keep every node where it was and bring
+* the sigma to 0.25 dB.
+xmna na nref vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4  $ 4 fingers, 80 uA
+xmnb nbd nref rs vss sg13_lv_nmos w=9.6u l=0.13u ng=16  $ 16 fingers, K = 4
+xrref1 rs vss vss rppd w=1u l=20.8u  $ 5.4 kohm each, 1.35 kohm in all
+xrref2 rs vss vss rppd w=1u l=20.8u
+xrref3 rs vss vss rppd w=1u l=20.8u
+xrref4 rs vss vss rppd w=1u l=20.8u
 
 * Both sides are cascoded from nref, so na and nbd sit near 0.25 V at any supply. Without them the
 * drain of mnb followed vdd, and its DIBL moved the current 19 % between 1.08 and 1.32 V.
-* At 4 um the cascodes are in moderate inversion and drop nbd far enough below nb that xmxb keeps
-* 100 mV over its vdsat at 1.08 V. At 40 um xmxb left saturation at slow_hot.
-xmxa nref nref na vss sg13_lv_nmos w=4u l=1u ng=1
-xmxb nb nref nbd vss sg13_lv_nmos w=4u l=1u ng=1
+* At 4 um a finger the cascodes are in moderate inversion and drop nbd far enough below nb that xmxb
+* keeps 100 mV over its vdsat at 1.08 V. At 40 um a finger xmxb left saturation at slow_hot.
+xmxa nref nref na vss sg13_lv_nmos w=16u l=1u ng=4
+xmxb nb nref nbd vss sg13_lv_nmos w=16u l=1u ng=4
 
 * PMOS MIRROR
 * unit 7 um / 1.25 um at 5 uA. The wide unit lowers vsg to about 0.5 V, which the cascode and
 * xmp3 need at 1.08 V. l = 1.25 um holds the gm spread of M1 against l = 1 um. Gate area on nb
 * is 4.4 times that of a 2 um / 1 um unit and costs about 50 ns of start-up at slow_hot.
-xmpa nb nb vdd vdd sg13_lv_pmos w=28u l=1.25u ng=4  $ 4 units
-xmpb nref nb vdd vdd sg13_lv_pmos w=28u l=1.25u ng=4  $ 4 units
+xmpa nb nb vdd vdd sg13_lv_pmos w=112u l=1.25u ng=16  $ 16 units
+xmpb nref nb vdd vdd sg13_lv_pmos w=112u l=1.25u ng=16  $ 16 units
 
 * M3 AND THE CORE GATE BIAS
 * 90 units, 450 uA into m3. m3 is two copies of the M1 unit (8 fingers against 80), so the core
@@ -41,9 +44,9 @@ xmp3_8 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
 xmp3_9 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
 * m3 and m2r carry the DC card alone. The RF card's gate network changes nothing at DC, and on the
 * extracted fingers it held the power-down transient to 40 fs steps at slow_cold.
-xm2r d2r vcas m3d vss sg13_lv_nmos w=9.75u l=0.13u ng=5  $ M2 unit
-xm3_1 m3d gate_bias vss vss sg13_lv_nmos w=7.24u l=0.13u ng=4  $ M1 unit
-xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=7.24u l=0.13u ng=4  $ M1 unit
+xm2r d2r vcas m3d vss sg13_lv_nmos w=9.2u l=0.13u ng=5  $ M2 unit
+xm3_1 m3d gate_bias vss vss sg13_lv_nmos w=7.36u l=0.13u ng=4  $ M1 unit
+xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=7.36u l=0.13u ng=4  $ M1 unit
 
 * LEVEL SHIFT
 * m2r's drain must sit 0.3 to 0.36 V above m3d, more than gate_bias does at fast corners, so the
@@ -68,7 +71,7 @@ xmpcas vcas pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ vcas at vdd, settles on
 * path, so it fires at any supply ramp rate. mnsd is a narrow copy of mna, so sense falls once the
 * reference is at 15 to 30 % of its current and regenerates on its own.
 xmpsu sense pd vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1  $ weak pull-up, 1.2 to 3.4 uA over corners
-xmnsd sense nref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ half of mna, 3x the pull-up at the operating point
+xmnsd sense nref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ half a finger of mna, 3x the pull-up at the operating point
 xmst nb sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * POWER-DOWN

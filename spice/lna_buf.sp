@@ -11,7 +11,11 @@ xsw src pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2  $ about 20 mV
 * The tap is rfout, which has no DC level of its own: Cout blocks the core, and the mixer sets the
 * rest. The input is therefore AC-coupled and the gate is returned to vdd, which is where the gate sat
 * when it tapped the drain through Ld, so the follower's operating point is the same in both states.
-xcc in gate cap_cmim w=10u l=10u  $ 150 fF, passes 0.94 into the bootstrapped gate
+* The follower's input conductance turns negative above about 10 GHz, and with the drawn core's
+* nearly lossless output the test-mode Rollett K fell to 0.18 at 20 GHz. The stopper ahead of cc
+* brings it to 2.1 or more at typ, slow_cold and fast_cold for 0.02 dB of S21.
+xrstop in inr vss rppd w=2u l=1.5u  $ 230 ohm gate stopper
+xcc inr gate cap_cmim w=10u l=10u  $ 150 fF, passes 0.94 into the bootstrapped gate
 xrb vdd gate vss rhigh w=0.5u l=9u  $ 27 kohm, 5 ns; 100 kohm left the gate 1 mV off 100 ns after power-up
 
 * FOLLOWER

@@ -30,13 +30,15 @@ xrep drep grep vss vss sg13_lv_nmos w=20u l=0.25u ng=2  $ matched to xdet
 
 * CURRENT SUBTRACTION
 * Both detector drains sit on PMOS diodes at the same voltage. The detector current is mirrored up
-* into out and the replica current is turned twice and pulled out of it, each eight times.
+* into out and the replica current is turned twice and pulled out of it, each twelve times. Eight
+* times left the least rise at slow_hot near 3 mV once the buffer and the detector were drawn,
+* because their wiring takes about 30 % of it.
 xpd1 ddet ddet vdd vdd sg13_lv_pmos w=4u l=2u  $ long, for low mismatch and output conductance
-xpd2 out ddet vdd vdd sg13_lv_pmos w=32u l=2u ng=16
+xpd2 out ddet vdd vdd sg13_lv_pmos w=48u l=2u ng=24
 xpr1 drep drep vdd vdd sg13_lv_pmos w=4u l=2u
 xpr2 nrep drep vdd vdd sg13_lv_pmos w=4u l=2u
 xnr1 nrep nrep vss vss sg13_lv_nmos w=8u l=1u ng=2  $ W/L 8 at 20 uA keeps xnr2's vdsat near 0.18 V at ff and 85 C
-xnr2 out nrep vss vss sg13_lv_nmos w=64u l=1u ng=16  $ l = 2 um at this W/L put 2.5 pF on nrep and slowed the settling past 150 ns
+xnr2 out nrep vss vss sg13_lv_nmos w=96u l=1u ng=24  $ l = 2 um at this W/L put 2.5 pF on nrep and slowed the settling past 150 ns
 
 * LOAD
 * The load is a divider that rests at vdd/5. Its 2.5 kohm Thevenin resistance sets both the gain and
