@@ -83,29 +83,29 @@ cell sizes in the kit's standard-cell LEF.
      - Needed (um2)
      - Placed (um)
    * - lna_core
-     - 208
-     - 5307
-     - 8622
+     - 206
+     - 5298
+     - 8600
      - 95 x 95
    * - lna_bias
-     - 1464
-     - 205
-     - 7612
+     - 1823
+     - 299
+     - 9544
      - 110 x 70
    * - lna_buf
      - 111
-     - 135
-     - 747
+     - 142
+     - 758
      - 30 x 30
    * - lna_det
-     - 364
+     - 474
      - 578
-     - 2648
+     - 3194
      - 55 x 50
    * - lna_tmux
      - 32
      - 0
-     - 162
+     - 159
      - 15 x 15
    * - lna_ctrl
      - 1556 of cells
@@ -123,8 +123,8 @@ space that TopMetal2 needs beside wide lines. Their outer sides come from the
 modified Wheeler expression of Mohan, del Mar Hershenson, Boyd and Lee
 ("Simple Accurate Expressions for Planar Spiral Inductances", square spiral,
 K1 = 2.34, K2 = 2.75), solved for the inductances of lna_rf. Lg and Ld were
-re-centred 6 and 7 % below the search's values on the extracted core, so their
-placed squares keep the room of the search's 212.7 and 237.9 um spirals.
+re-centred 6 and 7 % below the search's values on the extracted core, and the
+placed squares keep room around the re-centred spirals.
 
 .. list-table::
    :header-rows: 1
@@ -135,19 +135,19 @@ placed squares keep the room of the search's 212.7 and 237.9 um spirals.
      - Outer side (um)
      - Placed (um)
    * - Lg
-     - 2.272
+     - 2.232
      - 2.5
-     - 204.1
+     - 201.7
      - 215
    * - Ls
-     - 0.259
+     - 0.252
      - 1.5
-     - 78.1
+     - 76.8
      - 80
    * - Ld
-     - 2.645
+     - 2.738
      - 2.5
-     - 226.2
+     - 231.7
      - 240
 
 Each spiral's inner end leaves on a TopMetal1 underpass, which is part of the

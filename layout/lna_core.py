@@ -34,12 +34,12 @@ STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 
 # DEVICES, as in the schematic
-M1 = dict(finger=1.81, length=0.13, fingers=4, columns=10, pitch=3.2)
-M2 = dict(finger=1.95, length=0.13, fingers=5, columns=10, pitch=3.7)
+M1 = dict(finger=1.84, length=0.13, fingers=4, columns=10, pitch=3.2)
+M2 = dict(finger=1.84, length=0.13, fingers=5, columns=10, pitch=3.7)
 CIN_SIDE = 36.45
-COUT_SIDE = 9.47
+COUT_SIDE = 9.3
 CVCAS = (80.0, 45.0)  # w, l
-R2 = (0.5, 32.12)
+R2 = (0.5, 19.22)
 PLATE_INSET = 0.325  # TopMetal1 plate inside the MIM plate
 
 # PLACEMENT, lower left corners in um
