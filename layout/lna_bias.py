@@ -9,7 +9,7 @@ from layout.kit import box, pcell, place, port, write  # noqa: E402
 from layout.mos import VIA1, VIA1_SPACE, ENDCAP, cuts, device, finger_row  # noqa: E402
 
 PREFIX = "bias"
-WIDTH, HEIGHT = 110.0, 70.0
+WIDTH, HEIGHT = 126.0, 70.0
 CUT = 0.19  # Via1 to Via3
 PAD = 0.29  # metal around a cut
 COLUMN = 0.29  # Metal2 risers
@@ -41,13 +41,14 @@ def via(level, net, x, y):
 
 
 def check_spacing():
-    """Different nets on one routing layer must keep SPACE apart."""
+    """Different nets on one routing layer must keep SPACE apart, to within a nanometre of rounding."""
+    space = SPACE - 0.001
     failures = []
     for i, (layer, a, net_a) in enumerate(wires):
         for layer_b, b, net_b in wires[i + 1:]:
             if layer_b != layer or net_b == net_a:
                 continue
-            if a[0] - SPACE < b[2] and b[0] - SPACE < a[2] and a[1] - SPACE < b[3] and b[1] - SPACE < a[3]:
+            if a[0] - space < b[2] and b[0] - space < a[2] and a[1] - space < b[3] and b[1] - space < a[3]:
                 failures.append(f"{layer}: {net_a} {a} against {net_b} {b}")
     if failures:
         raise RuntimeError("wires too close:\n" + "\n".join(failures[:20]))
@@ -59,8 +60,9 @@ CHANNELS = {
     "p1": (44.0, ["nb", "nref", "d2r", "vbn", "sense", "pd"]),
     "p2": (58.7, ["nb", "nref", "d2r", "vbn", "pd", "pdb", "vcas"]),
 }
-TRUNKS = {"pd": 3.0, "sense": 4.5, "pdb": 6.0, "nref": 7.5, "nb": 9.0, "vbn": 10.5,
-          "vcas": 84.0, "gate_bias": 86.5, "d2r": 103.5}
+# Ports and trunks toward the core keep their places from the right edge, which the block grows away from.
+TRUNKS = {"pd": WIDTH - 107.0, "sense": 4.5, "pdb": 6.0, "nref": 7.5, "nb": 9.0, "vbn": 10.5,
+          "vcas": WIDTH - 26.0, "gate_bias": WIDTH - 23.5, "d2r": WIDTH - 6.5}
 track_y = {(name, net): base + index * TRACK_PITCH
            for name, (base, nets) in CHANNELS.items() for index, net in enumerate(nets)}
 track_x = {key: [] for key in track_y}
@@ -117,21 +119,21 @@ port(top, "Metal1", "vss", 0.0, 0.0, WIDTH, 2.0)
 port(top, "Metal1", "vdd", 0.0, HEIGHT - 2.0, WIDTH, HEIGHT)
 tap_p = pcell("ptap1", PREFIX, w="1u", l="1u")
 tap_n = pcell("ntap1", PREFIX, w="1u", l="1u")
-for index in range(27):
+for index in range(int((WIDTH - 3.0) / 4.0) + 1):
     place(top, tap_p, 1.5 + 4.0 * index, 0.5)
 
 # NMOS ROW
-# Every device sits on the vss strap. The gm pair is B B A B B between tied dummies, single
-# 0.6 um fingers in one orientation, so that its centroid is shared.
+# Every device sits on the vss strap. The gm pair is four groups of B B A B B between tied dummies,
+# single 0.6 um fingers in one orientation, so that its centroid is shared.
 ROW_N = 3.2
 GM_PAIR = ("nmos", 0.6, 0.13, 1)
 gm_b = GM_PAIR + (["rs", "nbd"], "nref")
 gm_a = GM_PAIR + (["vss", "na"], "nref")
 dummy = GM_PAIR + ([], "tie")
 row_n = [
-    dummy, gm_b, gm_b, gm_a, gm_b, gm_b, dummy,
-    ("nmos", 4.0, 1.0, 1, ["na", "nref"], "nref"),  # xmxa
-    ("nmos", 4.0, 1.0, 1, ["nbd", "nb"], "nref"),  # xmxb
+    dummy, *[gm_b, gm_b, gm_a, gm_b, gm_b] * 4, dummy,
+    ("nmos", 4.0, 1.0, 4, ["na", "nref", "na", "nref", "na"], "nref"),  # xmxa
+    ("nmos", 4.0, 1.0, 4, ["nbd", "nb", "nbd", "nb", "nbd"], "nref"),  # xmxb
     ("nmos", 0.3, 0.13, 1, ["vss", "sense"], "nref"),  # xmnsd
     ("nmos", 1.0, 0.13, 1, ["vss", "nb"], "sense"),  # xmst
     ("nmos", 0.5, 0.13, 1, ["vss", "pdb"], "pd"),  # xmnpdi
@@ -149,8 +151,8 @@ for spec in row_n:
 
 # M3 AND THE M2 REPLICA
 # Both M3 units come from the call that draws the core's M1 unit, in its orientation.
-m3 = finger_row("nmos", PREFIX, 1.81, 0.13, 4)
-m2r = finger_row("nmos", PREFIX, 1.95, 0.13, 5)
+m3 = finger_row("nmos", PREFIX, 1.84, 0.13, 4)
+m2r = finger_row("nmos", PREFIX, 1.84, 0.13, 5)
 m3_x = [x + 0.6, x + 0.6 + m3.width + 0.6]
 m2r_x = m3_x[1] + m3.width + 1.5
 for unit_x in m3_x:
@@ -186,16 +188,21 @@ riser("n", "vcas", gate_x, ROW_N + (g1 + g3) / 2)
 row_n_end = gate_x + 0.5
 
 # RESISTORS
-# Both lie along x, turned from the PCell's vertical body, with their heads lifted to the channel.
+# All lie along x, turned from the PCell's vertical body, with their heads lifted to the channel.
+# The four rref are stacked in one orientation, their heads joined on Metal1.
 RES_Y = 18.6
+RREF_PITCH = 2.0
 
 
-def resistor(width, length, right, nets):
+def resistor(width, length, right, nets, copies=1):
     made = pcell("rppd", PREFIX, w=f"{width}u", l=f"{length}u")
-    place(top, made, right, RES_Y, rotation=1.5707963267948966)
+    for copy in range(copies):
+        place(top, made, right, RES_Y + copy * RREF_PITCH, rotation=1.5707963267948966)
     middle_y = RES_Y + width / 2
     heads = [right + 0.28, right - length - 0.28]  # the PCell's lower and upper heads
     for head_x, net in zip(heads, nets):
+        if copies > 1:
+            box(top, "Metal1", head_x - PAD / 2, middle_y, head_x + PAD / 2, middle_y + (copies - 1) * RREF_PITCH)
         via(1, net, head_x, middle_y)
         if net == "vss":
             metal("Metal2", net, head_x - COLUMN / 2, 1.0, head_x + COLUMN / 2, middle_y)
@@ -204,12 +211,12 @@ def resistor(width, length, right, nets):
             riser("n", net, head_x, middle_y)
 
 
-resistor(1.0, 20.8, 22.3, ["rs", "vss"])  # xrref
-resistor(0.5, 52.0, 80.0, ["gate_bias", "d2r"])  # xrsh
+resistor(1.0, 20.8, 22.3, ["rs", "vss"], copies=4)  # xrref1 to xrref4
+resistor(0.5, 52.0, WIDTH - 30.0, ["gate_bias", "d2r"])  # xrsh
 
 # SHUNT CAPACITOR
 # Its bottom plate (gate_bias) and top plate (d2r) drop onto their own trunks through via stacks.
-CAP_X, CAP_Y = 89.1, 19.0
+CAP_X, CAP_Y = WIDTH - 20.9, 19.0
 cap = pcell("cmim", PREFIX, w="10u", l="10u")
 place(top, cap, CAP_X, CAP_Y)
 cap_mid = CAP_Y + 5.0
@@ -225,7 +232,7 @@ trunk_y["d2r"].append(cap_mid)
 
 # SUBSTRATE TIES BELOW THE NWELL, joined to vss at the right edge
 TIE_Y = 31.0
-for index in range(26):
+for index in range(int((WIDTH - 5.0) / 4.0) + 1):
     place(top, tap_p, 2.5 + 4.0 * index, TIE_Y)
 box(top, "Metal1", 2.0, TIE_Y, WIDTH - 0.5, TIE_Y + 1.0)
 box(top, "Metal1", WIDTH - 1.5, 2.0, WIDTH - 0.5, TIE_Y + 1.0)
@@ -233,10 +240,14 @@ box(top, "Metal1", WIDTH - 1.5, 2.0, WIDTH - 0.5, TIE_Y + 1.0)
 # PMOS MIRROR
 # Two rows of 7 um / 1.25 um fingers in one orientation, sources on vdd below, every drain strip
 # (two fingers) lifted to its own net. xmpa (nb), xmpb (nref) and xmp4 (vbn) sit among the xmp3 and
-# xmp5 strips (d2r). Row one has 53 fingers, so its right end is a single d2r finger.
+# xmp5 strips (d2r), alternating every third strip around each row's middle, with nb and nref
+# swapped between the rows so that both share one centroid. Row one has 65 fingers, so its right
+# end is a single d2r finger.
 ROWS_P = [
-    (35.73, 53, {5: "nb", 11: "nref", 17: "vbn", 23: "nref"}, "p1"),
-    (50.43, 52, {7: "vbn", 19: "nb"}, "p2"),
+    (35.73, 65, {4: "nb", 7: "nref", 10: "nb", 13: "nref", 16: "vbn", 19: "nref", 22: "nb", 25: "nref",
+                 28: "nb"}, "p1"),
+    (50.43, 64, {5: "nref", 8: "nb", 11: "nref", 14: "nb", 17: "vbn", 20: "nb", 23: "nref", 26: "nb",
+                 29: "nref"}, "p2"),
 ]
 MIRROR_X = 2.5
 NWELL_Y = 33.0
@@ -248,7 +259,7 @@ for row_y, fingers, special, channel in ROWS_P:
     place(top, mirror.cell, MIRROR_X, row_y)
     bar = (0.5, row_y - 0.73, WIDTH - 7.0, row_y - 0.43)
     box(top, "Metal1", *bar)
-    for index in range(22):
+    for index in range(int((mirror.width - 1.0) / 4.5) + 1):
         tap_x = MIRROR_X + 0.5 + 4.5 * index
         place(top, tap_n, tap_x, bar[1] - 1.3)
         box(top, "Metal1", tap_x + 0.08, bar[1] - 0.4, tap_x + 0.92, bar[1])
@@ -278,7 +289,7 @@ for row_y, fingers, special, channel in ROWS_P:
     x = mirror_end + 1.5
     for spec in extra:
         x = single(spec, x, row_y, "vdd", bar[3], channel)
-if drains != {"d2r": 93, "nb": 4, "nref": 4, "vbn": 4}:
+if drains != {"d2r": 93, "nb": 16, "nref": 16, "vbn": 4}:
     raise RuntimeError(f"mirror drains {drains}")
 
 # TRACKS AND TRUNKS
