@@ -211,7 +211,9 @@ def resistor(width, length, right, nets, copies=1):
             riser("n", net, head_x, middle_y)
 
 
-resistor(1.0, 20.8, 22.3, ["rs", "vss"], copies=4)  # xrref1 to xrref4
+# The rs head sits on the rs riser of the tenth gm finger, so that their Via2 cuts coincide. A
+# cut beside it, 0.07 um off, merged with it into one oversized cut (V2.a).
+resistor(1.0, 20.8, 22.97, ["rs", "vss"], copies=4)  # xrref1 to xrref4
 resistor(0.5, 52.0, WIDTH - 30.0, ["gate_bias", "d2r"])  # xrsh
 
 # SHUNT CAPACITOR
