@@ -217,6 +217,12 @@ the other four).
   receive mode from 2.28 (at 13 GHz) to 1.78 (at 20 GHz), because the drawn
   out and gate capacitance deepen the follower's negative input conductance
   at high frequency. S21, NF and S11 move by 0.02 dB or less.
+- **Merged Via2 cuts on rs in lna_bias (V2.a).** With the four rref drawn for
+  the fourfold reference, the riser from their rs heads came down at
+  x = 22.58 um, 0.07 um beside the rs riser of a gm finger. Their Via2 cuts on
+  the rs track overlapped and merged into one cut wider than 0.19 um. The
+  resistors moved 0.67 um to the right, so that the head lands exactly on the
+  tenth gm finger's riser and the two cuts coincide.
 
 Search
 ------

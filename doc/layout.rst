@@ -70,22 +70,32 @@ lna_bias
 
 .. image:: lna_bias.png
 
-The block is 110 by 70 um, with a 2 um vss strap along the bottom and a 2 um vdd
-strap along the top. Every NMOS device sits on the vss strap in one row:
+The block is 123 by 70 um, with a 2 um vss strap along the bottom and a 2 um vdd
+strap along the top. It grew 13 um to the left from the floorplan's 110 um for
+the fourfold reference, so its right edge, its bottom edge and every port's
+distance from the right edge are those of the floorplan. The two mirror rows
+set the width. Every NMOS device sits on the vss strap in one row:
 
-- the constant-gm pair as single 0.6 um fingers in one orientation, B B A B B
-  between two dummies whose terminals are all on vss;
-- the cascodes xmxa and xmxb side by side;
+- the constant-gm pair as single 0.6 um fingers in one orientation, four groups
+  of B B A B B between two dummies whose terminals are all on vss, so that the
+  four A and the sixteen B fingers share one centroid;
+- the cascodes xmxa and xmxb side by side, four 4 um fingers each;
 - the start-up and power-down devices;
-- the two M3 units, each from the call that draws the core's M1 unit and in its
-  orientation, with the M2 replica beside them.
+- the two M3 units, each from the call that draws the core's M1 unit
+  (1.84 um fingers) and in its orientation, with the M2 replica beside them.
+
+The four rref lie straight along x above the pair, one above the other in one
+orientation at a 2 um pitch, with their rs heads and their vss heads joined on
+Metal1. rsh lies along x further right, and csh sits at the right.
 
 The PMOS mirror is two rows of 7 um by 1.25 um fingers in one orientation in a
-shared NWell, with 1 um ntap1 ties every 4.5 um under each row's source bar.
-Each drain strip is lifted to its own net, and the strips of xmpa, xmpb and
-xmp4 sit among those of xmp3 and xmp5 (positions 5, 11, 17 and 23 of the
-first row and 7 and 19 of the second). The resistors lie straight along x
-above the NMOS row, and csh sits at the right. The signals run on Metal3 tracks
+shared NWell, 65 fingers in the first row and 64 in the second, with 1 um ntap1
+ties every 4.5 um under each row's source bar. Each drain strip is lifted to
+its own net. In each row the strips of xmpa, xmpb and xmp4 sit every third
+strip around the middle, among those of xmp3 and xmp5 (positions 4 to 28 of
+the first row and 5 to 29 of the second). xmpa and xmpb alternate and change
+places between the rows, and both have their centroid 0.4 um from the middle
+of the array. xmp4 holds the middle position of each row. The signals run on Metal3 tracks
 in three channels, joined by Metal4 trunks. gate_bias and vcas leave on Metal4
 at the bottom edge toward the core, vbn on Metal3 at the right and pd on Metal2
 at the top left.

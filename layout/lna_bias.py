@@ -9,7 +9,7 @@ from layout.kit import box, pcell, place, port, write  # noqa: E402
 from layout.mos import VIA1, VIA1_SPACE, ENDCAP, cuts, device, finger_row  # noqa: E402
 
 PREFIX = "bias"
-WIDTH, HEIGHT = 126.0, 70.0
+WIDTH, HEIGHT = 123.0, 70.0
 CUT = 0.19  # Via1 to Via3
 PAD = 0.29  # metal around a cut
 COLUMN = 0.29  # Metal2 risers
