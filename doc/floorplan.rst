@@ -9,9 +9,11 @@ the RF output and the test pad line leave through the top edge. The three
 spirals keep 30 um of clear space to any other metal, which sets most of the
 gaps below.
 
-lna_core and lna_bias are drawn to their placed sizes (95 by 95 um and 110 by
-70 um, see the layout note). The block sizes below are the estimates from the
-schematics that set those footprints. Every figure here comes from the current
+All five analog blocks are drawn to their placed sizes (see the layout note).
+The block sizes below are the estimates from the schematics that set those
+footprints. lna_bias grew 13 um to the left, to 123 by 70 um, when its
+reference was made four times larger, and its right edge stayed where the nets
+to the core and the test blocks leave it. Every figure here comes from the current
 schematics in spice/ and from the kit's extraction data, and `lna/floorplan.py` holds the same
 numbers for the benches, the two-port and the finger-split core
 (`python3 -m lna.floorplan` prints them).
@@ -91,7 +93,7 @@ cell sizes in the kit's standard-cell LEF.
      - 1823
      - 299
      - 9544
-     - 110 x 70
+     - 123 x 70
    * - lna_buf
      - 111
      - 142
@@ -192,9 +194,9 @@ Coordinates are the lower left corner in um, from the macro's lower left.
      - 240
      - 240
    * - lna_bias
-     - 296
+     - 283
      - 245
-     - 110
+     - 123
      - 70
    * - lna_buf
      - 408

@@ -2,6 +2,7 @@ import math
 import re
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from lna import floorplan
@@ -89,15 +90,25 @@ def overlap(first, second):
     return min(first[2], second[2]) > max(first[0], second[0]) and min(first[3], second[3]) > max(first[1], second[1])
 
 
+def drawn_size_um(name):
+    """Width and height of a drawn block's GDS, from make layout."""
+    path = ROOT / "build" / "layout" / f"{name}.gds"
+    assert path.is_file(), f"{path} is missing; run make layout"
+    (x0, y0), (x1, y1) = gdstk.read_gds(str(path)).top_level()[0].bounding_box()
+    return x1 - x0, y1 - y0
+
+
 def test_placed_items_are_at_least_their_needed_size():
     blocks = [name for name in floorplan.PLACEMENT if name.startswith("lna_")]
     assert set(blocks) == {"lna_core", "lna_bias", "lna_buf", "lna_det", "lna_tmux", "lna_ctrl"}
     for name in blocks:
-        if name == "lna_ctrl":
-            needed = CTRL_NEEDED_UM2
-        else:
-            needed = floorplan.block_area_um2(ROOT / "spice" / f"{name}.sp")[1]
         _, _, width, height = floorplan.PLACEMENT[name]
+        if (ROOT / "layout" / f"{name}.py").is_file():
+            # A drawn block is placed at its drawn size, which replaces the estimate.
+            drawn = drawn_size_um(name)
+            assert (width, height) == pytest.approx(drawn, abs=0.01), name
+            continue
+        needed = CTRL_NEEDED_UM2 if name == "lna_ctrl" else floorplan.block_area_um2(ROOT / "spice" / f"{name}.sp")[1]
         assert width * height >= needed, name
     for name, (inductance, turns) in floorplan.SPIRALS.items():
         outer = floorplan.spiral_outer_um(inductance, turns)
