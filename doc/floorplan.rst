@@ -125,7 +125,7 @@ space that TopMetal2 needs beside wide lines. Their outer sides come from the
 modified Wheeler expression of Mohan, del Mar Hershenson, Boyd and Lee
 ("Simple Accurate Expressions for Planar Spiral Inductances", square spiral,
 K1 = 2.34, K2 = 2.75), solved for the inductances of lna_rf. Lg and Ld were
-re-centred 6 and 7 % below the search's values on the extracted core, and the
+re-centred 7 and 8 % below the search's values on the extracted core, and the
 placed squares keep room around the re-centred spirals.
 
 .. list-table::
@@ -137,9 +137,9 @@ placed squares keep room around the re-centred spirals.
      - Outer side (um)
      - Placed (um)
    * - Lg
-     - 2.232
+     - 2.200
      - 2.5
-     - 201.7
+     - 199.8
      - 215
    * - Ls
      - 0.252
@@ -147,9 +147,9 @@ placed squares keep room around the re-centred spirals.
      - 76.8
      - 80
    * - Ld
-     - 2.738
+     - 2.700
      - 2.5
-     - 231.7
+     - 229.4
      - 240
 
 Each spiral's inner end leaves on a TopMetal1 underpass, which is part of the

@@ -1,17 +1,17 @@
 Layout
 ======
 
-lna_core and lna_bias are drawn by short scripts, ``layout/lna_core.py`` and
-``layout/lna_bias.py``. They place the kit's PCells, made one at a time through
-KLayout's Python module (``layout/kit.py``), and draw the wires with gdstk.
-``layout/mos.py`` turns a multi-finger nmos or pmos into a finger row with its
-gate bar, its sources joined on Metal1 below and its drains joined on Metal2
-above. ``make layout`` writes the GDS into build/layout, and ``make plots``
-redraws the two pictures below from it. No GDS is committed.
+The five analog blocks are drawn by short scripts in ``layout/``, one a block.
+They place the kit's PCells, made one at a time through KLayout's Python module
+(``layout/kit.py``), and draw the wires with gdstk. ``layout/mos.py`` turns a
+multi-finger nmos or pmos into a finger row with its gate bar, its sources
+joined on Metal1 below and its drains joined on Metal2 above, or leaves every
+strip open for mirror rows. ``make layout`` writes the GDS into build/layout,
+and ``make plots`` redraws the pictures below from it. No GDS is committed.
 
-Both blocks keep the footprints of the floorplan note, so the nets between
-blocks keep their lengths. lna_det is drawn the same way (``layout/lna_det.py``).
-lna_buf and lna_tmux are not drawn yet and run from their schematics.
+Every block keeps its footprint in the floorplan note, except lna_bias, which
+grew 13 um to the left when its reference was made four times larger. The nets
+between blocks keep their lengths.
 
 lna_core
 --------
@@ -19,9 +19,9 @@ lna_core
 .. image:: lna_core.png
 
 The block is 95 by 95 um. M1 is two rows of ten identical units of four
-1.81 um fingers, every unit drawn by the same call in the same orientation, so
+1.84 um fingers, every unit drawn by the same call in the same orientation, so
 the bias block's M3 copies it exactly. M2 is one row of ten units of five
-1.95 um fingers above them. A ring of substrate ties closes around the arrays
+1.84 um fingers above them. A ring of substrate ties closes around the arrays
 and is joined to vss through Cvcas's bottom plate. The gate is fed at the
 centre of the M1 rows from Cin's bottom plate through a Metal4 and Metal5
 trunk and spine, kept 0.55 um clear of the mid line, because a gate bus beside
@@ -156,6 +156,43 @@ it costs about 1.3 % of the rise (failures note, Layout).
    * - vdd
      - strap, y = 48 to 50 um
      - Metal1
+
+lna_tmux
+--------
+
+.. image:: lna_tmux.png
+
+The block is 15 by 15 um, under the pad connection. The pad-side devices xn2
+(3 um) and xp2 (2 by 0.3 um) are single fingers straight under the pad port,
+and their strips join on one Metal3 spine that rises to it. xn1 (four 5 um
+fingers) and xp1 sit at the right by the in port, and their drains join on a
+Metal3 spine. The shunt lies between the select inverter and the pad-side
+devices, on the middle node. The inverter is at the left edge, with sel between
+its two devices. One NWell above y = 9.2 um holds every PMOS, with four 1 um
+ntap1 ties under the vdd strap, and five ptap1 sit under the vss strap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Side
+     - Metal
+   * - pad
+     - top, x = 5 to 10 um, under the atp connection
+     - TopMetal1, on a via stack from Metal3
+   * - in
+     - right, y = 8.45 to 8.95 um
+     - Metal3
+   * - sel
+     - left, y = 7.05 to 7.35 um
+     - Metal2
+   * - vss, vdd
+     - bottom and top straps
+     - Metal1
+
+xn1 was first drawn as eight 2.5 um fingers, and its on-resistance rose 3 %
+at slow_cold from the narrow-channel effect of the cards, so it is four 5 um
+fingers in the drawing and in the schematic.
 
 Sign-off of each block
 ----------------------
@@ -341,6 +378,50 @@ figures at typ and slow_hot.
      - 14.69, 13.67
      - -12.90, -13.97
      - 2.03, 2.55
+
+The core was resized once more when the larger reference, the buffer's gate
+stopper and the detector's mirror of twelve moved the search (W1 = 147.2 um
+and W2 = 92.0 um, both in 1.84 um fingers, R2 = 9.90 kohm, Cout = 130 fF, and
+Lg, Ls and Ld of 2.374, 0.2515 and 2.944 nH). It was drawn at those sizes and
+re-centred with the drawn resistance, the other blocks from their schematics.
+Lg and Ld 7 and 8 % below the search's values gave the best worst-case S11,
+with S21 above 13.5 dB at slow_hot. Figures at typ, slow_hot and fast_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lg, Ld (nH)
+     - S21 (dB)
+     - S11 (dB)
+     - NF (dB)
+   * - 2.374, 2.944
+     - 14.40, 13.15, 15.27
+     - -12.31, -13.68, -10.61
+     - 2.08, 2.61, 1.60
+   * - 2.300, 2.840
+     - 14.62, 13.45, 15.35
+     - -12.74, -14.28, -10.94
+     - 2.06, 2.59, 1.59
+   * - 2.232, 2.738
+     - 14.70, 13.65, 15.27
+     - -12.66, -13.80, -11.21
+     - 2.05, 2.58, 1.58
+   * - 2.260, 2.738
+     - 14.68, 13.63, 15.24
+     - -12.63, -13.83, -10.91
+     - 2.06, 2.59, 1.58
+   * - 2.200, 2.700, kept
+     - 14.70, 13.70, 15.20
+     - -12.37, -13.38, -11.37
+     - 2.05, 2.58, 1.57
+   * - 2.232, 2.680
+     - 14.65, 13.68, 15.10
+     - -12.31, -13.31, -10.95
+     - 2.05, 2.59, 1.58
+   * - 2.170, 2.660
+     - 14.67, 13.73, 15.09
+     - -12.04, -12.92, -11.30
+     - 2.04, 2.58, 1.57
 
 The extracted noise figure without the drawn resistance read 0.2 dB better than
 the schematic's, as the per-finger gate resistance predicted. With it, the noise
