@@ -56,7 +56,10 @@ Core and bias
   takes 248 ns there, and 303 to 311 ns at slow_cold at 1.20 and 1.32 V,
   over the 300 ns target and well inside the 1 us limit.
 - **Bias current, open.** Outside the core the bias and the powered-down test
-  path draw 0.616 mA at fast_cold, 1.32 V, over the 0.6 mA budget.
+  path drew 0.616 mA at fast_cold, 1.32 V, over the 0.6 mA budget. With the
+  reference four times larger for its mismatch they draw 0.756 mA there
+  (lna_rf on the schematic in receive mode, supply current less the current
+  in Ld). The mismatch spread of the gain was judged worth the 0.14 mA.
 
 RF pin and match
 ----------------
@@ -175,14 +178,14 @@ the other four).
   16.37 mV with 12.0 fF on gdet and 19.53 mV with those capacitors removed
   from its extracted netlist, so each fF costs about 1.3 % of the rise. The
   remaining loss, 13 to 16 % over the three corners, stays.
-- **Test rise with the drawn detector, open.** With lna_det extracted in
+- **Test rise with the drawn detector.** With lna_det extracted in
   lna_rf, the testpath rise at slow_hot reads 3.76 to 10.01 mV over the 8
   samples, and sample 1 is below the 4 mV row. With lna_det from its
   schematic the same run reads 4.53 to 11.96 mV. At typ the drawn block reads
   8.00 to 19.80 mV against 9.31 to 23.23 mV. The drawn block's devices add to
   the mismatch draws, so a sample number is not the same draw in both runs.
-  The loss is the gdet wiring above, and closing it needs a change of the
-  detector's design, not of its drawing.
+  The loss is the gdet wiring above. It is closed by the detector's mirror of
+  twelve (below).
 - **Metal2 between stacked cuts in lna_buf (M2.d).** Where a Via1 and a Via2
   were stacked on the tail's source bars and the follower's source bar, the
   Metal2 between them was a 0.29 um square, 0.084 um2 against the 0.144 um2
@@ -206,7 +209,7 @@ the other four).
   belongs to the tail's rows and bars alone (extracted as a cell of their
   own), mostly drain strips beside their gates and sources, so a routing
   change alone is not expected to give back the 5 % that is missing.
-- **Test path with the drawn buffer, open.** With lna_core, lna_bias and
+- **Test path with the drawn buffer.** With lna_core, lna_bias and
   lna_buf extracted in lna_rf, the least test rise over the 8 samples at
   slow_hot is 3.73 mV against the 4 mV row (4.53 mV with the buffer's
   schematic), and 7.81 mV at typ (9.31 mV). The buffer's gain enters the rise
@@ -216,13 +219,53 @@ the other four).
   at typ, Rollett K in test mode falls from 0.69 to 0.18 at 20 GHz, and in
   receive mode from 2.28 (at 13 GHz) to 1.78 (at 20 GHz), because the drawn
   out and gate capacitance deepen the follower's negative input conductance
-  at high frequency. S21, NF and S11 move by 0.02 dB or less.
+  at high frequency. S21, NF and S11 move by 0.02 dB or less. The gate stopper
+  and the detector's mirror of twelve (below) close both.
 - **Merged Via2 cuts on rs in lna_bias (V2.a).** With the four rref drawn for
   the fourfold reference, the riser from their rs heads came down at
   x = 22.58 um, 0.07 um beside the rs riser of a gm finger. Their Via2 cuts on
   the rs track overlapped and merged into one cut wider than 0.19 um. The
   resistors moved 0.67 um to the right, so that the head lands exactly on the
   tenth gm finger's riser and the two cuts coincide.
+- **All five blocks drawn.** With every block extracted, the test rise at
+  slow_hot read 2.99 to 8.80 mV over the 8 samples, against the 4 mV row. The
+  drawn buffer and the drawn detector each took about 15 % of it in wiring,
+  and sample 1 carried a core current 45 % low (below). Three changes were
+  made together, because each of them moves the sizing search:
+
+  - The detector's output mirrors are twelve times the diode instead of eight.
+  - A 230 ohm rppd gate stopper sits ahead of the buffer's coupling
+    capacitor. Test-mode Rollett K with the drawn buffer was 0.18 at 20 GHz,
+    and with the stopper it is 2.30 at typ, 2.49 at slow_cold and 2.11 at
+    fast_cold, for 0.02 dB of S21.
+  - The constant-gm reference is four times larger (below).
+
+  Tried on the extracted netlists with the three changes put in by hand (m on
+  the merged devices), the rise at slow_hot read 7.20 to 11.01 mV.
+- **Gain spread from the bias reference.** In that sample 1 the core ran at
+  2.25 mA against 4.06 mA in sample 4, with gate_bias 71 mV lower, and the rf
+  bench read S21 of 11.66 dB, below the 12 dB limit (13.07 to 14.03 dB for
+  the other seven). The specification's S21 row runs without mismatch, so no
+  row showed it. On the schematic, 32 samples at slow_hot gave S21 from 12.41
+  to 14.79 dB (sigma 0.48 dB). The cause was the constant-gm pair of single
+  0.6 by 0.13 um fingers, whose threshold mismatch (about 14 mV for one finger
+  in the kit's cards) enters the 111 mV across rref directly: rref carried
+  64 mV in that sample. Doubling the detector's output mirror W/L moved the
+  sample's rise by 0.2 mV, so the mirror's headroom (design review C5) was not
+  the cause. Four times the fingers of the pair and the cascodes, four rref in
+  parallel and four times xmpa and xmpb keep every node of the reference where
+  it was, and bring the sigma of S21 on the schematic to 0.25 dB (13.58 to
+  14.61 dB over 32 samples), and 0.19 dB with eight times. The reference costs
+  120 uA more, and lna_bias grew to 123 by 70 um.
+- **The search moves with any change of its inputs.** The reference alone moved
+  the core current in the tables by 7.5e-5 of itself, through the leakage of
+  the power-down pull-down on nref, and the detector's mirror moved the
+  buffer's characterised admittance by 2e-4. Either was enough to move the
+  firefly search to another point of nearly equal cost, so the three changes
+  went in together with one search pass. The search gave W1 = 147.2 um and
+  W2 = 92.0 um in 1.84 um fingers, R2 = 9.90 kohm and Cout = 130 fF, and the
+  core and the bias's M3 and m2r were drawn again at those sizes. With M3 and
+  m2r at the new unit the tables and the search rebuild the same result.
 
 Search
 ------
