@@ -211,11 +211,30 @@ place(top, pcell("via_stack", PREFIX, b_layer="Metal1", t_layer="Metal5", vn_col
 column("Metal3", OUT_X, TAIL_ROWS[0][0] + TAIL_FINGER / 2, HEIGHT - PAD / 2, TRACK)
 port(top, "Metal3", "out", OUT_X - TRACK / 2, HEIGHT - 1.0, OUT_X + TRACK / 2, HEIGHT)
 
-# COUPLING CAPACITOR, top plate on in at the right edge
-CAP_X, CAP_Y = 18.9, 15.4
+# COUPLING CAPACITOR
+# The cap sits at the lower right, over the tail's right dummy, so that the in port's row is free for
+# the stopper. Its top plate keeps the 1.64 um TopMetal1 space below the port.
+CAP_X, CAP_Y = 18.9, 6.65
 place(top, pcell("cmim", PREFIX, w="10u", l="10u"), CAP_X, CAP_Y)
-box(top, "Metal5", STACK[0], STACK[1] - 1.0, CAP_X, STACK[1] + 1.0)
-port(top, "TopMetal1", "in", CAP_X + 9.0, CAP_Y + 3.0, WIDTH, CAP_Y + 7.0)
+plate_top = CAP_Y + 10.6
+box(top, "Metal5", STACK[0], STACK[1] - 0.5, CAP_X + 0.4, STACK[1] + 0.5)
+box(top, "Metal5", CAP_X - 0.6, plate_top - 0.1, CAP_X + 0.4, STACK[1] + 0.5)
+
+# GATE STOPPER xrstop between the in port and the top plate (inr)
+# The rppd lies along y as the PCell draws it. Its heads reach TopMetal1 through 4 by 4 stacks, which
+# add about 3 ohm each to its 230 ohm.
+STOP_X, STOP_Y = 26.6, 18.3
+IN_STACK = (28.95, 20.4)
+INR_STACK = (25.15, 18.4)
+place(top, pcell("rppd", PREFIX, w="2u", l="1.5u", b="0"), STOP_X, STOP_Y)
+wide_stack = pcell("via_stack", PREFIX, b_layer="Metal1", t_layer="TopMetal1", vn_columns=4, vn_rows=4,
+                   vt1_columns=2, vt1_rows=2)
+place(top, wide_stack, *IN_STACK)
+place(top, wide_stack, *INR_STACK)
+box(top, "Metal1", STOP_X + 0.02, STOP_Y + 1.63, IN_STACK[0] + 0.05, STOP_Y + 2.2)
+box(top, "Metal1", INR_STACK[0] + 0.75, INR_STACK[1] - 0.72, STOP_X + 1.98, STOP_Y - 0.13)
+box(top, "TopMetal1", INR_STACK[0] - 1.05, CAP_Y + 9.9, INR_STACK[0] + 1.05, INR_STACK[1])
+port(top, "TopMetal1", "in", 27.9, 18.4, WIDTH, 22.4)
 
 # GATE RESISTOR xrb along x above the follower, from vdd to the gate
 RB_Y, RB_RIGHT = 24.2, 17.6
