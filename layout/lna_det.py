@@ -75,7 +75,9 @@ TRUNKS = {"out": 4.8, "vbn": 33.8, "gdet": 46.2, "grep": 48.0, "gbias": 48.8, "p
 # Every fF on gdet lowers the gate swing by about 1.3 % of the rise. The detector gates therefore
 # reach cin's plate on a trunk of their own over the left dummy, with a free track either side, and
 # the gdet trunk on the right only joins the gate return.
-GDET_UP = 39.3
+MIRROR_N = 3.9
+DETECTOR_X = MIRROR_N + device("nmos", PREFIX, 4.0, 1.0, 26).width + 0.3
+GDET_UP = DETECTOR_X + device("nmos", PREFIX, 10.0, 0.25, 1).width / 2
 track_y = {(name, net): base + index * TRACK_PITCH
            for name, (base, nets) in CHANNELS.items() for index, net in enumerate(nets)}
 track_x = {key: [] for key in track_y}
@@ -233,36 +235,48 @@ for right, y, net in ((54.2, 1.0, "gdet"), (53.2, 2.5, "grep")):
         riser("c0", head_net, head_x, y + 0.25)
 
 # NMOS ROW
-# Every device sits on the vss strap. The detector, the replica and the bias diode are single
-# 10 um fingers in one orientation, D B X R R X B D, so that the three share one centroid.
+# The mirror and the detector group sit on the vss strap. The detector, the replica and the bias
+# diode are single 10 um fingers in one orientation, D B X R R X B D, so that the three share one
+# centroid.
 ROW_N = 18.3
 rail_n = VSS_Y[1]
-x = mirror("nmos", 5.0, ROW_N, 4.0, 1.0, 18, ["out"] * 4 + ["nrep"] + ["out"] * 4,
-              {4: "nrep", 14: "nrep"}, "vss", rail_n, "c1")  # xnr1 (centre strip) and xnr2
-x += 0.7
+x = mirror("nmos", MIRROR_N, ROW_N, 4.0, 1.0, 26, ["out"] * 6 + ["nrep"] + ["out"] * 6,
+           {6: "nrep", 20: "nrep"}, "vss", rail_n, "c1")  # xnr1 (centre strip) and xnr2
+DETECTOR = ("nmos", 10.0, 0.25, 1)
+units = {"D": DETECTOR + ([], "tie"), "B": DETECTOR + (["vss", "gbias"], "gbias"),
+         "X": DETECTOR + (["vss", "ddet"], "gdet"), "R": DETECTOR + (["vss", "drep"], "grep")}
+x = DETECTOR_X
+for name in "DBXRRXBD":
+    x = single(units[name], x, ROW_N, "vss", rail_n, "c1", gap=0.4)
+if x > WIDTH - 0.5:
+    raise RuntimeError(f"NMOS row ends at {x:.2f}")
+
+# SMALL NMOS ROW above the mirror, on a vss bar of its own
+# It starts above the mirror's out track, so that its strips clear the mirror's risers.
+ROW_S = 24.6
+bar_s = (RBOT_X + 0.4, ROW_S - 0.73, 14.0, ROW_S - 0.43)
+box(top, "Metal1", *bar_s)
+box(top, "Metal1", bar_s[0], rail_n, bar_s[0] + 0.7, bar_s[3])
+x = 5.0
 for spec in [
     ("nmos", 0.5, 0.13, 1, ["vss", "pdb"], "pd"),  # xinvn
     ("nmos", 0.5, 0.13, 1, ["vss", "gbias"], "pd"),  # xpulln
     ("nmos", 1.0, 0.13, 1, ["vss", "src"], "pdb"),  # xsw
     ("nmos", 2.0, 1.0, 1, ["src", "pgate"], "vbn"),  # xtail
 ]:
-    x = single(spec, x, ROW_N, "vss", rail_n, "c1", gap=0.45)
-DETECTOR = ("nmos", 10.0, 0.25, 1)
-units = {"D": DETECTOR + ([], "tie"), "B": DETECTOR + (["vss", "gbias"], "gbias"),
-         "X": DETECTOR + (["vss", "ddet"], "gdet"), "R": DETECTOR + (["vss", "drep"], "grep")}
-x += 0.3
-for name in "DBXRRXBD":
-    x = single(units[name], x, ROW_N, "vss", rail_n, "c1", gap=0.4)
-if x > WIDTH - 0.5:
-    raise RuntimeError(f"NMOS row ends at {x:.2f}")
+    x = single(spec, x, ROW_S, "vss", bar_s[3], "c1", gap=0.45)
+if x > bar_s[2]:
+    raise RuntimeError(f"small NMOS row ends at {x:.2f}")
 
 # PMOS ROWS
-# One NWell. Row one is xhead, xpd2's sixteen 2 um fingers and the xpd1 diode, a single 4 um finger as
-# in the schematic, at the row's end. Row two starts with the replica mirror, xpr1 (drep) and xpr2
-# (nrep) as two 4 um fingers on one shared source strip, in the same orientation.
-ROW_P1, ROW_P2 = 38.0, 42.6
-box(top, "NWell", 4.0, 35.3, WIDTH - 1.0, 47.9)
-box(top, "Metal1", RBOT_X, ROW_P1 - 0.73, RBOT_X + 1.0, VDD_Y[0])
+# One NWell. Row one is xhead, twelve of xpd2's 2 um fingers and the xpd1 diode, a single 4 um finger
+# as in the schematic, at the row's end. The other twelve lie in the same orientation right under
+# the first twelve (row zero), and their drains and gates rise straight into the strips above.
+# Row two starts with the replica mirror, xpr1 (drep) and xpr2 (nrep) as two 4 um fingers on one
+# shared source strip, in the same orientation.
+ROW_P0, ROW_P1, ROW_P2 = 33.2, 38.0, 42.6
+box(top, "NWell", 4.0, 32.0, WIDTH - 1.0, 47.9)
+box(top, "Metal1", RBOT_X, ROW_P0 - 0.73, RBOT_X + 1.0, VDD_Y[0])
 bar_p1 = (RBOT_X, ROW_P1 - 0.73, 51.5, ROW_P1 - 0.43)
 box(top, "Metal1", *bar_p1)
 for index in range(11):
@@ -289,12 +303,30 @@ track_x[("c3", "pd")].append(pd_x)
 port(top, "Metal2", "pd", pd_x - COLUMN / 2, HEIGHT - 0.6, pd_x + COLUMN / 2, HEIGHT)
 
 MIRROR_P = 7.6
-x = mirror("pmos", MIRROR_P, ROW_P1, 2.0, 2.0, 16, ["out"] * 8, {4: "ddet", 12: "ddet"}, "vdd", bar_p1[3],
-           "c2")  # xpd2
+OUT_TAPS = {2: "ddet", 10: "ddet"}
+x = mirror("pmos", MIRROR_P, ROW_P1, 2.0, 2.0, 12, ["out"] * 6, OUT_TAPS, "vdd", bar_p1[3], "c2")  # xpd2
 single(("pmos", 4.0, 2.0, 1, ["vdd", "ddet"], "ddet"), x + 0.6, ROW_P1, "vdd", bar_p1[3], "c2")  # xpd1
 
+# row zero, the rest of xpd2
+lower = device("pmos", PREFIX, 2.0, 2.0, 12)
+place(top, lower.cell, MIRROR_P, ROW_P0)
+bar_p0 = (RBOT_X, ROW_P0 - 0.73, MIRROR_P + lower.strips[-1][1], ROW_P0 - 0.43)
+box(top, "Metal1", *bar_p0)
+for index, (x0, x1) in enumerate(lower.strips):
+    if index % 2 == 0:
+        box(top, "Metal1", MIRROR_P + x0, bar_p0[3], MIRROR_P + x1, ROW_P0)
+        continue
+    middle = wide_strip("out", MIRROR_P + x0, MIRROR_P + x1, ROW_P0, ROW_P0 + 2.0)
+    metal("Metal2", "out", middle - COLUMN / 2 + 0.005, ROW_P0 + 2.0, middle + COLUMN / 2 - 0.005, ROW_P1)
+g0, g1, g2, g3 = lower.gate
+for index in OUT_TAPS:
+    x0, x1 = lower.strips[index]
+    tap_x = MIRROR_P + (x0 + x1) / 2
+    via(1, "ddet", tap_x, ROW_P0 + (g1 + g3) / 2)
+    metal("Metal2", "ddet", tap_x - COLUMN / 2, ROW_P0 + (g1 + g3) / 2, tap_x + COLUMN / 2, ROW_P1 + (g1 + g3) / 2)
+
 # Row two's source bar stops short of xhead and reaches vdd at its right end.
-bar_p2 = (MIRROR_P - 0.3, ROW_P2 - 0.73, 40.0, ROW_P2 - 0.43)
+bar_p2 = (MIRROR_P - 0.3, ROW_P2 - 0.73, 29.5, ROW_P2 - 0.43)
 box(top, "Metal1", *bar_p2)
 box(top, "Metal1", bar_p2[2] - 0.5, bar_p2[1], bar_p2[2], VDD_Y[0])
 x = MIRROR_P
