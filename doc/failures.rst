@@ -217,6 +217,18 @@ the other four).
   receive mode from 2.28 (at 13 GHz) to 1.78 (at 20 GHz), because the drawn
   out and gate capacitance deepen the follower's negative input conductance
   at high frequency. S21, NF and S11 move by 0.02 dB or less.
+- **xpd1 on the second row's vdd link.** With xpd2 split into two rows of
+  twelve, xpd1 moved left to 37.2 um, under the end of the second PMOS row's
+  source bar and its vdd link at 39.5 to 40 um. LVS found ddet joined to vdd
+  through xpd1's gate, and the deck reported two M1.b spaces there. The bar now
+  ends at 29.5 um, past the last device of that row.
+- **Notch on ddet (M2.b).** xpd2's gate tap on source strip 8 lay 0.19 um from
+  the Metal2 riser that drops xpulld's drain to the ddet track, so the two
+  pieces of one net left a notch. The taps are on strips 2 and 10 now.
+- **Buffer gain with the gate stopper, open.** With xrstop drawn, buf_gain on
+  the extracted lna_buf reads 0.607 at tt, 0.586 at slow_hot and 0.618 at
+  fast_cold, against the row's 0.61 to 0.68, so only fast_cold meets it. The
+  out node carries 11.25 fF of wiring, 0.46 fF of it to the gate.
 
 Search
 ------

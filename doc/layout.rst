@@ -10,8 +10,9 @@ above. ``make layout`` writes the GDS into build/layout, and ``make plots``
 redraws the two pictures below from it. No GDS is committed.
 
 Both blocks keep the footprints of the floorplan note, so the nets between
-blocks keep their lengths. lna_det is drawn the same way (``layout/lna_det.py``).
-lna_buf and lna_tmux are not drawn yet and run from their schematics.
+blocks keep their lengths. lna_det and lna_buf are drawn the same way
+(``layout/lna_det.py`` and ``layout/lna_buf.py``) and keep their footprints too.
+lna_tmux is not drawn yet and runs from its schematic.
 
 lna_core
 --------
@@ -105,22 +106,30 @@ alike and in one orientation. The gate returns lie along x at the bottom right.
 The divider's two rppd run straight along y against the left edge as the PCell
 draws them, and their lower heads meet at out.
 
-Every NMOS device sits on the vss strap in one row:
+Two groups sit on the vss strap in one row:
 
-- xnr1 and xnr2 as one row of 18 fingers of 4 um, with xnr1's two fingers on
-  the centre drain strip and xnr2's sixteen around them;
-- the power-down devices and the tail of the gate bias;
+- xnr1 and xnr2 as one row of 26 fingers of 4 um, with xnr1's two fingers on
+  the centre drain strip and xnr2's 24 around them;
 - the detector, the replica and the bias diode as single 10 um fingers in one
   orientation, D B X R R X B D, where X is xdet, R xrep, B xbias and D a dummy
   with every terminal on vss, so that the three share one centroid.
 
+The power-down devices and the tail of the gate bias no longer fit in that
+row. They sit in a short row of their own above the left half of the mirror,
+on a vss bar joined to the strap at the left edge, and start above the
+mirror's out track so that their strips clear the mirror's risers.
+
 The PMOS devices share one NWell, with 1 um ntap1 ties every 4.5 um under the
-first row. The first row holds xhead, xpd2's sixteen 2 um fingers and the xpd1
-diode beside them, a single 4 um finger as in the schematic. The second row
-starts with xpr1 and xpr2, two 4 um fingers on one shared source strip, in the
-orientation of the first row. The gate node gdet reaches cin's bottom plate on
-a Metal4 trunk of its own, with a free track either side, because every fF on
-it costs about 1.3 % of the rise (failures note, Layout).
+first row. A row of 24 fingers of 2 um at l = 2 um is 58 um long, so xpd2 is
+drawn as two rows of twelve in one orientation, one above the other. The first
+row holds xhead, twelve of xpd2's fingers and the xpd1 diode beside them, a
+single 4 um finger as in the schematic. The other twelve lie under the first,
+below the ties, with their drain and gate strips rising straight into the
+strips above them. The second row starts with xpr1 and xpr2, two 4 um fingers
+on one shared source strip, in the orientation of the first row. The gate node
+gdet reaches cin's bottom plate on a Metal4 trunk of its own over the left
+dummy, with a free track either side, because every fF on it costs about
+1.3 % of the rise (failures note, Layout).
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +154,55 @@ it costs about 1.3 % of the rise (failures note, Layout).
      - Metal1
    * - vdd
      - strap, y = 48 to 50 um
+     - Metal1
+
+lna_buf
+-------
+
+.. image:: lna_buf.png
+
+The block is 30 by 30 um, the floorplan's footprint, with a 2 um vss strap
+along the bottom and a 2 um vdd strap along the top. The tail's 22 vbn units
+are two rows of 12 and 10 fingers of 2 um in one orientation, each between tied
+dummies, with a row of substrate ties above them. Every drain strip is shared
+as in the ng = 22 card. The drains are joined on a Metal3 bar across the middle
+of the fingers and the sources on a Metal1 bar below, so no out wire runs
+beside the vbn gate strap. The out node rises on one Metal3 column to the top
+edge. The power-down switch and the inverter sit at the left.
+
+The follower's four 4 um fingers sit above the tail at the centre, and their
+gate reaches the coupling capacitor's bottom plate through one via stack and a
+1 um Metal5 tongue. The capacitor sits at the lower right, partly over the
+tail's right dummy, so that the in port's row is free for the gate stopper.
+xrstop lies along y as the PCell draws it, between two 4 by 4 stacks to
+TopMetal1: one under the in port and one that joins the top plate (inr) on a
+2.1 um TopMetal1 strap. The two stacks add about 6 ohm to the stopper's
+230 ohm. That is not in the extracted netlist, which keeps capacitance alone.
+xrb lies along x above the follower, from vdd to the gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Side
+     - Metal
+   * - in
+     - right, y = 18.4 to 22.4 um
+     - TopMetal1
+   * - out
+     - top, x = 16 um
+     - Metal3
+   * - vbn
+     - left, y = 9.85 um
+     - Metal3
+   * - pd
+     - top, x = 3.3 um
+     - Metal2
+   * - vss
+     - strap, y = 0 to 2 um
+     - Metal1
+   * - vdd
+     - strap, y = 28 to 30 um
      - Metal1
 
 Sign-off of each block
