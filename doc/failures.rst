@@ -228,7 +228,9 @@ the other four).
 - **Buffer gain with the gate stopper, open.** With xrstop drawn, buf_gain on
   the extracted lna_buf reads 0.607 at tt, 0.586 at slow_hot and 0.618 at
   fast_cold, against the row's 0.61 to 0.68, so only fast_cold meets it. The
-  out node carries 11.25 fF of wiring, 0.46 fF of it to the gate.
+  schematic with the stopper gives 0.655, 0.637 and 0.664, so the drawing
+  loses 7 to 8 %, as it did without the stopper. The out node carries
+  11.25 fF of wiring, 0.46 fF of it to the gate.
 
 Search
 ------

@@ -209,9 +209,11 @@ Sign-off of each block
 ----------------------
 
 Each block has its own configuration of kind analog with the typical corner and
-two extremes, and one or two rows on a short bench of the block alone. All
-three end SIGNOFF PASS (``signoff run signoff/lna_core.toml -j 1``, the same
-for lna_bias and lna_det), with no DRC error and no rule waived.
+two extremes, and one or two rows on a short bench of the block alone. lna_core,
+lna_bias and lna_det end SIGNOFF PASS (``signoff run signoff/lna_core.toml -j 1``,
+the same for the other two), with no DRC error and no rule waived. lna_buf
+passes DRC, LVS and extraction, but its gain row fails at tt and slow_hot
+(failures note, Layout).
 
 .. list-table::
    :header-rows: 1
@@ -241,18 +243,26 @@ for lna_bias and lna_det), with no DRC error and no rule waived.
    * - lna_det
      - rise of out from a -40 to a -30 dBm tone at rfout, through the
        schematic's lna_buf and into lna_tmux and the pad (det_step)
-     - 10.8 to 31.0 mV
-     - 16.53 mV
-     - 11.42 mV
-     - 23.29 mV
-     - 200 fF
+     - 15.3 to 43.0 mV
+     - 23.32 mV
+     - 16.23 mV
+     - 32.40 mV
+     - 225 fF
    * - lna_det
      - level of out above vdd/5 with no tone (det_step)
-     - 26.0 to 36.0 mV
-     - 31.28 mV
-     - 29.18 mV
-     - 32.79 mV
-     - 200 fF
+     - 37.0 to 50.0 mV
+     - 44.33 mV
+     - 42.13 mV
+     - 45.51 mV
+     - 225 fF
+   * - lna_buf
+     - voltage gain at 6.5 GHz from rfout (25 ohm and 150 fF) into the
+       schematic's detector (buf_gain)
+     - 0.61 to 0.68
+     - 0.607
+     - 0.586
+     - 0.618
+     - 53 fF
 
 The gain row's bar is the budget of the whole LNA at slow_hot with the core
 extracted. The current row's bar is the schematic's range over the three
@@ -260,12 +270,21 @@ corners widened by 3 %, so that a mirror error in the layout shows here before
 it moves the rf rows.
 
 The tone in det_step is the rfout amplitude of testpath at typ on the
-schematic (16.8 and 53.1 mV peak), at every corner. The schematic's rise is
-19.22, 13.58 and 26.73 mV at tt, slow_hot and fast_cold, so the drawn gdet
-wiring costs 13 to 16 %. The rise row's bar is 20 % below the schematic's least
-and 15 % above its greatest. The offset of the drawn block equals the
-schematic's within 0.01 mV, and its bar is the schematic's range widened by
-10 %.
+schematic (16.8 and 53.1 mV peak), at every corner. With the output mirrors at
+twelve times, the schematic's rise is 27.00, 19.19 and 37.16 mV at tt, slow_hot
+and fast_cold, so the 11.2 fF of drawn gdet wiring costs 13 to 16 %. The rise
+row's bar is 20 % below the schematic's least and 15 % above its greatest. The
+offset of the drawn block equals the schematic's within 0.01 mV, and its bar is
+the schematic's range widened by 10 % of its middle on either side. Note that
+slow_cold, which the configuration does not run, gives the greatest rise
+(38.44 mV on the schematic, 33.01 mV drawn) and an offset of 55.07 mV on both,
+above the offset row's bar.
+
+The buffer's row was set on the schematic without the stopper (0.628 to
+0.657, widened by 3 %, with the floor of 0.61 that the follower was sized for at
+slow_hot) and is kept. With the stopper the schematic gives 0.655, 0.637 and
+0.664 at tt, slow_hot and fast_cold, so the drawing loses 7 to 8 % of the gain.
+The drawn out node carries 11.25 fF of wiring, 0.46 fF of it to the gate.
 
 Drawn gate and wiring resistance
 --------------------------------
@@ -421,3 +440,9 @@ pass 10 um, and 5 um on TopMetal2 for widths above 5 um over 50 um.
    * - lna_bias
      - 5.90 um
      - +0.25 um (Metal1)
+   * - lna_det
+     - 11.35 um
+     - +0.06 um (Metal4)
+   * - lna_buf
+     - 8.02 um
+     - +0.05 um (Metal1)
