@@ -230,7 +230,7 @@ the other four).
   fast_cold, against the row's 0.61 to 0.68, so only fast_cold meets it. The
   schematic with the stopper gives 0.655, 0.637 and 0.664, so the drawing
   loses 7 to 8 %, as it did without the stopper. The out node carries
-  11.25 fF of wiring, 0.46 fF of it to the gate.
+  11.25 fF of wiring, and 10.76 fF without the gate and inr, as before.
 
 Search
 ------

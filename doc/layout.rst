@@ -284,7 +284,8 @@ The buffer's row was set on the schematic without the stopper (0.628 to
 0.657, widened by 3 %, with the floor of 0.61 that the follower was sized for at
 slow_hot) and is kept. With the stopper the schematic gives 0.655, 0.637 and
 0.664 at tt, slow_hot and fast_cold, so the drawing loses 7 to 8 % of the gain.
-The drawn out node carries 11.25 fF of wiring, 0.46 fF of it to the gate.
+The drawn out node carries 11.25 fF of wiring. Without its 0.46 fF to the gate
+and 0.03 fF to inr that is 10.76 fF, as in the drawing before the stopper.
 
 Drawn gate and wiring resistance
 --------------------------------
