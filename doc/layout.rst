@@ -114,10 +114,10 @@ Two groups sit on the vss strap in one row:
   orientation, D B X R R X B D, where X is xdet, R xrep, B xbias and D a dummy
   with every terminal on vss, so that the three share one centroid.
 
-The power-down devices and the tail of the gate bias no longer fit in that
-row. They sit in a short row of their own above the left half of the mirror,
-on a vss bar joined to the strap at the left edge, and start above the
-mirror's out track so that their strips clear the mirror's risers.
+The power-down devices and the tail of the gate bias sit in a short row of
+their own above the left end of the mirror, on a vss bar joined to the strap
+at the left edge. The row starts above the mirror's out track, so that its
+strips clear the mirror's risers.
 
 The PMOS devices share one NWell, with 1 um ntap1 ties every 4.5 um under the
 first row. A row of 24 fingers of 2 um at l = 2 um is 58 um long, so xpd2 is
