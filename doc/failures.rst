@@ -221,6 +221,20 @@ the other four).
   out and gate capacitance deepen the follower's negative input conductance
   at high frequency. S21, NF and S11 move by 0.02 dB or less. The gate stopper
   and the detector's mirror of twelve (below) close both.
+- **xpd1 on the second row's vdd link.** With xpd2 split into two rows of
+  twelve, xpd1 moved left to 37.2 um, under the end of the second PMOS row's
+  source bar and its vdd link at 39.5 to 40 um. LVS found ddet joined to vdd
+  through xpd1's gate, and the deck reported two M1.b spaces there. The bar now
+  ends at 29.5 um, past the last device of that row.
+- **Notch on ddet (M2.b).** xpd2's gate tap on source strip 8 lay 0.19 um from
+  the Metal2 riser that drops xpulld's drain to the ddet track, so the two
+  pieces of one net left a notch. The taps are on strips 2 and 10 now.
+- **Buffer gain with the gate stopper, open.** With xrstop drawn, buf_gain on
+  the extracted lna_buf reads 0.607 at tt, 0.586 at slow_hot and 0.618 at
+  fast_cold, against the row's 0.61 to 0.68, so only fast_cold meets it. The
+  schematic with the stopper gives 0.655, 0.637 and 0.664, so the drawing
+  loses 7 to 8 %, as it did without the stopper. The out node carries
+  11.25 fF of wiring, and 10.76 fF without the gate and inr, as before.
 - **Merged Via2 cuts on rs in lna_bias (V2.a).** With the four rref drawn for
   the fourfold reference, the riser from their rs heads came down at
   x = 22.58 um, 0.07 um beside the rs riser of a gm finger. Their Via2 cuts on

@@ -115,22 +115,30 @@ alike and in one orientation. The gate returns lie along x at the bottom right.
 The divider's two rppd run straight along y against the left edge as the PCell
 draws them, and their lower heads meet at out.
 
-Every NMOS device sits on the vss strap in one row:
+Two groups sit on the vss strap in one row:
 
-- xnr1 and xnr2 as one row of 18 fingers of 4 um, with xnr1's two fingers on
-  the centre drain strip and xnr2's sixteen around them;
-- the power-down devices and the tail of the gate bias;
+- xnr1 and xnr2 as one row of 26 fingers of 4 um, with xnr1's two fingers on
+  the centre drain strip and xnr2's 24 around them;
 - the detector, the replica and the bias diode as single 10 um fingers in one
   orientation, D B X R R X B D, where X is xdet, R xrep, B xbias and D a dummy
   with every terminal on vss, so that the three share one centroid.
 
+The power-down devices and the tail of the gate bias sit in a short row of
+their own above the left end of the mirror, on a vss bar joined to the strap
+at the left edge. The row starts above the mirror's out track, so that its
+strips clear the mirror's risers.
+
 The PMOS devices share one NWell, with 1 um ntap1 ties every 4.5 um under the
-first row. The first row holds xhead, xpd2's sixteen 2 um fingers and the xpd1
-diode beside them, a single 4 um finger as in the schematic. The second row
-starts with xpr1 and xpr2, two 4 um fingers on one shared source strip, in the
-orientation of the first row. The gate node gdet reaches cin's bottom plate on
-a Metal4 trunk of its own, with a free track either side, because every fF on
-it costs about 1.3 % of the rise (failures note, Layout).
+first row. A row of 24 fingers of 2 um at l = 2 um is 58 um long, so xpd2 is
+drawn as two rows of twelve in one orientation, one above the other. The first
+row holds xhead, twelve of xpd2's fingers and the xpd1 diode beside them, a
+single 4 um finger as in the schematic. The other twelve lie under the first,
+below the ties, with their drain and gate strips rising straight into the
+strips above them. The second row starts with xpr1 and xpr2, two 4 um fingers
+on one shared source strip, in the orientation of the first row. The gate node
+gdet reaches cin's bottom plate on a Metal4 trunk of its own over the left
+dummy, with a free track either side, because every fF on it costs about
+1.3 % of the rise (failures note, Layout).
 
 .. list-table::
    :header-rows: 1
@@ -194,13 +202,64 @@ xn1 was first drawn as eight 2.5 um fingers, and its on-resistance rose 3 %
 at slow_cold from the narrow-channel effect of the cards, so it is four 5 um
 fingers in the drawing and in the schematic.
 
+lna_buf
+-------
+
+.. image:: lna_buf.png
+
+The block is 30 by 30 um, the floorplan's footprint, with a 2 um vss strap
+along the bottom and a 2 um vdd strap along the top. The tail's 22 vbn units
+are two rows of 12 and 10 fingers of 2 um in one orientation, each between tied
+dummies, with a row of substrate ties above them. Every drain strip is shared
+as in the ng = 22 card. The drains are joined on a Metal3 bar across the middle
+of the fingers and the sources on a Metal1 bar below, so no out wire runs
+beside the vbn gate strap. The out node rises on one Metal3 column to the top
+edge. The power-down switch and the inverter sit at the left.
+
+The follower's four 4 um fingers sit above the tail at the centre, and their
+gate reaches the coupling capacitor's bottom plate through one via stack and a
+1 um Metal5 tongue. The capacitor sits at the lower right, partly over the
+tail's right dummy, so that the in port's row is free for the gate stopper.
+xrstop lies along y as the PCell draws it, between two 4 by 4 stacks to
+TopMetal1: one under the in port and one that joins the top plate (inr) on a
+2.1 um TopMetal1 strap. The two stacks add about 6 ohm to the stopper's
+230 ohm. That is not in the extracted netlist, which keeps capacitance alone.
+xrb lies along x above the follower, from vdd to the gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Side
+     - Metal
+   * - in
+     - right, y = 18.4 to 22.4 um
+     - TopMetal1
+   * - out
+     - top, x = 16 um
+     - Metal3
+   * - vbn
+     - left, y = 9.85 um
+     - Metal3
+   * - pd
+     - top, x = 3.3 um
+     - Metal2
+   * - vss
+     - strap, y = 0 to 2 um
+     - Metal1
+   * - vdd
+     - strap, y = 28 to 30 um
+     - Metal1
+
 Sign-off of each block
 ----------------------
 
 Each block has its own configuration of kind analog with the typical corner and
-two extremes, and one or two rows on a short bench of the block alone. All
-three end SIGNOFF PASS (``signoff run signoff/lna_core.toml -j 1``, the same
-for lna_bias and lna_det), with no DRC error and no rule waived.
+two extremes, and one or two rows on a short bench of the block alone. lna_core,
+lna_bias and lna_det end SIGNOFF PASS (``signoff run signoff/lna_core.toml -j 1``,
+the same for the other two), with no DRC error and no rule waived. lna_buf
+passes DRC, LVS and extraction, but its gain row fails at tt and slow_hot
+(failures note, Layout).
 
 .. list-table::
    :header-rows: 1
@@ -230,18 +289,26 @@ for lna_bias and lna_det), with no DRC error and no rule waived.
    * - lna_det
      - rise of out from a -40 to a -30 dBm tone at rfout, through the
        schematic's lna_buf and into lna_tmux and the pad (det_step)
-     - 10.8 to 31.0 mV
-     - 16.53 mV
-     - 11.42 mV
-     - 23.29 mV
-     - 200 fF
+     - 15.3 to 43.0 mV
+     - 23.32 mV
+     - 16.23 mV
+     - 32.40 mV
+     - 225 fF
    * - lna_det
      - level of out above vdd/5 with no tone (det_step)
-     - 26.0 to 36.0 mV
-     - 31.28 mV
-     - 29.18 mV
-     - 32.79 mV
-     - 200 fF
+     - 37.0 to 50.0 mV
+     - 44.33 mV
+     - 42.13 mV
+     - 45.51 mV
+     - 225 fF
+   * - lna_buf
+     - voltage gain at 6.5 GHz from rfout (25 ohm and 150 fF) into the
+       schematic's detector (buf_gain)
+     - 0.61 to 0.68
+     - 0.607
+     - 0.586
+     - 0.618
+     - 53 fF
 
 The gain row's bar is the budget of the whole LNA at slow_hot with the core
 extracted. The current row's bar is the schematic's range over the three
@@ -249,12 +316,22 @@ corners widened by 3 %, so that a mirror error in the layout shows here before
 it moves the rf rows.
 
 The tone in det_step is the rfout amplitude of testpath at typ on the
-schematic (16.8 and 53.1 mV peak), at every corner. The schematic's rise is
-19.22, 13.58 and 26.73 mV at tt, slow_hot and fast_cold, so the drawn gdet
-wiring costs 13 to 16 %. The rise row's bar is 20 % below the schematic's least
-and 15 % above its greatest. The offset of the drawn block equals the
-schematic's within 0.01 mV, and its bar is the schematic's range widened by
-10 %.
+schematic (16.8 and 53.1 mV peak), at every corner. With the output mirrors at
+twelve times, the schematic's rise is 27.00, 19.19 and 37.16 mV at tt, slow_hot
+and fast_cold, so the 11.2 fF of drawn gdet wiring costs 13 to 16 %. The rise
+row's bar is 20 % below the schematic's least and 15 % above its greatest. The
+offset of the drawn block equals the schematic's within 0.01 mV, and its bar is
+the schematic's range widened by 10 % of its middle on either side. Note that
+slow_cold, which the configuration does not run, gives the greatest rise
+(38.44 mV on the schematic, 33.01 mV drawn) and an offset of 55.07 mV on both,
+above the offset row's bar.
+
+The buffer's row was set on the schematic without the stopper (0.628 to
+0.657, widened by 3 %, with the floor of 0.61 that the follower was sized for at
+slow_hot) and is kept. With the stopper the schematic gives 0.655, 0.637 and
+0.664 at tt, slow_hot and fast_cold, so the drawing loses 7 to 8 % of the gain.
+The drawn out node carries 11.25 fF of wiring. Without its 0.46 fF to the gate
+and 0.03 fF to inr that is 10.76 fF, as in the drawing before the stopper.
 
 Drawn gate and wiring resistance
 --------------------------------
@@ -454,3 +531,9 @@ pass 10 um, and 5 um on TopMetal2 for widths above 5 um over 50 um.
    * - lna_bias
      - 5.90 um
      - +0.25 um (Metal1)
+   * - lna_det
+     - 11.35 um
+     - +0.06 um (Metal4)
+   * - lna_buf
+     - 8.02 um
+     - +0.05 um (Metal1)
