@@ -25,7 +25,12 @@ is also run at typ with 8 samples on a copy of lna_core whose Cout has 70 % of i
 (side scaled by the square root of 0.7). A part with a bad output match must read low on the
 pad, so the least rise of that copy must fall below the design's.
 
-Every figure is from the schematic with the floorplan's wire loads. The figures below were made
+Every figure is from the schematic with the floorplan's wire loads, and from the design before
+the core was resized for the larger bias reference, so they are out of date. ``make crossings``
+has not been rerun since, because its configuration copies the drawn cells of
+``signoff/lna.toml``, which would put the finger-split and small-Cout copies of the core back
+on its extraction. The script must clear the layout and extracted variables for those copies
+first. The figures below were made
 with rshunt = 1e12 in the SPICE options, before the options became gmin = 1e-11 and 300 DC
 iterations. rf at the four locked corners reads the same to four digits with either. The runs are
 made by::

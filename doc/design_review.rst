@@ -218,10 +218,10 @@ or the plan.
        its length, width, layer, capacitance and series resistance from the
        kit's figures. lna_rf and the two-port take them from lna/floorplan.py,
        and the search floors S21 at slow_hot.
-     - tests/test_floorplan.py holds lna_rf to the floorplan. rf at every
-       locked corner runs with lna_core and lna_bias extracted in CI; the test
-       path is not drawn yet.
-     - partly
+     - tests/test_floorplan.py holds lna_rf to the floorplan. Every bench of
+       signoff/lna.toml runs with all five blocks extracted in CI, and each
+       block signs off on its own configuration.
+     - yes
    * - C3
      - Extracted fingers each carry their own gate resistance in parallel, so
        the extracted NF reads better than the drawn circuit.
@@ -325,3 +325,60 @@ or the plan.
        corner.
      - Waits on the model and its bench.
      - no
+
+Review of the drawn blocks
+--------------------------
+
+The drawn blocks were read against the plan once every block was extracted,
+and each case below was run on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - D1
+     - The constant-gm pair of single 0.6 um fingers puts its threshold
+       mismatch straight into the core current. One of 8 extracted samples at
+       slow_hot ran the core at 2.25 mA and read S21 of 11.66 dB, and 32
+       schematic samples spread S21 with a sigma of 0.48 dB. The S21 row runs
+       without mismatch and did not show it.
+     - high
+     - The reference is four times larger in every part, which keeps its
+       operating point (sigma 0.25 dB on the schematic). The bias budget grows
+       by 0.12 mA.
+     - testpath at every corner with 8 samples, whose rise follows the gain;
+       rf with 8 samples at slow_hot recorded in doc/failures.rst.
+     - yes
+   * - D2
+     - The wiring of the drawn buffer and detector takes about 30 % of the
+       test rise, and the least rise at slow_hot fell to 2.99 mV.
+     - high
+     - The detector's output mirrors are twelve times the diode instead of
+       eight. The buffer's gain budget of 0.6 stays missed at 0.586 (slow_hot),
+       and the detector carries the margin.
+     - testpath at every corner with 8 samples on the extracted blocks;
+       lna_buf's own gain row, listed in signoff/pending.
+     - yes
+   * - D3
+     - With the drawn buffer, Rollett K in test mode is 0.18 at 20 GHz.
+     - medium
+     - A 230 ohm gate stopper ahead of the buffer's coupling capacitor.
+     - rf prints k_min_test at every corner.
+     - yes
+   * - D4
+     - Any change to the bias, the buffer or the detector moves the firefly
+       search, because the tables carry the core current and the buffer's
+       admittance.
+     - medium
+     - The three changes above went in with one search pass, and the core,
+       M3 and m2r were drawn again at its sizes.
+     - tests/test_search.py rebuilds the committed result byte for byte from
+       tables built in CI.
+     - yes
+

@@ -235,6 +235,13 @@ the other four).
   schematic with the stopper gives 0.655, 0.637 and 0.664, so the drawing
   loses 7 to 8 %, as it did without the stopper. The out node carries
   11.25 fF of wiring, and 10.76 fF without the gate and inr, as before.
+  Sized changes were tried on the first drawing's extracted netlist at
+  slow_hot, with the stopper put in by hand: a fifth follower finger gave
+  0.594, two more tail units 0.592, and both 0.598, still under 0.61. More
+  tail current runs into the 0.5 mA that the buffer may draw in test mode (24
+  units drew 510 uA at ff, 85 C, 1.32 V), and any resize moves the search
+  again. The row stays listed in signoff/pending with 0.586, and the detector's
+  mirror of twelve carries the test rise's margin instead.
 - **Merged Via2 cuts on rs in lna_bias (V2.a).** With the four rref drawn for
   the fourfold reference, the riser from their rs heads came down at
   x = 22.58 um, 0.07 um beside the rs riser of a gm finger. Their Via2 cuts on

@@ -28,41 +28,38 @@ gives, on which S11 is centred too. The result is committed in
 
 ## Results
 
-lna_core and lna_bias are drawn, extracted and signed off on their own
-(doc/layout.rst). The extracted columns run both blocks from their extraction
-with the drawn gate and wiring resistance of the core in lna_rf, and the test
-path (lna_buf, lna_det, lna_tmux) from its schematics. They come from the
-clean-clone run of `.ci/run` on 7d1f036 (`signoff run signoff/lna.toml`). The
-schematic columns are the earlier clean-clone run on 4055c2e, with every block
-from its schematic and Lg and Ld as the search sized them (2.417 and 2.844 nH).
-Lg and Ld were since re-centred on the extracted core to 2.272 and 2.645 nH.
-Least and greatest are taken over the four locked corners and, for the test
-rise, over the 8 fixed-seed mismatch samples at each. The behavioural model
-does not exist yet.
+All five analog blocks are drawn, extracted and signed off on their own
+(doc/layout.rst). The extracted columns run every block from its extraction,
+with the drawn gate and wiring resistance of the core in lna_rf, from a run of
+`signoff run signoff/lna.toml --only spec` on a4b28c6. The schematic columns are
+the same run with every block from its schematic and no drawn resistance, on
+cc959cf, whose circuits, benches and configuration equal a4b28c6's. Least and
+greatest are taken over the four locked corners and, for the test rise, over
+the 8 fixed-seed mismatch samples at each. The behavioural model does not exist
+yet.
 
 | Row | Limit | Schematic typ | Schematic least, greatest | Extracted typ | Extracted least, greatest | Run |
 |---|---|---|---|---|---|---|
-| S21 at 6.5 GHz | >= 12 dB | 15.15 dB | 14.14 (slow_hot), 15.76 (fast_cold) | 14.69 dB | 13.67 (slow_hot), 15.24 (fast_cold) | rf |
-| NF at 6.5 GHz, 290 K source | <= 4.0 dB | 2.06 dB | 1.58 (fast_cold), 2.57 (slow_hot) | 2.03 dB | 1.56 (fast_cold), 2.55 (slow_hot) | rf |
-| S11, 6.25 to 6.75 GHz | <= -8 dB | -15.18 dB | -18.20 (slow_hot), -12.72 (fast_cold) | -12.89 dB | -13.97 (slow_hot), -11.29 (fast_cold) | rf |
-| Rollett K, 0.1 to 20 GHz | > 1 | 2.84 | 2.63, 3.49 | 2.28 | 2.12 (slow_cold), 2.48 (slow_hot) | rf |
-| abs(delta), 0.1 to 20 GHz | < 1 | 0.9930 | 0.9926, 0.9939 | 0.9932 | 0.9927 (fast_cold), 0.9940 (slow_cold) | rf |
-| Test pad rise, -40 to -30 dBm, 8 mismatch samples | >= 4 mV | 18.1 to 25.1 mV | 9.55 (slow_hot), 41.3 (fast_cold) | see range | 4.53 (slow_hot, sample 1), 37.7 (fast_cold, sample 6) | testpath |
-| Supply power, receive mode | <= 12 mW | 6.01 mW | typ only | 5.96 mW | typ only | power |
-| Gain of the whole circuit, logic acting | >= 12 dB | 15.05 dB | 14.02 (slow_hot), 15.70 (fast_cold) | 14.60 dB | 13.56 (slow_hot), 15.20 (fast_cold) | top_rx |
-| Pad rise of the whole circuit, read at test_ready | >= 4 mV | 22.0 mV | 11.7 (slow_hot), 37.0 (fast_cold) | 19.7 mV | 10.3 (slow_hot), 32.8 (fast_cold) | top_test |
-| Pad error at test_ready (project row) | <= 0.4 mV | 0.005 mV | 0.0002, 0.032 mV | 0.020 mV | 0.009 (slow_cold), 0.037 (fast_cold) mV | top_test |
-| Core current within 5 % after pd release | <= 1000 ns | 156 ns | 156 (typ), 242 (slow_hot) | 321 ns | 268 (fast_cold), 407 (slow_cold) | startup |
-| Core current within 5 % after a 10 us ramp | <= 1000 ns | 0 ns | 0, 0 | 0 ns | 0, 0 (every corner) | startup |
-| NF at typ (stretch) | <= 3.0 dB | 2.06 dB | typ only | 2.03 dB | typ only | rf |
+| S21 at 6.5 GHz | >= 12 dB | 14.73 dB | 13.99 (slow_hot), 14.96 (fast_cold) | 14.69 dB | 13.69 (slow_hot), 15.18 (fast_cold) | rf |
+| NF at 6.5 GHz, 290 K source | <= 4.0 dB | 2.06 dB | 1.58 (fast_cold), 2.59 (slow_hot) | 2.05 dB | 1.57 (fast_cold), 2.58 (slow_hot) | rf |
+| S11, 6.25 to 6.75 GHz | <= -8 dB | -12.68 dB | -13.42 (slow_cold), -12.41 (fast_cold) | -12.34 dB | -13.36 (slow_hot), -11.34 (fast_cold) | rf |
+| Rollett K, 0.1 to 20 GHz | > 1 | 2.91 | 2.69 (fast_cold), 3.58 (slow_cold) | 2.55 | 2.42 (fast_cold), 2.83 (slow_cold) | rf |
+| abs(delta), 0.1 to 20 GHz | < 1 | 0.9905 | 0.9899 (fast_cold), 0.9915 (slow_cold) | 0.9907 | 0.9902 (fast_cold), 0.9918 (slow_cold) | rf |
+| Test pad rise, -40 to -30 dBm, 8 mismatch samples | >= 4 mV | 25.1 to 33.7 mV | 14.2 (slow_hot, sample 1), 51.1 (fast_cold, sample 4) | 17.2 to 23.4 mV | 8.43 (slow_hot, sample 6), 39.1 (fast_cold, sample 5) | testpath |
+| Supply power, receive mode | <= 12 mW | 6.16 mW | typ only | 6.09 mW | typ only | power |
+| Gain of the whole circuit, logic acting | >= 12 dB | 14.73 dB | 13.95 (slow_hot), 15.01 (fast_cold) | 14.59 dB | 13.55 (slow_hot), 15.14 (fast_cold) | top_rx |
+| Pad rise of the whole circuit, read at test_ready | >= 4 mV | 29.6 mV | 16.9 (slow_hot), 44.8 (fast_cold) | 21.0 mV | 10.7 (slow_hot), 35.1 (fast_cold) | top_test |
+| Pad error at test_ready (project row) | <= 0.4 mV | 0.0019 mV | 0.0013 (slow_hot), 0.022 (fast_cold) mV | 0.0004 mV | 0.0004 (typ), 0.011 (fast_cold) mV | top_test |
+| Core current within 5 % after pd release | <= 1000 ns | 121 ns | 87 (fast_cold), 182 (slow_cold) | 148 ns | 104 (fast_cold), 228 (slow_hot) | startup |
+| Core current within 5 % after a 10 us ramp | <= 1000 ns | 0 ns | 0, 0 (every corner) | 0 ns | 0, 0 (every corner) | startup |
+| NF at typ (stretch) | <= 3.0 dB | 2.06 dB | typ only | 2.05 dB | typ only | rf |
 
-The budget targets with the core extracted hold: S21 of 13.67 dB and NF of
-2.55 dB at slow_hot, and S11 of -11.29 dB or better. The least test rise,
-4.53 mV, is inside the 4 mV row but below the 8 mV aimed at for the extracted
-test path. Joining the drawn blocks' fingers by m changed the order of the
-mismatch draws, so the 8 samples are new ones, and the spread is wider than
-the earlier 8 showed. The drawn bias settles the core current after pd release
-in up to 407 ns, against 242 ns on the schematic (doc/failures.rst).
+Every transistor row is met with all five blocks extracted, and the budget
+targets hold: S21 of 13.69 dB and NF of 2.58 dB at slow_hot, S11 of -11.34 dB
+or better, and a least test rise of 8.43 mV against the 8 mV aimed at. The
+drawn buffer and detector each lose about 15 % of the rise to their wiring,
+which the detector's output mirror of twelve makes up. In test mode Rollett K
+is 2.26 or more with the buffer's gate stopper (2.63 on the schematic).
 
 | Corner | Process | Supply | Temperature | Passives (rppd, MIM) |
 |---|---|---|---|---|
@@ -71,36 +68,42 @@ in up to 407 ns, against 242 ns on the schematic (doc/failures.rst).
 | slow_cold | ss | 1.08 V | -40 C | wcs |
 | fast_cold | ff | 1.32 V | -40 C | bcs |
 
+The specification's S21 row runs without mismatch. With the kit's mismatch on
+every device, the first constant-gm reference of single 0.6 um fingers spread
+S21 at slow_hot with a sigma of 0.48 dB over 32 schematic samples, and one of
+8 extracted samples read 11.66 dB. The reference is now four times larger,
+for 0.14 mA more bias current, and the sigma is 0.25 dB on the schematic
+(doc/failures.rst). The rise of every sample follows its gain, as a tester
+sees it.
+
+Each drawn block has an analog configuration of its own with one or two rows
+on a short bench of the block alone. lna_core, lna_bias, lna_det and lna_tmux
+end SIGNOFF PASS. lna_buf passes DRC, LVS and extraction, but its gain of 0.586
+at slow_hot misses its 0.61 row after three recorded attempts, and the row is
+in `signoff/pending`; the detector carries the margin instead. The planted
+layout fault, a replica drain strap slipped onto the detector mirror's track
+(`tests/faults/det_strap_slip.patch`), is caught by lna_det's LVS.
+
+| lna_core | lna_bias | lna_buf | lna_det | lna_tmux |
+|---|---|---|---|---|
+| ![lna_core](doc/lna_core.png) | ![lna_bias](doc/lna_bias.png) | ![lna_buf](doc/lna_buf.png) | ![lna_det](doc/lna_det.png) | ![lna_tmux](doc/lna_tmux.png) |
+
 The model rows (model_s21, iip3), the logic's bench and reset test, and the
 flow's slack and violation rows have no bench yet and stand in
 `signoff/pending` with every other part not built. abs(delta) sits near 1 at
 0.1 GHz, where both ports see the DC blocks and reflect almost fully, so that
-row has little margin. In test mode, Rollett K with the drawn core falls below
-1 near 20 GHz. That is no row of the specification, and it is listed in
-`signoff/pending` with its fix.
+row has little margin. At slow_cold the receive-mode operating point of rf on
+the extracted netlist is reached by ngspice's transient fallback after gmin
+and source stepping fail, and signoff notes it; its S21 of 14.30 dB agrees
+with the re-centring run on the schematic bias within 0.01 dB.
 
-The crossings figures below are from the schematic and the finger-split
-copy, before Lg and Ld were re-centred. The same CI run signs off
-`signoff/crossings.toml` (SIGNOFF PASS), which holds
-the rf and startup rows at ss, 85 C, 1.08 V with bcs passives, a crossing that
-no locked corner covers, and catches the planted fault that removes the
-reference's start-up device (startup_pd reads 1e6 ns). `make crossings` runs
-rf over all 24 combinations of process, temperature, supply and passives on
-the schematic and on the finger-split core, and startup and testpath at five
-named crossings; doc/crossings.rst has its figures. Over the grid the worst S11
-is -12.36 dB on the schematic and -10.89 dB on the finger-split core, the
-worst S21 14.00 dB (ff, 85 C, 1.08 V, wcs), and the least test rise 9.82 mV
-(ss, 85 C, 1.08 V, bcs). A copy of the core with Cout 30 % small lowers the
-least test rise at typ from 18.1 to 12.4 mV, so a weak output match reads low
-on the pad.
-
-The finger-split copy of lna_core (`spice/lna_core_fingers.sp`) stood for the
-extracted core before it was drawn. Its noise figure read better than the
-schematic's because each finger's gate resistance is in parallel with the
-others, and the extracted core without the drawn resistance did the same
-(1.85 against 2.06 dB at typ). With the drawn gate and wiring resistance put
-back, M1's gate carries 3.7 % of the output noise at typ against 4.2 % on the
-schematic (rf prints rg_share, drawn_gate_share and gate_share).
+The crossings figures in doc/crossings.rst are from the schematic and the
+finger-split copy before the core was resized for the larger reference; `make
+crossings` was not rerun since, and `signoff/pending` says why. The CI run signs off `signoff/crossings.toml`
+on the current schematic, which holds the rf and startup rows at ss, 85 C,
+1.08 V with bcs passives, a crossing that no locked corner covers. The planted
+fault that removes the reference's start-up device is caught by
+`signoff/lna.toml` (startup_pd reads 1e6 ns).
 
 ## CI time by stage
 
@@ -125,11 +128,11 @@ make            # tables, logic netlist, then every bench at typ
 make check      # pytest, then signoff run on each configuration in signoff/
 make sizing     # reruns the firefly search and rewrites sizing/lna_sizes.json
 make fingers    # types out spice/lna_core_fingers.sp from spice/lna_core.sp
-make layout     # draws build/layout/lna_core.gds and lna_bias.gds (never committed)
-make extracted  # extracts both with signoff and joins equal parallel fingers by m
-make rules      # LU.b and the wide-metal spacing on both layouts
+make layout     # draws the five blocks into build/layout (never committed)
+make extracted  # extracts them with signoff and joins equal parallel fingers by m
+make rules      # LU.b and the wide-metal spacing on every layout
 make wiring     # rewrites spice/lna_core_wiring.sp, the drawn gate and wiring resistance
-make plots      # redraws doc/lna_core.png and doc/lna_bias.png from the GDS
+make plots      # redraws the five layout pictures in doc/ from the GDS
 make crossings  # rf, startup and testpath at the crossings, outside CI (JOBS=N)
 ```
 
@@ -179,23 +182,23 @@ synchroniser flops, the sequencer and that break-before-make step.
 
 ## Benches
 
-| Bench | Simulates | Prints | CPU at slow_cold, schematic | CPU at slow_cold, finger-split core | CPU at slow_cold, both blocks extracted |
+| Bench | Simulates | Prints | CPU at slow_cold, schematic | CPU at slow_cold, finger-split core | CPU at slow_cold, every block extracted |
 |---|---|---|---|---|---|
-| rf | lna_rf, AC from each port and .noise, receive and test mode | s21_db s11_db s22_db s12_db k_min delta_max nf_db s21_test_db, noise shares | 4 s | 16 s | 5 s |
-| testpath | lna_rf in test mode, -40 then -30 dBm tone | rise_mv offset_mv | 54 s a sample | 148 s a sample | 26 s a sample |
-| power | lna_top with the logic as kit cells at transistor level, receive mode | power_mw | 389 s | 410 s | 435 s |
+| rf | lna_rf, AC from each port and .noise, receive and test mode | s21_db s11_db s22_db s12_db k_min delta_max nf_db s21_test_db, noise shares | 4 s | 16 s | 14 s |
+| testpath | lna_rf in test mode, -40 then -30 dBm tone | rise_mv offset_mv | 54 s a sample | 148 s a sample | 44 s a sample |
+| power | lna_top with the logic as kit cells at transistor level, receive mode | power_mw | 389 s | 410 s | 523 s |
 | startup | lna_rf, pd release and a 10 us supply ramp against a forced start through a kit device | core_ma pd_settle_ns ramp_settle_ns | 15 s | 48 s | 17 s |
-| top_rx | lna_top from reset and wake into receive, logic in Icarus through d_cosim | gain_db | 97 s | 295 s | 46 s |
-| top_test | lna_top from receive into test mode, tone from just before pd_test falls, pad read at test_ready | pad_rise_mv ready_error_mv | 376 s | 1160 s | 281 s |
+| top_rx | lna_top from reset and wake into receive, logic in Icarus through d_cosim | gain_db | 97 s | 295 s | 85 s |
+| top_test | lna_top from receive into test mode, tone from just before pd_test falls, pad read at test_ready | pad_rise_mv ready_error_mv | 376 s | 1160 s | 377 s |
 
 The CPU times are user and system time of one ngspice run at slow_cold, taken
 with `/usr/bin/time` around `signoff sim`. The schematic and finger-split
-columns were taken before the last resize of the core and test path, which
-changed no device count. The extracted column runs both drawn blocks from
-their extraction with equal parallel fingers joined by m; with one device a
-finger the bias alone made top_rx pass its 12 minutes and power take 630 s.
-top_test's figure was taken while m3 and m2r still carried the RF card. Each
-bench's `minutes` in `signoff/lna.toml` is at least twice its extracted time.
+columns were taken before the last resizes of the core and test path, which
+changed no device count in the core. The extracted column runs all five drawn
+blocks from their extraction with equal parallel fingers joined by m, on
+a4b28c6; its rf figure includes the transient fallback of the slow_cold
+operating point. Each bench's `minutes` in `signoff/lna.toml` is at least
+twice its extracted time, so power has 18.
 
 S-parameters, Rollett K, delta and the noise figure are reduced from the raw
 files by `lna/rfnet.py`. The noise factor is F = 1 + N_added / N_source, with the
@@ -214,7 +217,7 @@ garbled raw files.
 | lna/ | gm/ID and buffer characterisers, floorplan, two-port, firefly search and RF reduction |
 | sizing/ | the search result, generated by `python3 -m lna.search` |
 | scripts/ | synthesis, the gate netlist writer, the Icarus copy of the kit cells, the finger split and the crossings runner |
-| signoff/ | configurations (lna.toml, crossings.toml), the locked limits and the pending list |
-| layout/ | the kit's PCells in gdstk, finger rows, and the drawn lna_core (with its wiring resistance) and lna_bias |
+| signoff/ | configurations (lna.toml, crossings.toml and one for each drawn block), the locked limits and the pending list |
+| layout/ | the kit's PCells in gdstk, finger rows, and the five drawn blocks (the core with its wiring resistance) |
 | tests/ | pytest, with the project's own test inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | floorplan, layout, crossings, design review and design failures, and the layout pictures |
