@@ -396,15 +396,15 @@ Test path
   overshoot to decay. With every wiring capacitor removed from the extracted
   netlist the settling is 158 ns, and with only those on nb removed it is
   279 ns, so no single net explains it. Both figures are inside the 1 us limit.
-- **Test-mode stability with the drawn core, open.** With both blocks
+- **Test-mode stability with the drawn core.** With both blocks
   extracted, Rollett K in test mode falls to 0.69 at 20 GHz at typ (2.83 on the
   schematic). The drawn core's drain and output carry less loss at 20 GHz
   (abs(S22) 0.986 in receive mode), and the test buffer's follower, whose
   input conductance turns negative above about 10 GHz, takes it to 0.996. K in
   receive mode, the specification's row, is 2.28. A 230 ohm gate stopper ahead
   of the buffer's coupling capacitor gives K of 2.29 at typ and 2.13 at
-  fast_cold in test mode, for 0.01 dB of S21. It is not yet in lna_buf,
-  because the buffer's input admittance is an input of the search: with the
-  stopper the search moves to W2 = 81 um and Ld = 3.11 nH for a cost 0.03 %
-  higher, and the core would have to be drawn again. It goes in with the
-  drawing of lna_buf and one more search pass.
+  fast_cold in test mode, for 0.01 dB of S21. The buffer's input admittance
+  is an input of the search, and with the stopper alone the search moved to
+  W2 = 81 um and Ld = 3.11 nH. The stopper went in with the drawing of lna_buf
+  and one search pass (Layout, above), and with every block extracted the
+  test-mode K is 2.26 or more at every corner.

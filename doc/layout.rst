@@ -255,11 +255,13 @@ Sign-off of each block
 ----------------------
 
 Each block has its own configuration of kind analog with the typical corner and
-two extremes, and one or two rows on a short bench of the block alone. lna_core,
-lna_bias and lna_det end SIGNOFF PASS (``signoff run signoff/lna_core.toml -j 1``,
-the same for the other two), with no DRC error and no rule waived. lna_buf
-passes DRC, LVS and extraction, but its gain row fails at tt and slow_hot
-(failures note, Layout).
+two extremes, and one or two rows on a short bench of the block alone, loaded
+by its next stage. ``signoff run signoff/BLOCK.toml -j 1`` ends SIGNOFF PASS for
+lna_core, lna_bias, lna_det and lna_tmux, with no DRC error and no rule waived.
+lna_buf passes DRC, LVS and extraction and ends SIGNOFF OPEN, because its gain
+row misses at tt and slow_hot and is listed in ``signoff/pending``. lna_tmux
+takes slow_cold and a corner of its own, fast_hot (ff, 1.32 V, 85 C, bcs), where
+its on-resistance and its leakage are worst.
 
 .. list-table::
    :header-rows: 1
@@ -268,70 +270,79 @@ passes DRC, LVS and extraction, but its gain row fails at tt and slow_hot
      - Row
      - Limit
      - tt
-     - slow_hot
-     - fast_cold
+     - First extreme
+     - Second extreme
      - Wiring capacitance
    * - lna_core
      - gain at 6.5 GHz between the lumped Lg, Ls and Ld, 50 ohm and the 150 fF
        mixer load, core held at 4.5 mA (core_gain)
      - >= 13.5 dB
-     - 15.46 dB
-     - 14.67 dB
-     - 15.62 dB
-     - 248 fF
+     - 15.49 dB
+     - 14.72 dB (slow_hot)
+     - 15.59 dB (fast_cold)
+     - 247 fF
    * - lna_bias
      - core current that the loaded bias sets through the M1 array (bias_dc)
      - 4.05 to 5.60 mA
-     - 4.718 mA
-     - 4.176 mA
-     - 5.438 mA
-     - 437 fF
+     - 4.720 mA
+     - 4.178 mA (slow_hot)
+     - 5.441 mA (fast_cold)
+     - 606 fF
+   * - lna_buf
+     - gain at 6.5 GHz from rfout into the detector's input (buf_gain)
+     - 0.61 to 0.68
+     - 0.607
+     - 0.586 (slow_hot)
+     - 0.618 (fast_cold)
+     - 53 fF
    * - lna_det
      - rise of out from a -40 to a -30 dBm tone at rfout, through the
        schematic's lna_buf and into lna_tmux and the pad (det_step)
      - 15.3 to 43.0 mV
      - 23.32 mV
-     - 16.23 mV
-     - 32.40 mV
+     - 16.23 mV (slow_hot)
+     - 32.40 mV (fast_cold)
      - 225 fF
    * - lna_det
      - level of out above vdd/5 with no tone (det_step)
      - 37.0 to 50.0 mV
      - 44.33 mV
-     - 42.13 mV
-     - 45.51 mV
+     - 42.13 mV (slow_hot)
+     - 45.51 mV (fast_cold)
      - 225 fF
-   * - lna_buf
-     - voltage gain at 6.5 GHz from rfout (25 ohm and 150 fF) into the
-       schematic's detector (buf_gain)
-     - 0.61 to 0.68
-     - 0.607
-     - 0.586
-     - 0.618
-     - 53 fF
+   * - lna_tmux
+     - on-resistance from in to pad with sel high, at 0.3 V (tmux_dc)
+     - <= 1.1 kohm
+     - 0.469 kohm
+     - 0.983 kohm (slow_cold)
+     - 0.357 kohm (fast_hot)
+     - 20 fF
+   * - lna_tmux
+     - pad current with sel low, pad at 0 V and at vdd (tmux_dc)
+     - <= 10 nA
+     - 0.11 nA
+     - 0.0006 nA (slow_cold)
+     - 8.11 nA (fast_hot)
+     - 20 fF
 
-The gain row's bar is the budget of the whole LNA at slow_hot with the core
-extracted. The current row's bar is the schematic's range over the three
+The core's gain row is the budget of the whole LNA at slow_hot with the core
+extracted. The bias's current row is the schematic's range over the three
 corners widened by 3 %, so that a mirror error in the layout shows here before
-it moves the rf rows.
+it moves the rf rows. The buffer's row is its schematic range with the gate
+stopper widened by 3 %, with the 0.61 that the follower was sized for as its
+floor. The drawn buffer loses 7 to 8 % of its gain to wiring on out and on the
+gate (11 and 6 fF), and the detector's output mirror of twelve carries the test
+rise's margin instead (doc/failures.rst).
 
 The tone in det_step is the rfout amplitude of testpath at typ on the
-schematic (16.8 and 53.1 mV peak), at every corner. With the output mirrors at
-twelve times, the schematic's rise is 27.00, 19.19 and 37.16 mV at tt, slow_hot
-and fast_cold, so the 11.2 fF of drawn gdet wiring costs 13 to 16 %. The rise
-row's bar is 20 % below the schematic's least and 15 % above its greatest. The
-offset of the drawn block equals the schematic's within 0.01 mV, and its bar is
-the schematic's range widened by 10 % of its middle on either side. Note that
-slow_cold, which the configuration does not run, gives the greatest rise
-(38.44 mV on the schematic, 33.01 mV drawn) and an offset of 55.07 mV on both,
-above the offset row's bar.
-
-The buffer's row was set on the schematic without the stopper (0.628 to
-0.657, widened by 3 %, with the floor of 0.61 that the follower was sized for at
-slow_hot) and is kept. With the stopper the schematic gives 0.655, 0.637 and
-0.664 at tt, slow_hot and fast_cold, so the drawing loses 7 to 8 % of the gain.
-The drawn out node carries 11.25 fF of wiring. Without its 0.46 fF to the gate
-and 0.03 fF to inr that is 10.76 fF, as in the drawing before the stopper.
+schematic (16.8 and 53.1 mV peak), at every corner. The schematic's rise is
+27.00, 19.19 and 37.16 mV at tt, slow_hot and fast_cold, so the drawn gdet
+wiring (11.2 fF) costs 13 to 16 %. The rise row's bar is 20 % below the
+schematic's least and 15 % above its greatest. The offset of the drawn block
+equals the schematic's within 0.01 mV, and its bar is the schematic's range
+widened by 10 % of its middle on each side. At slow_cold, which is not one of
+the block's corners, the offset is 55.07 mV, above that bar. The switch's rows
+leave about 12 % and a quarter above the schematic's 0.98 kohm and 8.1 nA.
 
 Drawn gate and wiring resistance
 --------------------------------
@@ -537,3 +548,6 @@ pass 10 um, and 5 um on TopMetal2 for widths above 5 um over 50 um.
    * - lna_buf
      - 8.02 um
      - +0.05 um (Metal1)
+   * - lna_tmux
+     - 7.40 um
+     - +0.10 um (Metal1)

@@ -74,6 +74,19 @@ def corner_lines(name, process, temp, vdd, passives):
 
 
 # CONFIGURATION
+def schematic_vars(project):
+    """lna.toml's variables with every drawn block back on its schematic and no drawn wiring, so
+    that the copies of the core below are the ones simulated."""
+    values = dict(project.get("vars", {}))
+    for name in values:
+        if name.endswith(("_layout", "_extracted")):
+            values[name] = ""
+    if "wiring" not in values:
+        sys.exit("crossings: signoff/lna.toml has no wiring variable")
+    values["wiring"] = "spice/lna_core_wiring_none.sp"
+    return values
+
+
 def write_config(project, limits):
     rows = {row["name"]: row for row in limits["spec"]}
     lines = [
@@ -83,7 +96,7 @@ def write_config(project, limits):
         "",
     ]
     lines += table("models", limits["models"]) + [""]
-    lines += table("vars", project.get("vars", {})) + [""]
+    lines += table("vars", schematic_vars(project)) + [""]
     lines += table("library", project["library"]) + [""]
     for cell in project.get("cell", []):
         lines += ["[[cell]]"] + [f"{key} = {toml_value(value)}" for key, value in cell.items()] + [""]
@@ -330,10 +343,12 @@ def main():
     ok &= good
     testpath, good = sim(config, "testpath", named, "testpath", samples=SAMPLES, **again)
     ok &= good
-    typ_design, good = sim(ROOT / "signoff/lna.toml", "testpath", ["typ"], "testpath_typ", samples=SAMPLES, **again)
+    schematic = [f"{name}={value}" for name, value in schematic_vars(project).items()]
+    typ_design, good = sim(ROOT / "signoff/lna.toml", "testpath", ["typ"], "testpath_typ", samples=SAMPLES,
+                           defines=schematic, **again)
     ok &= good
     typ_small, good = sim(ROOT / "signoff/lna.toml", "testpath", ["typ"], "testpath_cout70",
-                          samples=SAMPLES, defines=[f"core={core}"], **again)
+                          samples=SAMPLES, defines=schematic + [f"core={core}"], **again)
     ok &= good
 
     lines, flagged = report([("schematic", rf), ("finger-split core", rf_fingers)], startup, testpath,
