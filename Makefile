@@ -42,7 +42,7 @@ spice/lna_core_fingers.sp: spice/lna_core.sp scripts/finger_split.py lna/fingers
 # LAYOUTS, never committed
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py layout/kit.py layout/mos.py
+build/layout/%.gds: layout/%.py layout/kit.py layout/mos.py layout/route.py
 	$(PYTHON) layout/$*.py $@
 
 # EXTRACTED BLOCKS, with equal parallel fingers joined by m for the benches of lna.toml

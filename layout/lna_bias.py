@@ -7,51 +7,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from layout.kit import box, pcell, place, port, write  # noqa: E402
 from layout.mos import VIA1, VIA1_SPACE, ENDCAP, cuts, device, finger_row  # noqa: E402
+from layout.route import PAD, Router  # noqa: E402
 
 PREFIX = "bias"
 WIDTH, HEIGHT = 123.0, 70.0
-CUT = 0.19  # Via1 to Via3
-PAD = 0.29  # metal around a cut
 COLUMN = 0.29  # Metal2 risers
 TRACK = 0.30  # Metal3 tracks
 TRACK_PITCH = 0.72
 TRUNK = 0.50  # Metal4 trunks
 SPACE = 0.22  # between wires of different nets on Metal2 to Metal4
-METALS = {1: ("Metal1", "Metal2"), 2: ("Metal2", "Metal3"), 3: ("Metal3", "Metal4")}
-CUTS = {1: "Via1", 2: "Via2", 3: "Via3"}
 
 top = gdstk.Cell("lna_bias")
-wires = []  # (layer, box, net) on Metal2 to Metal4, for the spacing check below
-
-
-def metal(layer, net, x0, y0, x1, y1):
-    x0, x1 = min(x0, x1), max(x0, x1)
-    y0, y1 = min(y0, y1), max(y0, y1)
-    box(top, layer, x0, y0, x1, y1)
-    if layer in ("Metal2", "Metal3", "Metal4"):
-        wires.append((layer, (x0, y0, x1, y1), net))
-
-
-def via(level, net, x, y):
-    lower, upper = METALS[level]
-    half = PAD / 2
-    metal(lower, net, x - half, y - half, x + half, y + half)
-    metal(upper, net, x - half, y - half, x + half, y + half)
-    box(top, CUTS[level], x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-
-
-def check_spacing():
-    """Different nets on one routing layer must keep SPACE apart, to within a nanometre of rounding."""
-    space = SPACE - 0.001
-    failures = []
-    for i, (layer, a, net_a) in enumerate(wires):
-        for layer_b, b, net_b in wires[i + 1:]:
-            if layer_b != layer or net_b == net_a:
-                continue
-            if a[0] - space < b[2] and b[0] - space < a[2] and a[1] - space < b[3] and b[1] - space < a[3]:
-                failures.append(f"{layer}: {net_a} {a} against {net_b} {b}")
-    if failures:
-        raise RuntimeError("wires too close:\n" + "\n".join(failures[:20]))
+router = Router(top, SPACE, tolerance=0.001)  # 1 nm of rounding at exact 0.22 um spacings
+metal, via = router.metal, router.via
 
 
 # CHANNELS: Metal3 tracks, one a net, joined across channels by Metal4 trunks
@@ -326,7 +294,7 @@ via(2, "pd", pd_x, HEIGHT - 0.6)
 box(top, "Metal3", pd_x - 0.2, HEIGHT - 0.8, pd_x + 0.2, HEIGHT - 0.4)
 port(top, "Metal2", "pd", pd_x - 0.3, HEIGHT - 1.0, pd_x + 0.3, HEIGHT)
 
-check_spacing()
+router.check_spacing()
 (left, bottom), (right, upper) = top.bounding_box()
 if left < 0.0 or bottom < 0.0 or right > WIDTH or upper > HEIGHT:
     raise RuntimeError(f"drawn outside the footprint: {left, bottom, right, upper}")

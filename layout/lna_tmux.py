@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from layout.kit import box, pcell, place, port, write  # noqa: E402
 from layout.mos import VIA1, VIA1_SPACE, ENDCAP, cuts, device, finger_row  # noqa: E402
+from layout.route import Router  # noqa: E402
 
 PREFIX = "tmux"
 WIDTH, HEIGHT = 15.0, 15.0
@@ -19,15 +20,8 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
 CUTS = ["Via1", "Via2", "Via3"]
 
 top = gdstk.Cell("lna_tmux")
-wires = []  # (layer, box, net) on Metal2 to Metal4, for the spacing check below
-
-
-def metal(layer, net, x0, y0, x1, y1):
-    x0, x1 = min(x0, x1), max(x0, x1)
-    y0, y1 = min(y0, y1), max(y0, y1)
-    box(top, layer, x0, y0, x1, y1)
-    if layer in ("Metal2", "Metal3", "Metal4"):
-        wires.append((layer, (x0, y0, x1, y1), net))
+router = Router(top, SPACE)
+metal = router.metal
 
 
 def stack(net, x, y, lower, upper):
@@ -39,19 +33,6 @@ def stack(net, x, y, lower, upper):
         metal(METALS[level - 1], net, x - half, y - reach, x + half, y + reach)
     for level in range(lower, upper):
         box(top, CUTS[level - 1], x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-
-
-def check_spacing():
-    """Different nets on one routing layer must keep SPACE apart."""
-    failures = []
-    for i, (layer, a, net_a) in enumerate(wires):
-        for layer_b, b, net_b in wires[i + 1:]:
-            if layer_b != layer or net_b == net_a:
-                continue
-            if a[0] - SPACE < b[2] and b[0] - SPACE < a[2] and a[1] - SPACE < b[3] and b[1] - SPACE < a[3]:
-                failures.append(f"{layer}: {net_a} {a} against {net_b} {b}")
-    if failures:
-        raise RuntimeError("wires too close:\n" + "\n".join(failures[:20]))
 
 
 def lift(net, x0, x1, y0, y1, lift_y0, lift_y1):
@@ -216,7 +197,7 @@ port(top, "Metal3", "in", IN_X - PAD / 2, 8.45, WIDTH, 8.95)
 stack("sel", SEL_X, 7.2, 2, 3)
 port(top, "Metal2", "sel", 0.0, 7.05, SEL_X + PAD / 2, 7.35)
 
-check_spacing()
+router.check_spacing()
 (left, bottom), (right, upper) = top.bounding_box()
 if left < 0.0 or bottom < 0.0 or right > WIDTH or upper > HEIGHT:
     raise RuntimeError(f"drawn outside the footprint: {left, bottom, right, upper}")
