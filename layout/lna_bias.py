@@ -6,8 +6,8 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from layout.kit import box, pcell, place, port, write  # noqa: E402
-from layout.mos import VIA1, VIA1_SPACE, ENDCAP, cuts, device, finger_row  # noqa: E402
-from layout.route import PAD, Router  # noqa: E402
+from layout.mos import cuts, device, finger_row  # noqa: E402
+from layout.route import PAD, Channels, Router  # noqa: E402
 
 PREFIX = "bias"
 WIDTH, HEIGHT = 123.0, 70.0
@@ -31,55 +31,10 @@ CHANNELS = {
 # Ports and trunks toward the core keep their places from the right edge, which the block grows away from.
 TRUNKS = {"pd": WIDTH - 107.0, "sense": 4.5, "pdb": 6.0, "nref": 7.5, "nb": 9.0, "vbn": 10.5,
           "vcas": WIDTH - 26.0, "gate_bias": WIDTH - 23.5, "d2r": WIDTH - 6.5}
-track_y = {(name, net): base + index * TRACK_PITCH
-           for name, (base, nets) in CHANNELS.items() for index, net in enumerate(nets)}
-track_x = {key: [] for key in track_y}
+channels = Channels(router, PREFIX, CHANNELS, TRACK_PITCH, COLUMN)
+track_y, track_x = channels.track_y, channels.track_x
+riser, wide_strip, single = channels.riser, channels.wide_strip, channels.single
 trunk_y = {net: [] for net in TRUNKS}
-
-
-def riser(channel, net, x, y):
-    """A Metal2 column from (x, y) to the net's track, with the cut onto the track."""
-    target = track_y[(channel, net)]
-    metal("Metal2", net, x - COLUMN / 2, y, x + COLUMN / 2, target + PAD / 2 if target > y else target - PAD / 2)
-    via(2, net, x, target)
-    track_x[(channel, net)].append(x)
-
-
-# DEVICES AND THEIR STRIPS
-def wide_strip(net, x0, x1, y0, y1):
-    """A strip widened to a Metal1 column with Via1 cuts along it, to be lifted to Metal2."""
-    middle = (x0 + x1) / 2
-    half = COLUMN / 2 - 0.005
-    # a strip under 0.33 um is lengthened downwards to the Metal1 minimum area (M1.d)
-    box(top, "Metal1", middle - half, min(y0, y1 - 0.33), middle + half, y1)
-    metal("Metal2", net, middle - half, y0, middle + half, y1)
-    cuts(top, "Via1", middle - half, y0, middle + half, y1, VIA1, VIA1_SPACE, ENDCAP)
-    return middle
-
-
-def single(spec, x, y, rail, rail_top, channel):
-    """A device of one or a few fingers: strips on the rail's net drop to it on Metal1, every other
-    strip and the gate rise to the channel. Returns the x where the next device may start."""
-    kind, finger_width, length, fingers, nets, gate_net = spec
-    made = device(kind, PREFIX, finger_width, length, fingers)
-    place(top, made.cell, x, y)
-    if gate_net == "tie":
-        x0, x1 = made.strips[0][0], made.strips[-1][1]
-        box(top, "Metal1", x + x0, rail_top, x + x1, y + made.gate[3])
-        return x + made.width + 0.6
-    for (x0, x1), net in zip(made.strips, nets):
-        if net == rail:
-            box(top, "Metal1", x + x0, rail_top, x + x1, y)
-        else:
-            middle = wide_strip(net, x + x0, x + x1, y, y + finger_width)
-            riser(channel, net, middle, y + finger_width)
-    gate_x = x + (made.strips[-1][0] + made.strips[-1][1]) / 2 + 0.6
-    g0, g1, g2, g3 = made.gate
-    middle_y = y + (g1 + g3) / 2
-    box(top, "Metal1", x + g0, y + g1, gate_x + PAD / 2, y + g3)
-    via(1, gate_net, gate_x, middle_y)
-    riser(channel, gate_net, gate_x, middle_y)
-    return gate_x + 0.75
 
 
 # SUPPLY STRAPS

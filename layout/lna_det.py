@@ -6,8 +6,8 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from layout.kit import box, pcell, place, port, write  # noqa: E402
-from layout.mos import VIA1, VIA1_SPACE, ENDCAP, cuts, device  # noqa: E402
-from layout.route import PAD, Router  # noqa: E402
+from layout.mos import cuts, device  # noqa: E402
+from layout.route import PAD, Channels, Router  # noqa: E402
 
 PREFIX = "det"
 WIDTH, HEIGHT = 55.0, 50.0
@@ -39,56 +39,10 @@ TRUNKS = {"out": 4.8, "vbn": 33.8, "gdet": 46.2, "grep": 48.0, "gbias": 48.8, "p
 MIRROR_N = 3.9
 DETECTOR_X = MIRROR_N + device("nmos", PREFIX, 4.0, 1.0, 26).width + 0.3
 GDET_UP = DETECTOR_X + device("nmos", PREFIX, 10.0, 0.25, 1).width / 2
-track_y = {(name, net): base + index * TRACK_PITCH
-           for name, (base, nets) in CHANNELS.items() for index, net in enumerate(nets)}
-track_x = {key: [] for key in track_y}
+channels = Channels(router, PREFIX, CHANNELS, TRACK_PITCH, COLUMN)
+track_y, track_x = channels.track_y, channels.track_x
+riser, wide_strip, single = channels.riser, channels.wide_strip, channels.single
 trunk_y = {net: [] for net in TRUNKS}
-
-
-def riser(channel, net, x, y):
-    """A Metal2 column from (x, y) to the net's track, with the cut onto the track."""
-    target = track_y[(channel, net)]
-    metal("Metal2", net, x - COLUMN / 2, y, x + COLUMN / 2, target + PAD / 2 if target > y else target - PAD / 2)
-    if abs(target - y) < 0.3:  # Metal2 minimum area where the gate sits on its track
-        metal("Metal2", net, x - COLUMN / 2, target - 0.26, x + COLUMN / 2, target + 0.26)
-    via(2, net, x, target)
-    track_x[(channel, net)].append(x)
-
-
-# DEVICES AND THEIR STRIPS
-def wide_strip(net, x0, x1, y0, y1):
-    """A strip widened to a Metal1 column with Via1 cuts along it, to be lifted to Metal2."""
-    middle = (x0 + x1) / 2
-    half = COLUMN / 2 - 0.005
-    box(top, "Metal1", middle - half, min(y0, y1 - 0.33), middle + half, y1)
-    metal("Metal2", net, middle - half, y0, middle + half, y1)
-    cuts(top, "Via1", middle - half, y0, middle + half, y1, VIA1, VIA1_SPACE, ENDCAP)
-    return middle
-
-
-def single(spec, x, y, rail, rail_top, channel, gap=0.75):
-    """A device of one or a few fingers: strips on the rail's net drop to it on Metal1, every other
-    strip and the gate rise to the channel. Returns the x where the next device may start."""
-    kind, finger_width, length, fingers, nets, gate_net = spec
-    made = device(kind, PREFIX, finger_width, length, fingers)
-    place(top, made.cell, x, y)
-    if gate_net == "tie":
-        x0, x1 = made.strips[0][0], made.strips[-1][1]
-        box(top, "Metal1", x + x0, rail_top, x + x1, y + made.gate[3])
-        return x + made.width + 0.6
-    for (x0, x1), net in zip(made.strips, nets):
-        if net == rail:
-            box(top, "Metal1", x + x0, rail_top, x + x1, y)
-        else:
-            middle = wide_strip(net, x + x0, x + x1, y, y + finger_width)
-            riser(channel, net, middle, y + finger_width)
-    gate_x = x + (made.strips[-1][0] + made.strips[-1][1]) / 2 + 0.6
-    g0, g1, g2, g3 = made.gate
-    middle_y = y + (g1 + g3) / 2
-    box(top, "Metal1", x + g0, y + g1, gate_x + PAD / 2, y + g3)
-    via(1, gate_net, gate_x, middle_y)
-    riser(channel, gate_net, gate_x, middle_y)
-    return gate_x + gap
 
 
 def mirror(kind, x, y, finger_width, length, fingers, drains, gate_taps, rail, rail_top, channel):
