@@ -25,15 +25,11 @@ is also run at typ with 8 samples on a copy of lna_core whose Cout has 70 % of i
 (side scaled by the square root of 0.7). A part with a bad output match must read low on the
 pad, so the least rise of that copy must fall below the design's.
 
-Every figure is from the schematic with the floorplan's wire loads, and from the design before
-the core was resized for the larger bias reference, so they are out of date. ``make crossings``
-has not been rerun since, because its configuration copies the drawn cells of
-``signoff/lna.toml``, which would put the finger-split and small-Cout copies of the core back
-on its extraction. The script must clear the layout and extracted variables for those copies
-first. The figures below were made
-with rshunt = 1e12 in the SPICE options, before the options became gmin = 1e-11 and 300 DC
-iterations. rf at the four locked corners reads the same to four digits with either. The runs are
-made by::
+Every figure in the table is from the schematic with the floorplan's wire loads, or from the
+finger-split copy of the core, with every drawn block put back on its schematic. The figures were
+made with gmin = 1e-11 and 300 DC iterations in the SPICE options; an earlier set was made with
+rshunt = 1e12 instead, and rf at the four locked corners read the same to four digits with
+either. The runs are made by::
 
     make crossings
 
@@ -70,12 +66,25 @@ Rows kept
 ---------
 
 Before the match was re-centred on the RF pin and on the finger-split core, the worst S11 of the
-grid was -8.83 dB at ss, 85 C, 1.08 V with bcs passives, 0.83 dB inside the limit. After it, no
-crossing misses a row or comes within its band, on either form. The worst S11 is -12.36 dB on the
-schematic (ff, -40 C, 1.08 V, bcs) and -10.89 dB on the finger-split core (ss, 85 C, 1.32 V,
-bcs). ``signoff/crossings.toml`` keeps ss at 85 C, 1.08 V with bcs passives as its corner,
-because it was the crossing that needed mending and it stays the corner where S11 of the
-extracted form is worst. No locked corner covers it, since a row's ``at`` cannot set passives.
+grid was -8.83 dB at ss, 85 C, 1.08 V with bcs passives, 0.83 dB inside the limit.
+``signoff/crossings.toml`` keeps that crossing as its corner, because no locked corner covers it,
+since a row's ``at`` cannot set passives.
 
-The copy with Cout 30 % small reads a least pad rise of 12.4 mV against 18.1 mV for the design,
+Since the core was drawn, Lg and Ld are centred on its extraction, so the schematic and the
+finger-split copy sit off the match. On the schematic the worst S11 of the grid is -10.84 dB
+(ss, 85 C, 1.08 V, bcs), and on the finger-split copy -8.39 dB (ss, 85 C, 1.32 V, bcs), which the
+script flags as near. The finger-split copy stood for the extraction before the core was drawn.
+It has no drawn gate and wiring resistance, which deepens S11 by about 1.2 dB, and its gate
+capacitance differs from the drawn core's. The drawn design itself was run over the same grid by
+hand, with every block extracted and the drawn resistance in::
+
+    signoff sim build/crossings/crossings.toml rf --corner <the 24 corners> -j 8 \
+        -D core_layout=build/layout/lna_core.gds -D core_extracted=build/extracted/lna_core_merged.spice \
+        (the same for bias, buf, det and tmux) -D wiring=spice/lna_core_wiring.sp
+
+Its worst S11 is -11.00 dB (ff, -40 C, 1.08 V, bcs), its least S21 13.63 dB (ff, 85 C, 1.08 V,
+wcs) and its worst NF 2.58 dB (ss, 85 C, 1.08 V, wcs), so no crossing of the drawn design comes
+near a row. At the kept corner it reads S11 of -11.11 dB and S21 of 13.82 dB.
+
+The copy with Cout 30 % small reads a least pad rise of 12.5 mV against 25.1 mV for the design,
 so a part with a weak output match reads low on the pad.

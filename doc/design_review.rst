@@ -290,9 +290,10 @@ or the plan.
        the agreement test holds the search's finger-form S21 and S11 to the rf
        bench on the copy. The drawn core was extracted and run at typ and
        slow_hot first, S11 read -11.0 and -12.1 dB, and Lg and Ld were
-       re-centred 6 and 7 % down (doc/layout.rst). The crossings grid still
-       runs on the schematic and the finger-split copy.
-     - partly
+       re-centred 6 and 7 % down (doc/layout.rst), and 7 and 8 % down after
+       the last resize. The drawn design with every block extracted was run
+       over the crossings grid as well (worst S11 -11.00 dB, doc/crossings.rst).
+     - yes
    * - C10
      - The worst S11 of the grid sat at ss, 85 C, 1.08 V with bcs passives,
        which no locked corner covers.

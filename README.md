@@ -97,13 +97,20 @@ the extracted netlist is reached by ngspice's transient fallback after gmin
 and source stepping fail, and signoff notes it; its S21 of 14.30 dB agrees
 with the re-centring run on the schematic bias within 0.01 dB.
 
-The crossings figures in doc/crossings.rst are from the schematic and the
-finger-split copy before the core was resized for the larger reference; `make
-crossings` was not rerun since, and `signoff/pending` says why. The CI run signs off `signoff/crossings.toml`
-on the current schematic, which holds the rf and startup rows at ss, 85 C,
-1.08 V with bcs passives, a crossing that no locked corner covers. The planted
-fault that removes the reference's start-up device is caught by
-`signoff/lna.toml` (startup_pd reads 1e6 ns).
+`make crossings` runs rf over all 24 combinations of process, temperature,
+supply and passives on the schematic and on the finger-split copy, and startup
+and testpath at five named crossings (doc/crossings.rst). Over the grid the
+schematic's worst S11 is -10.84 dB and the finger-split copy's -8.39 dB,
+because Lg and Ld are now centred on the drawn core's extraction. The drawn
+design itself, run over the same grid with every block extracted, reads S11 of
+-11.00 dB or better, S21 of 13.63 dB or more and NF of 2.58 dB or less. The
+least test rise at the named crossings is 12.1 mV on the schematic, and a copy
+of the core with Cout 30 % small lowers the least rise at typ from 25.1 to
+12.5 mV, so a weak output match reads low on the pad. The CI run signs off
+`signoff/crossings.toml` on the schematic, which holds the rf and startup rows
+at ss, 85 C, 1.08 V with bcs passives, a crossing that no locked corner
+covers. The planted fault that removes the reference's start-up device is
+caught by `signoff/lna.toml` (startup_pd reads 1e6 ns).
 
 ## CI time by stage
 
