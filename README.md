@@ -114,19 +114,16 @@ caught by `signoff/lna.toml` (startup_pd reads 1e6 ns).
 
 ## CI time by stage
 
-| Stage | Schematic, clean clone on 4055c2e | Both blocks extracted, clean clone on 7d1f036 |
-|---|---|---|
-| install | 2 s | 2 s |
-| build (tables, buffer characterisation, logic, layouts, extraction) | 206 s | 125 s |
-| signoff run of crossings.toml (spec) | 15 s | 13 s |
-| signoff run of lna.toml, with the fault rerun | 762 s | 402 s for the spec, and 387 s for the fault rerun taken alone with `--only faults` |
+| Stage | Schematic, clean clone on 4055c2e | Two blocks extracted, clean clone on 7d1f036 | Every block extracted, clean clone on 339b6f6 |
+|---|---|---|---|
+| install | 2 s | 2 s | 3 s |
+| build (tables, buffer characterisation, logic, layouts, extraction) | 206 s | 125 s | 199 s |
+| check (pytest, rules, and signoff run of every configuration with its fault reruns) | not printed | not printed | 796 s |
+| whole run on 8 cores | not printed | stopped at its fault check | 998 s (16.6 min) |
 
-The run on 7d1f036 stopped at its fault check, because the fault's patch
-removed the start-up device from the schematic alone, while the drawn bias
-kept it; the patch now removes it from the layout script too and rebuilds the
-extraction. Its pytest and the stages not listed printed no time of their own.
-The fault rerun remakes the layouts and the extraction in the copy and runs
-startup at the four corners, which takes as long as the rest of the spec.
+In the run on 339b6f6, pytest took 64 s, the spec of lna.toml 620 s and its
+fault rerun 27 s. The spec of crossings.toml took 14 s, and each block's
+configuration under a minute.
 
 ## Use
 
