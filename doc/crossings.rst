@@ -26,7 +26,8 @@ is also run at typ with 8 samples on a copy of lna_core whose Cout has 70 % of i
 pad, so the least rise of that copy must fall below the design's.
 
 Every figure in the table is from the schematic with the floorplan's wire loads, or from the
-finger-split copy of the core, with every drawn block put back on its schematic. The figures were
+finger-split copy of the core, with every drawn block put back on its schematic, in the run of
+``make crossings JOBS=8`` on d61dc1b. The figures were
 made with gmin = 1e-11 and 300 DC iterations in the SPICE options; an earlier set was made with
 rshunt = 1e12 instead, and rf at the four locked corners read the same to four digits with
 either. The runs are made by::
@@ -76,7 +77,7 @@ finger-split copy sit off the match. On the schematic the worst S11 of the grid 
 script flags as near. The finger-split copy stood for the extraction before the core was drawn.
 It has no drawn gate and wiring resistance, which deepens S11 by about 1.2 dB, and its gate
 capacitance differs from the drawn core's. The drawn design itself was run over the same grid by
-hand, with every block extracted and the drawn resistance in::
+hand on d61dc1b's circuits, with every block extracted and the drawn resistance in::
 
     signoff sim build/crossings/crossings.toml rf --corner <the 24 corners> -j 8 \
         -D core_layout=build/layout/lna_core.gds -D core_extracted=build/extracted/lna_core_merged.spice \

@@ -248,9 +248,9 @@ the other four).
   the rs track overlapped and merged into one cut wider than 0.19 um. The
   resistors moved 0.67 um to the right, so that the head lands exactly on the
   tenth gm finger's riser and the two cuts coincide.
-- **All five blocks drawn.** With every block extracted, the test rise at
-  slow_hot read 2.99 to 8.80 mV over the 8 samples, against the 4 mV row. The
-  drawn buffer and the drawn detector each took about 15 % of it in wiring,
+- **All five blocks drawn.** With every block extracted (testpath at slow_hot
+  with 8 samples on 089c2dd), the test rise read 2.99 to 8.80 mV, against
+  the 4 mV row. The drawn buffer and the drawn detector each took about 15 % of it in wiring,
   and sample 1 carried a core current 45 % low (below). Three changes were
   made together, because each of them moves the sizing search:
 
@@ -268,7 +268,8 @@ the other four).
   bench read S21 of 11.66 dB, below the 12 dB limit (13.07 to 14.03 dB for
   the other seven). The specification's S21 row runs without mismatch, so no
   row showed it. On the schematic, 32 samples at slow_hot gave S21 from 12.41
-  to 14.79 dB (sigma 0.48 dB). The cause was the constant-gm pair of single
+  to 14.79 dB (sigma 0.48 dB, ``signoff sim signoff/lna.toml rf --samples 32``
+  on 0768352). The cause was the constant-gm pair of single
   0.6 by 0.13 um fingers, whose threshold mismatch (about 14 mV for one finger
   in the kit's cards) enters the 111 mV across rref directly: rref carried
   64 mV in that sample. Doubling the detector's output mirror W/L moved the
@@ -276,7 +277,8 @@ the other four).
   the cause. Four times the fingers of the pair and the cascodes, four rref in
   parallel and four times xmpa and xmpb keep every node of the reference where
   it was, and bring the sigma of S21 on the schematic to 0.25 dB (13.58 to
-  14.61 dB over 32 samples), and 0.19 dB with eight times. The reference costs
+  14.61 dB over 32 samples, the same run on a copy with the reference
+  changed), and 0.19 dB with eight times. The reference costs
   120 uA more, and lna_bias grew to 123 by 70 um.
 - **The search moves with any change of its inputs.** The reference alone moved
   the core current in the tables by 7.5e-5 of itself, through the leakage of

@@ -261,7 +261,8 @@ lna_core, lna_bias, lna_det and lna_tmux, with no DRC error and no rule waived.
 lna_buf passes DRC, LVS and extraction and ends SIGNOFF OPEN, because its gain
 row misses at tt and slow_hot and is listed in ``signoff/pending``. lna_tmux
 takes slow_cold and a corner of its own, fast_hot (ff, 1.32 V, 85 C, bcs), where
-its on-resistance and its leakage are worst.
+its on-resistance and its leakage are worst. The figures below are from the
+extracted netlists in the clean-clone CI run on 339b6f6.
 
 .. list-table::
    :header-rows: 1
@@ -473,7 +474,9 @@ and W2 = 92.0 um, both in 1.84 um fingers, R2 = 9.90 kohm, Cout = 130 fF, and
 Lg, Ls and Ld of 2.374, 0.2515 and 2.944 nH). It was drawn at those sizes and
 re-centred with the drawn resistance, the other blocks from their schematics.
 Lg and Ld 7 and 8 % below the search's values gave the best worst-case S11,
-with S21 above 13.5 dB at slow_hot. Figures at typ, slow_hot and fast_cold:
+with S21 above 13.5 dB at slow_hot. Figures at typ, slow_hot and fast_cold,
+from ``signoff sim signoff/lna.toml rf`` with the core of 0d4ecb0 extracted, the
+other blocks from their schematics and lna_rf's Lg and Ld set by hand:
 
 .. list-table::
    :header-rows: 1
