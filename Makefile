@@ -5,7 +5,7 @@ CTRL      := build/ctrl
 GMID      := build/gmid
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS   := typ slow_hot slow_cold fast_cold
-GMID_DEPS := spice/lna_bias.sp lna/gmid.py lna/fingers.py lna/floorplan.py lna/ngspice.py lna/raw.py signoff/lna.limits.toml
+GMID_DEPS := spice/lna_bias.sp lna/gmid.py lna/fingers.py lna/floorplan.py lna/units.py lna/ngspice.py lna/raw.py signoff/lna.limits.toml
 BUFFER_DEPS := lna/buffer.py $(GMID_DEPS) spice/lna_buf.sp spice/lna_det.sp spice/lna_rf.sp
 BENCHES   := rf testpath power startup top_rx top_test
 LAYOUTS   := $(patsubst %,build/layout/%.gds,lna_core lna_bias lna_buf lna_det lna_tmux)
@@ -36,13 +36,13 @@ sizing: tables
 # FINGER-SPLIT CORE, committed beside its generator
 fingers: spice/lna_core_fingers.sp
 
-spice/lna_core_fingers.sp: spice/lna_core.sp scripts/finger_split.py lna/fingers.py lna/floorplan.py
+spice/lna_core_fingers.sp: spice/lna_core.sp scripts/finger_split.py lna/fingers.py lna/floorplan.py lna/units.py
 	$(PYTHON) scripts/finger_split.py spice/lna_core.sp --out $@
 
 # LAYOUTS, never committed
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py layout/kit.py layout/mos.py layout/route.py
+build/layout/%.gds: layout/%.py layout/kit.py layout/mos.py layout/route.py lna/layers.py lna/units.py
 	$(PYTHON) layout/$*.py $@
 
 # EXTRACTED BLOCKS, with equal parallel fingers joined by m for the benches of lna.toml

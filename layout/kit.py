@@ -6,31 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-# GDS LAYERS (layer, datatype)
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "nSD": (7, 0),
-    "Metal1": (8, 0),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "NWell": (31, 0),
-    "MIM": (36, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "Vmim": (129, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-    "EXTBlock": (111, 0),
-}
+from lna.layers import LAYERS
 
 PIN, TEXT = 2, 25
 _PCELLS = None

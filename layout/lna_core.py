@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from layout.kit import box, pcell, place, port, write  # noqa: E402
 from layout.mos import CONT, GATE_BAR, POLY_ENDCAP, finger_row  # noqa: E402
 from lna.floorplan import LAYERS as METALS, VIAS  # noqa: E402
+from lna.units import M1_FINGERS, M1_INSTANCES, M2_FINGERS, M2_INSTANCES  # noqa: E402
 
 SIDE = 95.0
 GRID = 0.005
@@ -34,8 +35,8 @@ STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 
 # DEVICES, as in the schematic
-M1 = dict(finger=1.84, length=0.13, fingers=4, columns=10, pitch=3.2)
-M2 = dict(finger=1.84, length=0.13, fingers=5, columns=10, pitch=3.7)
+M1 = dict(finger=1.84, length=0.13, fingers=M1_FINGERS, columns=M1_INSTANCES // 2, pitch=3.2)
+M2 = dict(finger=1.84, length=0.13, fingers=M2_FINGERS, columns=M2_INSTANCES, pitch=3.7)
 CIN_SIDE = 36.45
 COUT_SIDE = 9.3
 CVCAS = (80.0, 45.0)  # w, l

@@ -1,4 +1,5 @@
 from lna.floorplan import Z1_UM, Z2_UM
+from lna.units import UNITS
 
 # TERMINALS OF ONE FINGER
 # A multi-finger device of n fingers has n + 1 diffusion strips, the two outer ones z1 long and the
@@ -29,3 +30,10 @@ def finger_terminals(finger_width_m, fingers):
         drain_area, drain_perimeter = _strip(drain, fingers, finger_width_m)
         terminals.append({"as": source_area, "ad": drain_area, "ps": source_perimeter, "pd": drain_perimeter})
     return terminals
+
+
+def unit_terminals(group, finger_width_m):
+    """as, ad, ps and pd of one drawn unit of M1 or M2, the sums over its fingers."""
+    fingers = UNITS[group][1]
+    return {key: sum(finger[key] for finger in finger_terminals(finger_width_m, fingers))
+            for key in ("as", "ad", "ps", "pd")}

@@ -3,6 +3,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from lna.units import UNITS
+
 ROOT = Path(__file__).resolve().parent.parent
 MU0 = 4e-7 * math.pi
 
@@ -252,10 +254,8 @@ def gate_strap(fingers, length_um, groups):
 
 def gate_wiring(length_um=0.13):
     """Gate wiring of M1 and M2 per group and for the whole device, for the two-port."""
-    from lna.gmid import M1_FINGERS, M1_INSTANCES, M2_FINGERS, M2_INSTANCES
-
     wiring = {}
-    for group, fingers, groups in (("m1", M1_FINGERS, M1_INSTANCES), ("m2", M2_FINGERS, M2_INSTANCES)):
+    for group, (groups, fingers) in UNITS.items():
         r_ohm, c_f = gate_strap(fingers, length_um, groups)
         wiring[group] = {"r_ohm": r_ohm, "c_f": c_f, "groups": groups,
                          "r_device_ohm": r_ohm / groups, "c_device_f": c_f * groups}

@@ -11,6 +11,7 @@ import numpy as np
 
 from lna import ngspice, raw
 from lna.fingers import finger_terminals
+from lna.units import M1_FINGERS, M1_INSTANCES, M2_FINGERS
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -29,12 +30,9 @@ CMIM_SIDE_UM = 20.0
 # RF PIN, ESD DIODES AS IN LNA_RF
 PIN_DIODES = ("diodevdd_2kv", "diodevss_2kv")
 
-# RF DEVICE ARRANGEMENT
-# M1 is 20 repeated instances of four fingers and M2 ten of five, so the bias copies each with whole
-# instances at 1:10. The finger width follows W1 and W2, and the tables carry it as an axis because
-# the RF card's charge width (dwq) adds about 0.5 um to every finger.
-M1_INSTANCES, M1_FINGERS = 20, 4
-M2_INSTANCES, M2_FINGERS = 10, 5
+# RF FINGER WIDTHS
+# The finger width follows W1 and W2, and the tables carry it as an axis because the RF card's charge
+# width (dwq) adds about 0.5 um to every finger.
 M1_FINGER_UM = (0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
 M2_FINGER_UM = (0.4, 0.6, 0.9, 1.35, 2.0, 3.0, 4.5, 6.5)
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from layout.kit import LAYERS
+from lna.layers import LAYERS
 
 # LAYERS THE KIT'S DECK READS BESIDE THE DRAWN ONES
 MARKERS = {

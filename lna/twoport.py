@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 
 from lna import floorplan, rfnet
-from lna.gmid import M1_FINGERS, M1_INSTANCES, M2_FINGERS, M2_INSTANCES, Tables
+from lna.gmid import Tables
+from lna.units import M1_FINGERS, M1_INSTANCES, M2_FINGERS, M2_INSTANCES
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from lna import floorplan
-from lna.fingers import finger_terminals
+from lna.fingers import finger_terminals, unit_terminals
+from lna.units import UNITS
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -95,3 +96,22 @@ def test_finger_terminals_reject_bad_input():
         finger_terminals(1e-6, 0)
     with pytest.raises(ValueError):
         finger_terminals(0.0, 4)
+
+
+def test_unit_terminals_follow_the_core_counts():
+    instances = {"m1": 0, "m2": 0}
+    for name, params in mos_lines(SOURCE.read_text()):
+        group = name.rsplit("_", 1)[0][1:]
+        if group in instances:
+            instances[group] += 1
+            assert int(params["ng"]) == UNITS[group][1]
+    assert instances == {group: count for group, (count, _) in UNITS.items()}
+
+    m1 = unit_terminals("m1", 1.84e-6)
+    m2 = unit_terminals("m2", 1.84e-6)
+    # an even count puts both outer strips on the source, an odd count one on each terminal
+    assert m1["as"] == pytest.approx(1.84e-6 * (2 * floorplan.Z1_UM + floorplan.Z2_UM) * 1e-6)
+    assert m1["ad"] == pytest.approx(1.84e-6 * 2 * floorplan.Z2_UM * 1e-6)
+    assert m2["as"] + m2["ad"] == pytest.approx(1.84e-6 * (2 * floorplan.Z1_UM + 4 * floorplan.Z2_UM) * 1e-6)
+    with pytest.raises(KeyError):
+        unit_terminals("m3", 1.84e-6)
