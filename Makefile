@@ -10,6 +10,7 @@ BUFFER_DEPS := lna/buffer.py $(GMID_DEPS) spice/lna_buf.sp spice/lna_det.sp spic
 BENCHES   := rf testpath power startup top_rx top_test
 LAYOUTS   := $(patsubst %,build/layout/%.gds,lna_core lna_bias lna_buf lna_det lna_tmux)
 EXTRACTED := $(LAYOUTS:build/layout/%.gds=build/extracted/%_merged.spice)
+REGROUPED := build/extracted/lna_core_regrouped.spice build/extracted/lna_core_wiring_regrouped.sp
 
 export TMPDIR ?= /tmp
 
@@ -46,11 +47,26 @@ build/layout/%.gds: layout/%.py layout/kit.py layout/mos.py layout/route.py
 	$(PYTHON) layout/$*.py $@
 
 # EXTRACTED BLOCKS, with equal parallel fingers joined by m for the benches of lna.toml
-extracted: $(EXTRACTED)
+extracted: $(EXTRACTED) $(REGROUPED)
 
 build/extracted/%_merged.spice: build/layout/%.gds scripts/merge_fingers.py signoff/%.toml
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice --out $@
+
+# The core's M2 gates are split from Cvcas's plate to take their drawn gate resistance.
+build/extracted/lna_core_merged.spice: build/layout/lna_core.gds scripts/merge_fingers.py scripts/split_gate.py signoff/lna_core.toml spice/lna_core_wiring.sp
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) scripts/split_gate.py build/extracted/lna_core.spice --wiring spice/lna_core_wiring.sp \
+		--out build/extracted/lna_core_split.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/lna_core_split.spice --out $@
+
+# EXTRACTED CORE IN ITS DRAWN UNITS, with the gate wiring that the RF card does not see
+$(REGROUPED) &: build/extracted/lna_core_merged.spice spice/lna_core.sp spice/lna_core_wiring.sp scripts/regroup_fingers.py scripts/split_gate.py
+	$(PYTHON) scripts/regroup_fingers.py build/extracted/lna_core.spice --schematic spice/lna_core.sp \
+		--out build/extracted/lna_core_units.spice \
+		--wiring spice/lna_core_wiring.sp --wiring-out build/extracted/lna_core_wiring_regrouped.sp
+	$(PYTHON) scripts/split_gate.py build/extracted/lna_core_units.spice --wiring build/extracted/lna_core_wiring_regrouped.sp \
+		--out build/extracted/lna_core_regrouped.spice
 
 # DRAWN WIRING RESISTANCE OF THE CORE, committed beside its generator
 wiring: spice/lna_core_wiring.sp
