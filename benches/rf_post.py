@@ -14,7 +14,8 @@ MODES = {"rx": dict(pd_core=0, pd_test=1, sel_pad=0), "test": dict(pd_core=0, pd
 # Output-noise groups by instance name in lna_rf and lna_core
 GROUPS = {"lg": (".rlg",), "ls": (".rls",), "ld": (".rld",), "m1": (".xcore.xm1",), "m2": (".xcore.xm2",),
           "r2": (".xcore.xr2",), "bias": (".xbias.",), "wires": (".rw_",), "gate_wiring": (".xcore.rg_",),
-          "drawn_gate": (".rcore_gate",), "drawn_wiring": (".rcore_in", ".rcore_src", ".rcore_drain"),
+          "drawn_gate": (".rcore_gate",), "drawn_gate_m2": (".xcore.rdrawn_gate_m2",),
+          "drawn_wiring": (".rcore_in", ".rcore_src", ".rcore_drain"),
           "pin": (".xesd_",), "source": ("rport1",)}
 
 
@@ -37,7 +38,7 @@ def extracted_groups(folder):
             word = f".xcore.{words[0]}."
             if "sg13_lv_nmos" in words and words[2] == "gate":
                 groups["m1"].append(word)
-            elif "sg13_lv_nmos" in words and words[2] == "vcas":
+            elif "sg13_lv_nmos" in words and words[2] in ("vcas", "gate_m2"):
                 groups["m2"].append(word)
             elif "rppd" in words and "gate_bias" in words[1:3]:
                 groups["r2"].append(word)
@@ -95,9 +96,27 @@ def reduce(folder):
     for group, share in shares.items():
         figures[f"{group}_share"] = share
 
-    # M1's gate resistance as simulated: the RF card's own, plus the drawn gate put back in lna_rf
-    figures["gate_share"] = figures["rg_share"] + shares["drawn_gate"] + shares["gate_wiring"]
+    # GATE RESISTANCE OF M1 AND M2 AS SIMULATED
+    # Each is the RF card's own gate term of its devices plus the drawn gate put back, M1's in
+    # lna_rf and M2's inside the extracted core.
+    card = card_gate_shares(noise, {name: groups[name] for name in ("m1", "m2")})
+    if card["m1"] + card["m2"] > figures["rg_share"] * (1 + 1e-9) + 1e-15:
+        raise rfnet.ReductionError("the M1 and M2 gate terms add to more than every gate term")
+    figures["gate_m1_share"] = card["m1"] + shares["drawn_gate"] + shares["gate_wiring"]
+    figures["gate_m2_share"] = card["m2"] + shares["drawn_gate_m2"]
+    figures["gate_share"] = figures["rg_share"] + shares["drawn_gate"] + shares["gate_wiring"] + shares["drawn_gate_m2"]
     return figures
+
+
+def card_gate_shares(noise, groups):
+    """Share of the output noise from the RF card's _rgate generators of each group's devices."""
+    total = float(noise.vector("onoise_spectrum")[0] ** 2)
+    found = {}
+    for group, words in groups.items():
+        names = [name for name in noise.names if name.lower().startswith("onoise_")
+                 and name.lower().endswith("_rgate") and any(word in name.lower() for word in words)]
+        found[group] = sum(float(noise.vector(name)[0] ** 2) for name in names) / total
+    return found
 
 
 def main():

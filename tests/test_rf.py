@@ -205,3 +205,44 @@ def test_missing_noise_temperature(attenuator, tmp_path):
     folder = broken_copy(attenuator, tmp_path)
     replace_header(folder / "rf_rx_op.raw", "v(temp_c)", "v(temp_x)")
     assert_fails(folder, r"rf_rx_op\.raw: plot 'Operating Point' has no vector v\(temp_c\)")
+
+
+# GATE SHARES OF M1 AND M2
+def gate_noise(amplitudes):
+    names = ["frequency", "onoise_spectrum", *amplitudes]
+    data = np.array([[6.5e9, 1.0, *amplitudes.values()]])
+    return raw.Plot("noise.raw", "Noise Spectral Density Curves", False, names, data)
+
+
+def rf_post_module():
+    sys.path.insert(0, str(POST.parent))
+    import rf_post
+    return rf_post
+
+
+def test_extracted_groups_find_m2_on_either_gate_net(tmp_path):
+    (tmp_path / "cells.spice").write_text("\n".join([
+        ".subckt lna_bias a b", "X9 a vcas b b sg13_lv_nmos w=1u l=0.13u", ".ends lna_bias",
+        ".subckt lna_core in gate_bias src drain out vcas vss",
+        "X0 mid gate src vss sg13_lv_nmos w=1.84u l=0.13u m=20",
+        "X2 drain gate_m2 mid vss sg13_lv_nmos w=1.84u l=0.13u m=10",
+        "X4 mid vcas drain vss sg13_lv_nmos w=1.84u l=0.13u m=20",
+        "X1 gate_bias gate vss rppd l=19.22u w=0.5u", "Rdrawn_gate_m2 gate_m2 vcas 2.931", ".ends lna_core"]) + "\n")
+    groups = rf_post_module().extracted_groups(tmp_path)
+    assert groups == {"m1": [".xcore.x0."], "m2": [".xcore.x2.", ".xcore.x4."], "r2": [".xcore.x1."]}
+
+
+@pytest.mark.parametrize("m1, m2", [(0.04, 0.01), (0.01, 0.04)])
+def test_card_gate_shares_apart(m1, m2):
+    noise = gate_noise({
+        "onoise_n.xdut.xcore.x0.nsg13_lv_nmos_rgate": np.sqrt(m1),
+        "onoise_n.xdut.xcore.x0.nsg13_lv_nmos_idid": 0.5,
+        "onoise_n.xdut.xcore.x2.nsg13_lv_nmos_rgate": np.sqrt(m2),
+        "onoise_n.xdut.xcore.x20.nsg13_lv_nmos_rgate": np.sqrt(0.02),
+        "onoise_n.xdut.xbias.x2.nsg13_lv_nmos_rgate": np.sqrt(0.09),
+        "onoise_r.xdut.xcore.rdrawn_gate_m2": np.sqrt(0.005),
+    })
+    shares = rf_post_module().card_gate_shares(noise, {"m1": (".xcore.x0.", ".xcore.x20."), "m2": (".xcore.x2.",)})
+    assert shares["m1"] == pytest.approx(m1 + 0.02, rel=1e-12)
+    assert shares["m2"] == pytest.approx(m2, rel=1e-12)
+    assert rfnet.part_share(noise, "_rgate") == pytest.approx(m1 + m2 + 0.11, rel=1e-12)
