@@ -1,6 +1,6 @@
 * lna_rf: analog assembly of the LNA with lumped inductors and the floorplan's wire loads
 .subckt lna_rf rfin rfout atp pd_core pd_test sel_pad vdd vss
-.param lg_h=2.200n ls_h=0.2515n ld_h=2.700n q_ind=10 f0=6.5e9  $ Ls from sizing/lna_sizes.json; Lg and Ld 7 and 8 % below it, re-centred on the extracted core
+.param lg_h=2.340n ls_h=0.2515n ld_h=2.720n q_ind=10 f0=6.5e9  $ Ls from sizing/lna_sizes.json; Lg and Ld 1 and 8 % below it, centred between the two forms of the extracted core
 
 * RF PIN
 * The kit's bondpad model is empty, so the pad is typed in. An 80 um pad on TopMetal2 and TopMetal1
@@ -27,8 +27,12 @@ xbias pd_core gate_bias vcas vbn vdd vss lna_bias
 * parallel, so the gate, input, source and drain resistance of the drawn core are put back here from
 * its geometry (spice/lna_core_wiring.sp). M1's gate resistance is put ahead of Cin, because the order
 * of two series parts does not matter to the signal and R2 taps between them through 16 kohm. M2's
-* gate resistance cannot be put back outside the core, where Cvcas grounds its gates. Schematic runs
-* take spice/lna_core_wiring_none.sp, where every value is 0.
+* gate resistance cannot be put back outside the core, where Cvcas grounds its gates, so the extracted
+* netlist carries it between the M2 gates and Cvcas (scripts/split_gate.py). Schematic runs take
+* spice/lna_core_wiring_none.sp, where every value is 0.
+* The core regrouped into its drawn units (signoff/lna_regrouped.toml) takes a wiring include whose
+* gate values leave out the poly and contacts. The RF card computes those for each ng = N device, as
+* it does on the schematic, but it cannot see the straps, vias and bus that join the units.
 Rcore_in in core_plate {max(rdrawn_in, 1e-6)}
 Rcore_gate core_plate in_core {max(rdrawn_gate_m1, 1e-6)}
 Rcore_src src_core src {max(rdrawn_src, 1e-6)}
