@@ -94,6 +94,26 @@ RF pin and match
   sizes are rebuilt from the tables byte for byte. Because M3 and m2r copy the
   units that the search sizes, the corner current ratios are rounded to 1 %
   so that the sizes and the tables stay consistent.
+- **M2's gate resistance put back nowhere.** Cvcas grounds M2's gates inside
+  lna_core, so lna_rf could not put back their drawn 2.93 ohm and the
+  extracted NF read low. The extracted core now has the M2 gates on a net of
+  their own, joined to the plate through that resistance
+  (``scripts/split_gate.py``). At typ NF went from 2.048 to 2.065 dB and S11
+  from -12.34 to -11.98 dB (``signoff sim signoff/lna.toml rf --corner typ``,
+  extracted, on 8cd1ffc with Lg and Ld at 2.200 and 2.700 nH).
+- **Resistor value as an expression.** The first split wrote the resistor as
+  ``{max(rdrawn_gate_m2, 1e-6)}``, and the same run stopped with "cannot read
+  the value", because signoff reads every resistor and capacitor of a given
+  extraction. The script now writes the number from
+  ``spice/lna_core_wiring.sp`` and fails when it is missing or not positive.
+- **Match off on the drawn units.** With Lg and Ld centred on the extraction
+  alone (2.200 and 2.700 nH), the core regrouped into its drawn units read a
+  worst S11 of -8.44 dB at ss, 85 C, 1.08 V with bcs passives and -9.16 dB at
+  fast_cold, against the budget of -9.5 dB (``signoff sim
+  signoff/lna_regrouped.toml rf``, extracted, on faee623). Lg and Ld are now
+  2.340 and 2.720 nH, centred between the two forms, with about 0.1 dB to the
+  budget on S21 at slow_hot and on S11 at that crossing, the most that any of
+  the 16 pairs tried gave (doc/crossings.rst).
 
 Layout
 ------
