@@ -178,7 +178,10 @@ The pair 2.600 and 2.700 nH was not run at the crossing on the extracted form, b
 already failed the specification's S11 at fast_cold. Near the chosen pair the three binding
 figures move against each other at about the same rate, so no pair gives more than about 0.1 dB
 on each. We keep 2.340 and 2.720 nH. Its margins are 0.09 dB on S21 at slow_hot (extracted) and
-0.11 dB on S11 at the crossing (regrouped). Test-mode Rollett K stays at 1.81 or more.
+0.11 dB on S11 at the crossing (regrouped). Test-mode Rollett K stays at 1.81 or more. The
+least test rise at slow_hot over the 8 mismatch samples falls with the gain from 8.43 to 8.17 mV
+(sample 6), against the specification's 4 mV (``signoff sim signoff/lna.toml testpath --corner
+slow_hot --samples 8 -j 2`` on 6e1856d, every block extracted).
 
 Results on both forms
 ---------------------

@@ -102,9 +102,9 @@ RF pin and match
   from -12.34 to -11.98 dB (``signoff sim signoff/lna.toml rf --corner typ``,
   extracted, on 8cd1ffc with Lg and Ld at 2.200 and 2.700 nH).
 - **Resistor value as an expression.** The first split wrote the resistor as
-  ``{max(rdrawn_gate_m2, 1e-6)}``, and the same run stopped with "cannot read
-  the value", because signoff reads every resistor and capacitor of a given
-  extraction. The script now writes the number from
+  ``{max(rdrawn_gate_m2, 1e-6)}``, and the same command, run before bb6be91,
+  stopped with "cannot read the value", because signoff reads every resistor
+  and capacitor of a given extraction. The script now writes the number from
   ``spice/lna_core_wiring.sp`` and fails when it is missing or not positive.
 - **Match off on the drawn units.** With Lg and Ld centred on the extraction
   alone (2.200 and 2.700 nH), the core regrouped into its drawn units read a
