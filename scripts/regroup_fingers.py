@@ -78,7 +78,7 @@ def oriented(finger, drain, source):
     if nets == (drain, source):
         return values
     if nets == (source, drain):
-        return dict(ad=values["as"], **{"as": values["ad"]}, pd=values["ps"], ps=values["pd"])
+        return {"ad": values["as"], "as": values["ad"], "pd": values["ps"], "ps": values["pd"]}
     raise ValueError(f"{finger['name']}: nets {nets} are not the unit's {drain} and {source}")
 
 
@@ -123,9 +123,11 @@ def regroup(extracted, schematic, cell="lna_core"):
         found = groups[gate]
         if len(found) != count * len(names):
             raise ValueError(f"gate {gate}: {len(found)} fingers for {len(names)} units of {count}")
-        extra = {key: value for key, value in found[0][1]["parameters"].items() if key not in TERMINALS + ("w", "l")}
-        for _, finger in found:
-            if {key: value for key, value in finger["parameters"].items() if key in extra} != extra:
+        others = [{key: value for key, value in finger["parameters"].items() if key not in TERMINALS + ("w", "l")}
+                  for _, finger in found]
+        extra = others[0]
+        for (_, finger), own in zip(found, others):
+            if own != extra:
                 raise ValueError(f"{finger['name']}: parameters differ from the other fingers on {gate}")
 
         terminals = sorted((tuple(oriented(finger, drain, source)[key] for key in TERMINALS), finger["name"])

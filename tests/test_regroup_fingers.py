@@ -70,6 +70,8 @@ def test_units_carry_the_kit_terminals(line, fingers):
     (FINGERS[4], FINGERS[4].replace("l=0.13u", "l=0.15u")),
     (FINGERS[4], FINGERS[4].replace("mid gate src", "mid gate drain")),
     (FINGERS[4], FINGERS[4].replace("rfmode=1", "rfmode=0")),
+    (FINGERS[4], FINGERS[4].replace(" rfmode=1", "")),
+    (FINGERS[4], FINGERS[4] + " trise=1"),
     (FINGERS[4], FINGERS[4].replace("ad=0.3496p", "ad=0.34x6p")),
     (FINGERS[4], FINGERS[4] + " m=2"),
     (".ends lna_core", ""),
