@@ -124,9 +124,9 @@ Lg, Ls and Ld are square spirals on TopMetal2 with 8 um lines and the 5 um
 space that TopMetal2 needs beside wide lines. Their outer sides come from the
 modified Wheeler expression of Mohan, del Mar Hershenson, Boyd and Lee
 ("Simple Accurate Expressions for Planar Spiral Inductances", square spiral,
-K1 = 2.34, K2 = 2.75), solved for the inductances of lna_rf. Lg and Ld were
-re-centred 7 and 8 % below the search's values on the extracted core, and the
-placed squares keep room around the re-centred spirals.
+K1 = 2.34, K2 = 2.75), solved for the inductances of lna_rf. Lg and Ld are
+centred between the two device forms of the extracted core (doc/crossings.rst),
+and the placed squares keep room around them.
 
 .. list-table::
    :header-rows: 1
@@ -137,9 +137,9 @@ placed squares keep room around the re-centred spirals.
      - Outer side (um)
      - Placed (um)
    * - Lg
-     - 2.200
+     - 2.340
      - 2.5
-     - 199.8
+     - 208.1
      - 215
    * - Ls
      - 0.252
@@ -147,9 +147,9 @@ placed squares keep room around the re-centred spirals.
      - 76.8
      - 80
    * - Ld
-     - 2.700
+     - 2.720
      - 2.5
-     - 229.4
+     - 230.6
      - 240
 
 Each spiral's inner end leaves on a TopMetal1 underpass, which is part of the
