@@ -18,10 +18,39 @@ vdet vdd ndet 0
 
 xdut pd gate_bias vcas vbn vdd 0 lna_bias
 
+* SATURATION PROBES
+* Extraction renumbers the devices, so each reference device is copied here at its schematic size and
+* held at its terminal voltages by sensing buffers, which load nothing. The PSP card's vsat is
+* vds - vdss, read from each copy.
+eprobe_na pna 0 xdut.na 0 1
+eprobe_nref pnref 0 xdut.nref 0 1
+eprobe_nbd pnbd 0 xdut.nbd 0 1
+eprobe_rs prs 0 xdut.rs 0 1
+eprobe_nb pnb 0 xdut.nb 0 1
+eprobe_vcn pvcn 0 xdut.vcn 0 1
+eprobe_d2r pd2r 0 xdut.d2r 0 1
+eprobe_m3d pm3d 0 xdut.m3d 0 1
+eprobe_vcas pvcas 0 vcas 0 1
+xpmna pna pnref 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=4
+xpmnb pnbd pnref prs 0 sg13_lv_nmos w=9.6u l=0.13u ng=16
+xpmxa pnref pvcn pna 0 sg13_lv_nmos w=32u l=0.5u ng=8
+xpmxb pnb pvcn pnbd 0 sg13_lv_nmos w=32u l=0.5u ng=8
+xpm2r pd2r pvcas pm3d 0 sg13_lv_nmos w=9.2u l=0.13u ng=5
+
 .control
 set num_threads=1
 op
 let core_ma = i(vcore)*1e3
 echo "core_ma = $&core_ma"
+let mna_margin_mv = @n.xpmna.nsg13_lv_nmos[vsat]*1e3
+let mnb_margin_mv = @n.xpmnb.nsg13_lv_nmos[vsat]*1e3
+let xmxa_margin_mv = @n.xpmxa.nsg13_lv_nmos[vsat]*1e3
+let xmxb_margin_mv = @n.xpmxb.nsg13_lv_nmos[vsat]*1e3
+let m2r_margin_mv = @n.xpm2r.nsg13_lv_nmos[vsat]*1e3
+echo "mna_margin_mv = $&mna_margin_mv"
+echo "mnb_margin_mv = $&mnb_margin_mv"
+echo "xmxa_margin_mv = $&xmxa_margin_mv"
+echo "xmxb_margin_mv = $&xmxb_margin_mv"
+echo "m2r_margin_mv = $&m2r_margin_mv"
 .endc
 .end

@@ -14,12 +14,21 @@ xrref2 rs vss vss rppd w=1u l=20.8u
 xrref3 rs vss vss rppd w=1u l=20.8u
 xrref4 rs vss vss rppd w=1u l=20.8u
 
-* Both sides are cascoded from nref, so na and nbd sit near 0.25 V at any supply. Without them the
-* drain of mnb followed vdd, and its DIBL moved the current 19 % between 1.08 and 1.32 V.
-* At 4 um a finger the cascodes are in moderate inversion and drop nbd far enough below nb that xmxb
-* keeps 100 mV over its vdsat at 1.08 V. At 40 um a finger xmxb left saturation at slow_hot.
-xmxa nref nref na vss sg13_lv_nmos w=16u l=1u ng=4
-xmxb nb nref nbd vss sg13_lv_nmos w=16u l=1u ng=4
+* CASCODES
+* Both drains are held near 0.35 V at any supply, so the pair's DIBL does not move the current. Gated
+* from nref, they pinned na and nbd near 0.25 V and left mnb in triode. The wide l = 0.5 um fingers
+* run in weak inversion, where vdsat is about 0.15 V at 85 C, because nb leaves only 0.58 V for
+* mnb, rref and xmxb at slow_hot.
+xmxa nref vcn na vss sg13_lv_nmos w=32u l=0.5u ng=8  $ 8 fingers, 2.5 uA/um
+xmxb nb vcn nbd vss sg13_lv_nmos w=32u l=0.5u ng=8
+
+* CASCODE GATE BIAS
+* xmc is one cascode finger at the cascodes' current density, lifted by rrc, so na and nbd sit at
+* the drop across rrc. That drop is 10 uA in 27 times rref and follows rs over process and
+* temperature, as the saturation voltage of mnb does.
+xmpc vcn nb vdd vdd sg13_lv_pmos w=14u l=1.25u ng=2  $ 2 units, 10 uA
+xmc vcn vcn ncs vss sg13_lv_nmos w=4u l=0.5u ng=1  $ one cascode finger
+xrc ncs vss vss rppd w=0.5u l=69u  $ 36 kohm, 0.36 V
 
 * PMOS MIRROR
 * unit 7 um / 1.25 um at 5 uA. The wide unit lowers vsg to about 0.5 V, which the cascode and
@@ -31,8 +40,7 @@ xmpb nref nb vdd vdd sg13_lv_pmos w=112u l=1.25u ng=16  $ 16 units
 * M3 AND THE CORE GATE BIAS
 * 90 units, 450 uA into m3. m3 is two copies of the M1 unit (8 fingers against 80), so the core
 * runs at ten times its current. m2r is one M2 unit at one tenth of the current of M2, with its
-* gate on vcas, so m3d sits at M1's drain while m2r is saturated (every corner at 1.08 V, within
-* 70 mV at 1.32 V).
+* gate on vcas, so m3d sits at M1's drain.
 xmp3_1 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10  $ 10 units
 xmp3_2 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
 xmp3_3 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
@@ -49,15 +57,21 @@ xm3_1 m3d gate_bias vss vss sg13_lv_nmos w=7.36u l=0.13u ng=4  $ M1 unit
 xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=7.36u l=0.13u ng=4  $ M1 unit
 
 * LEVEL SHIFT
-* m2r's drain must sit 0.3 to 0.36 V above m3d, more than gate_bias does at fast corners, so the
-* diode is closed through rsh. A quarter vbn unit sinks about 5 uA through it for a drop of about
-* 0.14 V that grows with temperature. xmp5 returns that current plus 2 % of m3 for the lower vsd
-* of xmp3 against xmpa. csh bypasses rsh so that the loop through m3 and m2r keeps one dominant
-* pole on d2r.
-xmp5 d2r nb vdd vdd sg13_lv_pmos w=21u l=1.25u ng=3  $ 3 units, 15 uA
-xrsh d2r gate_bias vss rppd w=0.5u l=52u  $ 27 kohm
+* m3d follows vdd, so d2r must stay about 0.3 V under vdd while gate_bias does not move with it.
+* The shift across rsh is therefore set by a current that grows with vdd: vcas less a PMOS and an
+* NMOS diode across rv, which is zero near 1.08 V at ss, cold, and about 10 uA at fast_cold. xmsh
+* sinks it from gate_bias and xmpr returns it into d2r, so m3 keeps its current. rsh and rv are
+* both rhigh, so the shift is set by their ratio. A fixed 5 uA shift left m2r in triode at 1.32 V.
+* xmp5 makes up for the lower vsd of xmp3 against xmpa. csh bypasses rsh so that the loop through
+* m3 and m2r keeps one dominant pole on d2r. The branch draws from vcas, so it is off at pd.
+xmp5 d2r nb vdd vdd sg13_lv_pmos w=14u l=1.25u ng=2  $ 2 units, 10 uA
+xrsh d2r gate_bias vss rhigh w=0.5u l=8u  $ 24 kohm
 xcsh d2r gate_bias cap_cmim w=10u l=10u  $ 0.1 pF
-xmsh gate_bias vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1  $ quarter vbn unit
+xmpv npv npv vcas vdd sg13_lv_pmos w=7u l=1.25u ng=1  $ one mirror unit
+xrv npv nv vss rhigh w=0.5u l=12u  $ 35 kohm
+xmnv nv nv vss vss sg13_lv_nmos w=2u l=1u ng=1  $ the vbn unit
+xmsh gate_bias nv vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmpr d2r npv vcas vdd sg13_lv_pmos w=7u l=1.25u ng=1
 
 * VBN FOR THE TEST BLOCKS
 xmp4 vbn nb vdd vdd sg13_lv_pmos w=28u l=1.25u ng=4  $ 4 units, 20 uA
