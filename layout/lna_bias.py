@@ -24,12 +24,13 @@ metal, via = router.metal, router.via
 
 # CHANNELS: Metal3 tracks, one a net, joined across channels by Metal4 trunks
 CHANNELS = {
-    "n": (9.0, ["nbd", "na", "nref", "nb", "sense", "pd", "pdb", "vbn", "gate_bias", "vcas", "rs", "d2r"]),
+    "n": (9.0, ["nbd", "na", "nref", "nb", "sense", "pd", "pdb", "vbn", "gate_bias", "vcas", "rs", "d2r", "vcn",
+                "ncs", "nv", "npv"]),
     "p1": (44.0, ["nb", "nref", "d2r", "vbn", "sense", "pd"]),
-    "p2": (58.7, ["nb", "nref", "d2r", "vbn", "pd", "pdb", "vcas"]),
+    "p2": (58.7, ["nb", "nref", "d2r", "vbn", "pd", "pdb", "vcas", "vcn"]),
 }
 # Ports and trunks toward the core keep their places from the right edge, which the block grows away from.
-TRUNKS = {"pd": WIDTH - 107.0, "sense": 4.5, "pdb": 6.0, "nref": 7.5, "nb": 9.0, "vbn": 10.5,
+TRUNKS = {"pd": WIDTH - 107.0, "sense": 4.5, "pdb": 6.0, "nref": 7.5, "nb": 9.0, "vbn": 10.5, "vcn": 12.0,
           "vcas": WIDTH - 26.0, "gate_bias": WIDTH - 23.5, "d2r": WIDTH - 6.5}
 channels = Channels(router, PREFIX, CHANNELS, TRACK_PITCH, COLUMN)
 track_y, track_x = channels.track_y, channels.track_x
@@ -55,8 +56,9 @@ gm_a = GM_PAIR + (["vss", "na"], "nref")
 dummy = GM_PAIR + ([], "tie")
 row_n = [
     dummy, *[gm_b, gm_b, gm_a, gm_b, gm_b] * 4, dummy,
-    ("nmos", 4.0, 1.0, 4, ["na", "nref", "na", "nref", "na"], "nref"),  # xmxa
-    ("nmos", 4.0, 1.0, 4, ["nbd", "nb", "nbd", "nb", "nbd"], "nref"),  # xmxb
+    ("nmos", 4.0, 0.5, 8, ["na", "nref"] * 4 + ["na"], "vcn"),  # xmxa
+    ("nmos", 4.0, 0.5, 8, ["nbd", "nb"] * 4 + ["nbd"], "vcn"),  # xmxb
+    ("nmos", 4.0, 0.5, 1, ["ncs", "vcn"], "vcn"),  # xmc
     ("nmos", 0.3, 0.13, 1, ["vss", "sense"], "nref"),  # xmnsd
     ("nmos", 1.0, 0.13, 1, ["vss", "nb"], "sense"),  # xmst
     ("nmos", 0.5, 0.13, 1, ["vss", "pdb"], "pd"),  # xmnpdi
@@ -64,7 +66,8 @@ row_n = [
     ("nmos", 0.5, 0.13, 1, ["vss", "sense"], "pd"),  # xmnpd_sense
     ("nmos", 0.5, 0.13, 1, ["vss", "vbn"], "pd"),  # xmnpd_vbn
     ("nmos", 2.0, 1.0, 1, ["vss", "vbn"], "vbn"),  # xmnbn
-    ("nmos", 0.5, 1.0, 1, ["vss", "gate_bias"], "vbn"),  # xmsh
+    ("nmos", 2.0, 1.0, 1, ["vss", "nv"], "nv"),  # xmnv
+    ("nmos", 2.0, 1.0, 1, ["vss", "gate_bias"], "nv"),  # xmsh
     ("nmos", 2.0, 0.13, 1, ["vss", "gate_bias"], "pd"),  # xmnpd_gate
     ("nmos", 1.0, 0.13, 1, ["vss", "vcas"], "pd"),  # xmnpd_vcas
 ]
@@ -110,24 +113,47 @@ via(1, "vcas", gate_x, ROW_N + (g1 + g3) / 2)
 riser("n", "vcas", gate_x, ROW_N + (g1 + g3) / 2)
 row_n_end = gate_x + 0.5
 
+# LEVEL SHIFT PMOS
+# xmpv and xmpr sit in a well of their own on vcas at the end of the NMOS row, over a vcas bar
+# clear of the vss strap.
+WELL_X = row_n_end + 0.8
+VCAS_BAR = (2.3, 2.6)
+ISLAND_Y = 3.4
+tap_x = WELL_X + 0.6
+place(top, tap_n, tap_x, ISLAND_Y)
+x = tap_x + 1.6
+for spec in [("pmos", 4.0, 1.0, 1, ["vcas", "npv"], "npv"),  # xmpv
+             ("pmos", 4.0, 1.0, 1, ["vcas", "d2r"], "npv")]:  # xmpr
+    x = single(spec, x, ISLAND_Y, "vcas", VCAS_BAR[1], "n")
+well_end = x
+box(top, "NWell", WELL_X, VCAS_BAR[0] - 0.2, well_end, ISLAND_Y + 5.0)
+box(top, "Metal1", tap_x, VCAS_BAR[0], well_end - 0.6, VCAS_BAR[1])
+box(top, "Metal1", tap_x + 0.08, VCAS_BAR[1], tap_x + 0.92, ISLAND_Y + 0.5)
+via(1, "vcas", tap_x + 0.5, (VCAS_BAR[0] + VCAS_BAR[1]) / 2)
+riser("n", "vcas", tap_x + 0.5, (VCAS_BAR[0] + VCAS_BAR[1]) / 2)
+
 # RESISTORS
 # All lie along x, turned from the PCell's vertical body, with their heads lifted to the channel.
 # The four rref are stacked in one orientation, their heads joined on Metal1.
-RES_Y = 18.6
+RES_Y = 20.8
+TIE_Y = 31.0
 RREF_PITCH = 2.0
 
 
-def resistor(width, length, right, nets, copies=1):
-    made = pcell("rppd", PREFIX, w=f"{width}u", l=f"{length}u")
+def resistor(width, length, right, nets, copies=1, kind="rppd", y=RES_Y):
+    made = pcell(kind, PREFIX, w=f"{width}u", l=f"{length}u")
     for copy in range(copies):
-        place(top, made, right, RES_Y + copy * RREF_PITCH, rotation=1.5707963267948966)
-    middle_y = RES_Y + width / 2
+        place(top, made, right, y + copy * RREF_PITCH, rotation=1.5707963267948966)
+    middle_y = y + width / 2
     heads = [right + 0.28, right - length - 0.28]  # the PCell's lower and upper heads
     for head_x, net in zip(heads, nets):
         if copies > 1:
             box(top, "Metal1", head_x - PAD / 2, middle_y, head_x + PAD / 2, middle_y + (copies - 1) * RREF_PITCH)
         via(1, net, head_x, middle_y)
-        if net == "vss":
+        if net == "vss" and y > RES_Y:  # up to the tie row
+            metal("Metal2", net, head_x - COLUMN / 2, middle_y, head_x + COLUMN / 2, TIE_Y + 0.5)
+            via(1, net, head_x, TIE_Y + 0.5)
+        elif net == "vss":
             metal("Metal2", net, head_x - COLUMN / 2, 1.0, head_x + COLUMN / 2, middle_y)
             via(1, net, head_x, 1.0)
         else:
@@ -137,11 +163,13 @@ def resistor(width, length, right, nets, copies=1):
 # The rs head sits on the rs riser of the tenth gm finger, so that their Via2 cuts coincide. A
 # cut beside it, 0.07 um off, merged with it into one oversized cut (V2.a).
 resistor(1.0, 20.8, 22.97, ["rs", "vss"], copies=4)  # xrref1 to xrref4
-resistor(0.5, 52.0, WIDTH - 30.0, ["gate_bias", "d2r"])  # xrsh
+resistor(0.5, 8.0, 46.0, ["gate_bias", "d2r"], kind="rhigh")  # xrsh
+resistor(0.5, 12.0, 62.0, ["nv", "npv"], kind="rhigh")  # xrv
+resistor(0.5, 69.0, 94.5, ["ncs", "vss"], y=28.6)  # xrc, its vss head on the tie row
 
 # SHUNT CAPACITOR
 # Its bottom plate (gate_bias) and top plate (d2r) drop onto their own trunks through via stacks.
-CAP_X, CAP_Y = WIDTH - 20.9, 19.0
+CAP_X, CAP_Y = WIDTH - 20.9, 20.5
 cap = pcell("cmim", PREFIX, w="10u", l="10u")
 place(top, cap, CAP_X, CAP_Y)
 cap_mid = CAP_Y + 5.0
@@ -156,7 +184,6 @@ box(top, "TopMetal1", CAP_X + 9.9, cap_mid - 0.82, TRUNKS["d2r"] + 0.82, cap_mid
 trunk_y["d2r"].append(cap_mid)
 
 # SUBSTRATE TIES BELOW THE NWELL, joined to vss at the right edge
-TIE_Y = 31.0
 for index in range(int((WIDTH - 5.0) / 4.0) + 1):
     place(top, tap_p, 2.5 + 4.0 * index, TIE_Y)
 box(top, "Metal1", 2.0, TIE_Y, WIDTH - 0.5, TIE_Y + 1.0)
@@ -171,8 +198,8 @@ box(top, "Metal1", WIDTH - 1.5, 2.0, WIDTH - 0.5, TIE_Y + 1.0)
 ROWS_P = [
     (35.73, 65, {4: "nb", 7: "nref", 10: "nb", 13: "nref", 16: "vbn", 19: "nref", 22: "nb", 25: "nref",
                  28: "nb"}, "p1"),
-    (50.43, 64, {5: "nref", 8: "nb", 11: "nref", 14: "nb", 17: "vbn", 20: "nb", 23: "nref", 26: "nb",
-                 29: "nref"}, "p2"),
+    (50.43, 65, {5: "nref", 8: "nb", 11: "nref", 14: "nb", 17: "vbn", 20: "nb", 23: "nref", 26: "nb",
+                 29: "nref", 31: "vcn"}, "p2"),
 ]
 MIRROR_X = 2.5
 NWELL_Y = 33.0
@@ -214,7 +241,7 @@ for row_y, fingers, special, channel in ROWS_P:
     x = mirror_end + 1.5
     for spec in extra:
         x = single(spec, x, row_y, "vdd", bar[3], channel)
-if drains != {"d2r": 93, "nb": 16, "nref": 16, "vbn": 4}:
+if drains != {"d2r": 92, "nb": 16, "nref": 16, "vbn": 4, "vcn": 2}:
     raise RuntimeError(f"mirror drains {drains}")
 
 # TRACKS AND TRUNKS

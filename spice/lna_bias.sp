@@ -59,19 +59,20 @@ xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=7.36u l=0.13u ng=4  $ M1 unit
 * LEVEL SHIFT
 * m3d follows vdd, so d2r must stay about 0.3 V under vdd while gate_bias does not move with it.
 * The shift across rsh is therefore set by a current that grows with vdd: vcas less a PMOS and an
-* NMOS diode across rv, which is zero near 1.08 V at ss, cold, and about 10 uA at fast_cold. xmsh
+* NMOS diode across rv, about 3 uA at slow_cold and 12 uA at fast_cold. xmsh
 * sinks it from gate_bias and xmpr returns it into d2r, so m3 keeps its current. rsh and rv are
 * both rhigh, so the shift is set by their ratio. A fixed 5 uA shift left m2r in triode at 1.32 V.
 * xmp5 makes up for the lower vsd of xmp3 against xmpa. csh bypasses rsh so that the loop through
-* m3 and m2r keeps one dominant pole on d2r. The branch draws from vcas, so it is off at pd.
+* m3 and m2r keeps one dominant pole on d2r. The branch draws from vcas, so it is off at pd, and
+* xmpv and xmpr sit in a well of their own on vcas.
 xmp5 d2r nb vdd vdd sg13_lv_pmos w=14u l=1.25u ng=2  $ 2 units, 10 uA
 xrsh d2r gate_bias vss rhigh w=0.5u l=8u  $ 24 kohm
 xcsh d2r gate_bias cap_cmim w=10u l=10u  $ 0.1 pF
-xmpv npv npv vcas vdd sg13_lv_pmos w=7u l=1.25u ng=1  $ one mirror unit
+xmpv npv npv vcas vcas sg13_lv_pmos w=4u l=1u ng=1  $ matched to xmpr alone
 xrv npv nv vss rhigh w=0.5u l=12u  $ 35 kohm
 xmnv nv nv vss vss sg13_lv_nmos w=2u l=1u ng=1  $ the vbn unit
 xmsh gate_bias nv vss vss sg13_lv_nmos w=2u l=1u ng=1
-xmpr d2r npv vcas vdd sg13_lv_pmos w=7u l=1.25u ng=1
+xmpr d2r npv vcas vcas sg13_lv_pmos w=4u l=1u ng=1
 
 * VBN FOR THE TEST BLOCKS
 xmp4 vbn nb vdd vdd sg13_lv_pmos w=28u l=1.25u ng=4  $ 4 units, 20 uA
