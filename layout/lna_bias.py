@@ -193,8 +193,8 @@ box(top, "Metal1", WIDTH - 1.5, 2.0, WIDTH - 0.5, TIE_Y + 1.0)
 # Two rows of 7 um / 1.25 um fingers in one orientation, sources on vdd below, every drain strip
 # (two fingers) lifted to its own net. xmpa (nb), xmpb (nref) and xmp4 (vbn) sit among the xmp3 and
 # xmp5 strips (d2r), alternating every third strip around each row's middle, with nb and nref
-# swapped between the rows so that both share one centroid. Row one has 65 fingers, so its right
-# end is a single d2r finger.
+# swapped between the rows so that both share one centroid. xmpc's strip (vcn) is the 31st of row
+# two. Both rows have 65 fingers, so each ends in a single d2r finger.
 ROWS_P = [
     (35.73, 65, {4: "nb", 7: "nref", 10: "nb", 13: "nref", 16: "vbn", 19: "nref", 22: "nb", 25: "nref",
                  28: "nb"}, "p1"),
