@@ -60,6 +60,48 @@ Core and bias
   reference four times larger for its mismatch they draw 0.756 mA there
   (lna_rf on the schematic in receive mode, supply current less the current
   in Ld). The mismatch spread of the gain was judged worth the 0.14 mA.
+- **Reference out of saturation.** With the cascodes gated from nref, na and
+  nbd sat near 0.25 V and rs at 0.11 V, so mnb on the extracted bias had Vds
+  of 152 mV against a vdsat of 172 mV at typ, and mna was in triode at ff,
+  85 C, 1.08 V. gm of M1 then no longer followed 1/rref. The cascodes now take
+  vcn from xmc, one cascode finger lifted by 36 kohm of rppd at 10 uA, and are
+  eight 4 um fingers at l = 0.5 um in weak inversion, because nb leaves only
+  about 0.58 V for mnb, rref and xmxb at slow_hot. The drop across rrc follows
+  rs, and every reference device keeps 58 mV or more over its vdsat (bias_dc,
+  ``signoff run signoff/lna_bias.toml -j 1`` on fa0410f, extracted).
+- **M2 replica at 1.32 V.** With the new cascodes, the fixed 5 uA shift across
+  a 27 kohm rppd still left m2r 19 mV into triode at fast_cold, where m3d
+  follows the 1.32 V on vcas (bias_dc on the schematic, fast_cold, on a working
+  copy ahead of a8c6969). A shift large enough there would have left too little
+  vsd for xmp3 at 1.08 V. The shift current now grows with vdd, about 3 uA at
+  slow_cold and 12 uA at fast_cold, and m2r keeps 101 mV or more (same run as
+  above).
+- **Shift current not returned.** A first supply-tracking branch of rhigh and
+  two stacked NMOS diodes from vcas, with no PMOS return, took its current out
+  of m3. The core current fell to 4.61 mA at typ and 5.20 mA at fast_cold
+  with rv of 12 um, and with rv of 20 um m2r kept only 58 mV at fast_cold
+  (bias_dc on the schematic at the five corners, working copy ahead of
+  a8c6969). The branch now has a PMOS diode, xmpv, and its copy xmpr returns
+  the same current into d2r.
+- **Head riser of rsh.** The first placement of the new rhigh put the
+  gate_bias head of rsh 0.15 um from an rs riser on Metal2, and the script's
+  spacing check stopped it. rsh and rv now lie where the risers below end
+  under their own tracks.
+- **gm spread, still open.** With the reference saturated, gm of the M1 array
+  at its operating point in lna_rf, with every block extracted, reads 39.47 mS
+  at typ, 33.98 mS at slow_hot (-13.9 %), 35.05 mS at slow_cold (-11.2 %),
+  45.48 mS at fast_cold (+15.2 %) and 38.57 mS at ff, 85 C, 1.08 V with typical
+  passives (-2.3 %), from benches/gm_m1.sp on fa0410f. That is +15.2 / -13.9 %
+  against +13 / -11 %, down from +16.7 / -14.7 %. The rppd corner accounts for
+  +9.1 / -7.8 % (entry above), and the rest is the reference's gm times rref
+  moving with the inversion level over process and temperature.
+- **Bias current, still open.** The cascode bias (10 uA) and the level shift's
+  branch (about 24 uA at fast_cold) raise the bias and the powered-down test
+  path to 0.781 mA at fast_cold, 1.32 V, on the schematic and on the extracted
+  blocks alike (gm_m1's bias_ma, supply current less the current in Ld, on
+  fa0410f). m3's branch alone carries about 0.50 mA there. Halving it would
+  need half an M2 unit for m2r, which would then no longer copy the core's
+  unit, so the 0.6 mA budget is not met.
 
 RF pin and match
 ----------------

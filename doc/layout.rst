@@ -79,28 +79,36 @@ set the width. Every NMOS device sits on the vss strap in one row:
 - the constant-gm pair as single 0.6 um fingers in one orientation, four groups
   of B B A B B between two dummies whose terminals are all on vss, so that the
   four A and the sixteen B fingers share one centroid;
-- the cascodes xmxa and xmxb side by side, four 4 um fingers each;
-- the start-up and power-down devices;
+- the cascodes xmxa and xmxb side by side, eight 4 um fingers at l = 0.5 um
+  each, and xmc, one finger of the same size, beside them;
+- the start-up and power-down devices, the level shift's xmnv and xmsh;
 - the two M3 units, each from the call that draws the core's M1 unit
   (1.84 um fingers) and in its orientation, with the M2 replica beside them.
 
+xmpv and xmpr, the PMOS pair of the level shift, sit at the right end of the
+NMOS row in a well of their own, tied to vcas with one ntap1 and fed from a
+vcas bar 0.3 um above the vss strap. That keeps them out of the mirror rows,
+whose sources are all on vdd.
+
 The four rref lie straight along x above the pair, one above the other in one
 orientation at a 2 um pitch, with their rs heads and their vss heads joined on
-Metal1. rsh lies along x further right, and csh sits at the right.
+Metal1. The two rhigh of the level shift, rsh and rv, lie along x in the same
+line further right, and rrc (69 um of rppd) lies along x above them, with its
+vss head on the row of substrate ties. csh sits at the right.
 
-The PMOS mirror is two rows of 7 um by 1.25 um fingers in one orientation in a
-shared NWell, 65 fingers in the first row and 64 in the second, with 1 um ntap1
-ties every 4.5 um under each row's source bar. Each drain strip is lifted to
-its own net. In each row the strips of xmpa, xmpb and xmp4 sit every third
-strip around the middle, among those of xmp3 and xmp5 (positions 4 to 28 of
-the first row and 5 to 29 of the second). xmpa and xmpb alternate and change
-places between the rows, and both have their centroid 0.4 um from the middle
-of the array. xmp4 holds the middle position of each row. The signals run on Metal3 tracks
-in three channels, joined by Metal4 trunks. gate_bias and vcas leave on Metal4
-at the bottom edge toward the core, vbn on Metal3 at the right and pd on Metal2
-at the top left.
+The PMOS mirror is two rows of 65 fingers of 7 um by 1.25 um in one orientation
+in a shared NWell, with 1 um ntap1 ties every 4.5 um under each row's source
+bar. Each drain strip is lifted to its own net. In each row the strips of xmpa,
+xmpb and xmp4 sit every third strip around the middle, among those of xmp3 and
+xmp5 (positions 4 to 28 of the first row and 5 to 29 of the second). xmpa and
+xmpb alternate and change places between the rows, and both have their
+centroid 0.8 um from the middle of the array. xmp4 holds the middle position of
+each row, and xmpc (vcn) is the 31st strip of the second row. The signals run
+on Metal3 tracks in three channels, joined by Metal4 trunks. gate_bias and vcas
+leave on Metal4 at the bottom edge toward the core, vbn on Metal3 at the right
+and pd on Metal2 at the top left.
 
-The PMOS rows have no dummies, and xmp5's three fingers are not a group of their
+The PMOS rows have no dummies, and xmp5's two fingers are not a group of their
 own, because LVS merges them with xmp3's strips on d2r.
 
 lna_det
