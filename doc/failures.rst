@@ -69,6 +69,20 @@ Core and bias
   about 0.58 V for mnb, rref and xmxb at slow_hot. The drop across rrc follows
   rs, and every reference device keeps 58 mV or more over its vdsat (bias_dc,
   ``signoff run signoff/lna_bias.toml -j 1`` on fa0410f, extracted).
+- **Long-channel cascode bias.** A long-channel diode for vcn in place of the
+  lifted finger (1 um by 8 um at 10 uA) moved nbd by about 170 mV over the
+  corners and left xmxb in triode at slow_hot and at ff, 85 C, 1.08 V, with
+  margins of -97 and -90 mV (bias_dc on the schematic at the five corners of
+  lna_bias.toml, working copy of e50cb15). Its threshold and overdrive do not
+  follow rs as the drop across rrc does.
+- **Cascode headroom under mismatch, open.** The drop across rrc follows the
+  reference current, which moves about 6 % (one sigma) with the pair's
+  mismatch, so vcn moves with a sigma of 32 mV while nb stays put. Over 8
+  fixed-seed samples xmxb keeps 9.0 to 100 mV over its vdsat at slow_hot and
+  mnb 46 to 81 mV at slow_cold (``signoff sim signoff/lna_bias.toml bias_dc
+  --corner slow_hot --samples 8``, the same at slow_cold, extracted, on
+  e50cb15). Every sample stays saturated. The bench's copies draw their own
+  mismatch, which these margins carry too.
 - **M2 replica at 1.32 V.** With the new cascodes, the fixed 5 uA shift across
   a 27 kohm rppd still left m2r 19 mV into triode at fast_cold, where m3d
   follows the 1.32 V on vcas (bias_dc on the schematic, fast_cold, on a working
