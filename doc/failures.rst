@@ -105,15 +105,16 @@ Core and bias
   at its operating point in lna_rf, with every block extracted, reads 39.47 mS
   at typ, 33.98 mS at slow_hot (-13.9 %), 35.05 mS at slow_cold (-11.2 %),
   45.48 mS at fast_cold (+15.2 %) and 38.57 mS at ff, 85 C, 1.08 V with typical
-  passives (-2.3 %), from benches/gm_m1.sp on fa0410f. That is +15.2 / -13.9 %
+  passives (-2.3 %), from ``signoff sim benches/gm_m1.toml gm_m1 --corner
+  CORNER`` on the circuit of fa0410f. That is +15.2 / -13.9 %
   against +13 / -11 %, down from +16.7 / -14.7 %. The rppd corner accounts for
   +9.1 / -7.8 % (entry above), and the rest is the reference's gm times rref
   moving with the inversion level over process and temperature.
 - **Bias current, still open.** The cascode bias (10 uA) and the level shift's
   branch (about 24 uA at fast_cold) raise the bias and the powered-down test
   path to 0.781 mA at fast_cold, 1.32 V, on the schematic and on the extracted
-  blocks alike (gm_m1's bias_ma, supply current less the current in Ld, on
-  fa0410f). m3's branch alone carries about 0.50 mA there. Halving it would
+  blocks alike (bias_ma of the same gm_m1 run, supply current less the
+  current in Ld). m3's branch alone carries about 0.50 mA there. Halving it would
   need half an M2 unit for m2r, which would then no longer copy the core's
   unit, so the 0.6 mA budget is not met.
 
