@@ -165,7 +165,7 @@ def resistor(width, length, right, nets, copies=1, kind="rppd", y=RES_Y):
 resistor(1.0, 20.8, 22.97, ["rs", "vss"], copies=4)  # xrref1 to xrref4
 resistor(0.5, 8.0, 46.0, ["gate_bias", "d2r"], kind="rhigh")  # xrsh
 resistor(0.5, 12.0, 62.0, ["nv", "npv"], kind="rhigh")  # xrv
-resistor(0.5, 69.0, 94.5, ["ncs", "vss"], y=28.6)  # xrc, its vss head on the tie row
+resistor(0.5, 69.0, 94.5, ["ncs", "vss"], y=28.6)  # xrrc, its vss head on the tie row
 
 # SHUNT CAPACITOR
 # Its bottom plate (gate_bias) and top plate (d2r) drop onto their own trunks through via stacks.

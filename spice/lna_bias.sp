@@ -15,10 +15,9 @@ xrref3 rs vss vss rppd w=1u l=20.8u
 xrref4 rs vss vss rppd w=1u l=20.8u
 
 * CASCODES
-* Both drains are held near 0.35 V at any supply, so the pair's DIBL does not move the current. Gated
-* from nref, they pinned na and nbd near 0.25 V and left mnb in triode. The wide l = 0.5 um fingers
-* run in weak inversion, where vdsat is about 0.15 V at 85 C, because nb leaves only 0.58 V for
-* mnb, rref and xmxb at slow_hot.
+* Both drains are held near 0.35 V at any supply, so the pair's DIBL does not move the current. The
+* wide l = 0.5 um fingers run in weak inversion, where vdsat is about 0.15 V at 85 C, because nb
+* leaves only 0.58 V for mnb, rref and xmxb at slow_hot.
 xmxa nref vcn na vss sg13_lv_nmos w=32u l=0.5u ng=8  $ 8 fingers, 2.5 uA/um
 xmxb nb vcn nbd vss sg13_lv_nmos w=32u l=0.5u ng=8
 
@@ -28,7 +27,7 @@ xmxb nb vcn nbd vss sg13_lv_nmos w=32u l=0.5u ng=8
 * temperature, as the saturation voltage of mnb does.
 xmpc vcn nb vdd vdd sg13_lv_pmos w=14u l=1.25u ng=2  $ 2 units, 10 uA
 xmc vcn vcn ncs vss sg13_lv_nmos w=4u l=0.5u ng=1  $ one cascode finger
-xrc ncs vss vss rppd w=0.5u l=69u  $ 36 kohm, 0.36 V
+xrrc ncs vss vss rppd w=0.5u l=69u  $ 36 kohm, 0.36 V
 
 * PMOS MIRROR
 * unit 7 um / 1.25 um at 5 uA. The wide unit lowers vsg to about 0.5 V, which the cascode and
@@ -59,12 +58,11 @@ xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=7.36u l=0.13u ng=4  $ M1 unit
 * LEVEL SHIFT
 * m3d follows vdd, so d2r must stay about 0.3 V under vdd while gate_bias does not move with it.
 * The shift across rsh is therefore set by a current that grows with vdd: vcas less a PMOS and an
-* NMOS diode across rv, about 3 uA at slow_cold and 12 uA at fast_cold. xmsh
-* sinks it from gate_bias and xmpr returns it into d2r, so m3 keeps its current. rsh and rv are
-* both rhigh, so the shift is set by their ratio. A fixed 5 uA shift left m2r in triode at 1.32 V.
-* xmp5 makes up for the lower vsd of xmp3 against xmpa. csh bypasses rsh so that the loop through
-* m3 and m2r keeps one dominant pole on d2r. The branch draws from vcas, so it is off at pd, and
-* xmpv and xmpr sit in a well of their own on vcas.
+* NMOS diode across rv, about 3 uA at slow_cold and 12 uA at fast_cold. xmsh sinks it from
+* gate_bias and xmpr returns it into d2r, so m3 keeps its current. rsh and rv are both rhigh, so
+* the shift is set by their ratio. xmp5 makes up for the lower vsd of xmp3 against xmpa. csh
+* bypasses rsh so that the loop through m3 and m2r keeps one dominant pole on d2r. The branch draws
+* from vcas, so it is off at pd, and xmpv and xmpr sit in a well of their own on vcas.
 xmp5 d2r nb vdd vdd sg13_lv_pmos w=14u l=1.25u ng=2  $ 2 units, 10 uA
 xrsh d2r gate_bias vss rhigh w=0.5u l=8u  $ 24 kohm
 xcsh d2r gate_bias cap_cmim w=10u l=10u  $ 0.1 pF
