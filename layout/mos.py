@@ -136,3 +136,44 @@ def device(kind, prefix, finger_width, length, fingers):
     made = Device(cell, x1 - x0, finger_width, gate, strips)
     _devices[key] = made
     return made
+
+
+def split_gates(kind, prefix, finger_width, length, runs):
+    """Fingers of one PCell in shared diffusion with a gate bar and Metal1 strap of their own over
+    each run of fingers, runs giving the finger count of each run from the left. Returns the
+    Device with gate set to the list of straps, one a run."""
+    key = (kind, prefix, finger_width, length, tuple(runs))
+    if key in _devices:
+        return _devices[key]
+    fingers = sum(runs)
+    name = f"{prefix}_split_{kind}_{fingers}x{finger_width:.3f}x{length:.3f}_{len(runs)}"
+    base = pcell(kind, prefix, w=f"{finger_width * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(base))
+
+    strips = [s for s in shapes(base, "Metal1") if s[1] <= 0.0 and s[3] >= finger_width - 1e-6]
+    strips = sorted({(round(s[0], 3), round(s[2], 3)) for s in strips})
+    if len(strips) != fingers + 1:
+        raise RuntimeError(f"{kind} PCell gave {len(strips)} diffusion strips for {fingers} fingers")
+    middles = sorted({round((x0 + x1) / 2, 4) for x0, _, x1, _ in shapes(base, "GatPoly")})
+    top = finger_width + POLY_ENDCAP
+    contact_y = top + GATE_BAR / 2 - CONT / 2
+
+    straps = []
+    first = 0
+    for run in runs:
+        left, right = middles[first], middles[first + run - 1]
+        reach = CONT / 2 + POLY_ENCLOSURE
+        box(cell, "GatPoly", left - reach, top - 0.01, right + reach, top + GATE_BAR)
+        for middle in middles[first:first + run]:
+            box(cell, "Cont", middle - CONT / 2, contact_y, middle + CONT / 2, contact_y + CONT)
+        reach = CONT / 2 + ENDCAP
+        strap = (left - reach, contact_y - ENDCAP, right + reach, contact_y + CONT + ENDCAP)
+        box(cell, "Metal1", *strap)
+        straps.append(strap)
+        first += run
+
+    (x0, _), (x1, _) = cell.bounding_box()
+    made = Device(cell, x1 - x0, finger_width, straps, strips)
+    _devices[key] = made
+    return made
