@@ -34,19 +34,25 @@ rtester atp 0 10meg
 
 .control
 set num_threads=1
-save v(det_out) v(atp) v(vdd)
+save v(det_out) v(atp) v(xdut.rest)
 
 * OFFSET
+* out against the rest branch, the level that out takes with no tone
 op
-let offset_mv = (v(det_out) - v(vdd) / 5) * 1e3
+let offset_mv = (v(det_out) - v(xdut.rest)) * 1e3
 echo "offset_mv = $&offset_mv"
 
-* RISE
-* Each level is averaged over its last 20 periods.
-tran 10p 155n 0 10p
+* RISE AND SETTLING
+* Each level is averaged over its last 20 periods. The settling time runs from the step to the first
+* crossing of 98 % of the rise.
+tran 10p 250n 0 10p
 meas tran det40 avg v(det_out) from=86.9231n to=90n
-meas tran det30 avg v(det_out) from=151.9231n to=155n
+meas tran det30 avg v(det_out) from=246.9231n to=250n
 let rise_mv = (det30 - det40) * 1e3
 echo "rise_mv = $&rise_mv"
+let level98 = det40 + 0.98 * (det30 - det40)
+meas tran cross98 when v(det_out)=$&level98 rise=1 from=90n
+let settle_ns = (cross98 - 90n) * 1e9
+echo "settle_ns = $&settle_ns"
 .endc
 .end

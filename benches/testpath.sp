@@ -39,14 +39,14 @@ xdut rfin rfout atp pd_core pd_test sel_pad vdd 0 lna_rf
 
 .control
 set num_threads=1
-save v(atp) v(vdd) v(xdut.det_out)
+save v(atp) v(xdut.det_out) v(xdut.xdet.rest)
 
 * OFFSET
 * The switch is still open at the operating point, so the offset is read on det_out, the level that
-* the pad settles to with no tone. It is taken against vdd/5, the level at which the divider load
-* rests with no current.
+* the pad settles to with no tone. It is taken against the detector's rest branch, which is built
+* like the output branch around the replica.
 op
-let offset_mv = (v(xdut.det_out) - v(vdd) / 5) * 1e3
+let offset_mv = (v(xdut.det_out) - v(xdut.xdet.rest)) * 1e3
 echo "offset_mv = $&offset_mv"
 
 * RISE

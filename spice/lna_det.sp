@@ -5,47 +5,45 @@ xinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsw src pdb vss vss sg13_lv_nmos w=1u l=0.13u
 xpullp pgate pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpulln gbias pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-* At ff and 85 C the detector pair still leaks 0.1 uA each with its gates at 0 V. Lifting both
-* mirror inputs keeps that leakage from being copied eight times into the load.
-xpulld ddet pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpullr drep pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* Both diode nodes are pulled to vss, so the copies are off and no copied leakage reaches the load.
+xpulld ddet pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpullr drep pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* GATE BIAS
+* CURRENT REFERENCE
 xtail pgate vbn src vss sg13_lv_nmos w=2u l=1u  $ one vbn unit, 20 uA
-xpdiode pgate pgate vdd vdd sg13_lv_pmos w=4u l=1u
-xpfeed gbias pgate vdd vdd sg13_lv_pmos w=4u l=1u  $ 20 uA, enough to charge gbias within 10 ns of power-up
-xbias gbias gbias vss vss sg13_lv_nmos w=20u l=0.25u ng=2  $ one detector unit, so 20 uA in each
+xpdiode pgate pgate vdd vdd sg13_lv_pmos w=4u l=2u  $ the PMOS unit of every source below
 
-* DETECTOR AND REPLICA
-* The tap at rfout swings about 12 dB less than the core's drain, so the gate takes the whole buffer
-* swing through a coupling capacitor alone. At -30 dBm at fast_cold it is 32 mV peak, and the rise from
-* -35 to -30 dBm is still 10 ** 0.5 times the rise from -40 to -35 dBm within 3 %.
-xcin in gdet cap_cmim w=10u l=10u  $ 150 fF, passes 0.80 to 0.85 into the gate
-xrgdet gbias gdet vss rhigh w=0.5u l=3.3u  $ 10 kohm, 2 ns; 25 kohm held the output 0.2 mV off 150 ns after power-up at slow_cold
+* DETECTOR AND REPLICA DIODES
+* Each diode is fed 20 uA and has its gate returned to its own drain through rhigh, so its drain
+* settles at the gate voltage whose average current is 20 uA. A tone on the gate lowers that voltage
+* by about a^2 / (4 n Vt) near weak inversion. The replica's capacitor goes to vss, so that both gates
+* settle alike.
+xsdet ddet pgate vdd vdd sg13_lv_pmos w=4u l=2u
+xsrep drep pgate vdd vdd sg13_lv_pmos w=4u l=2u
+xcin in gdet cap_cmim w=10u l=10u  $ 150 fF, passes about 0.8 of the buffer swing into the gate
+xrgdet ddet gdet vss rhigh w=0.5u l=3.3u  $ 10 kohm, 2 ns with the gate
 xdet ddet gdet vss vss sg13_lv_nmos w=20u l=0.25u ng=2  $ 20 uA near weak inversion, the most curvature per current
-xcrep grep vss cap_cmim w=10u l=10u  $ same as cin, so both gates settle alike
-xrgrep gbias grep vss rhigh w=0.5u l=3.3u
-xrep drep grep vss vss sg13_lv_nmos w=20u l=0.25u ng=2  $ matched to xdet
+xcrep grep vss cap_cmim w=10u l=10u
+xrgrep drep grep vss rhigh w=0.5u l=3.3u
+xrep drep grep vss vss sg13_lv_nmos w=20u l=0.25u ng=2
 
-* CURRENT SUBTRACTION
-* Both detector drains sit on PMOS diodes at the same voltage. The detector current is mirrored up
-* into out and the replica current is turned twice and pulled out of it, each twelve times. Eight
-* times left the least rise at slow_hot near 3 mV once the buffer and the detector were drawn,
-* because their wiring takes about 30 % of it.
-xpd1 ddet ddet vdd vdd sg13_lv_pmos w=4u l=2u  $ long, for low mismatch and output conductance
-xpd2 out ddet vdd vdd sg13_lv_pmos w=48u l=2u ng=24
-xpr1 drep drep vdd vdd sg13_lv_pmos w=4u l=2u
-xpr2 nrep drep vdd vdd sg13_lv_pmos w=4u l=2u
-xnr1 nrep nrep vss vss sg13_lv_nmos w=8u l=1u ng=2  $ W/L 8 at 20 uA keeps xnr2's vdsat near 0.18 V at ff and 85 C
-xnr2 out nrep vss vss sg13_lv_nmos w=96u l=1u ng=24  $ l = 2 um at this W/L put 2.5 pF on nrep and slowed the settling past 150 ns
+* OUTPUT AND REST BRANCHES
+* Two identical branches, each a 12-unit PMOS source against a 12-unit NMOS copy of its diode, into a
+* divider that rests at vdd/5. With no tone out equals rest and every pair sits at equal Vds. A tone
+* lowers the detector copy's current, and the difference flows into the divider's 3 kohm.
+xpout out pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=12
+xnout out ddet vss vss sg13_lv_nmos w=240u l=0.25u ng=24  $ 12 detector units, 240 uA
+xprest rest pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=12
+xnrest rest drep vss vss sg13_lv_nmos w=240u l=0.25u ng=24
 
-* LOAD
-* The load is a divider that rests at vdd/5. Its 2.5 kohm Thevenin resistance sets both the gain and
-* the pad's settling time. The low level keeps the output in reach of the pad switch's NMOS halves
-* at slow_cold, where the switch has a dead band near 0.5 V.
-xhead top pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2  $ under 1 % of rtop
-xrtop top out vss rppd w=1u l=47.75u  $ 12.5 kohm
-xrbot out vss vss rppd w=1u l=11.69u  $ 3.125 kohm
-xcf out vss cap_cmim w=14u l=14u  $ 0.3 pF, 13 GHz ripple while the pad is isolated
+* LOADS
+* The 3 kohm Thevenin resistance sets the gain and, with the pad, its settling time. The low level
+* keeps out in reach of the pad switch's NMOS halves at slow_cold, where the switch has a dead band
+* near 0.5 V.
+xhout topout pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4  $ under 1 % of the upper resistor
+xrtout topout out vss rppd w=0.5u l=29.12u  $ 15 kohm
+xrbout out vss vss rppd w=0.5u l=7.28u  $ 3.75 kohm
+xhrest toprest pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
+xrtrest toprest rest vss rppd w=0.5u l=29.12u
+xrbrest rest vss vss rppd w=0.5u l=7.28u
 .ends lna_det
