@@ -6,7 +6,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from layout.kit import box, pcell, place, port, write  # noqa: E402
-from layout.mos import cuts, device  # noqa: E402
+from layout.mos import device, split_gates  # noqa: E402
 from layout.route import PAD, Channels, Router  # noqa: E402
 
 PREFIX = "det"
@@ -16,6 +16,7 @@ TRACK = 0.30  # Metal3 tracks
 TRACK_PITCH = 0.72
 TRUNK = 0.50  # Metal4 trunks
 SPACE = 0.22  # between wires of different nets on Metal2 to Metal4
+QUARTER = 1.5707963267948966
 
 top = gdstk.Cell("lna_det")
 router = Router(top, SPACE)
@@ -23,29 +24,23 @@ metal, via, stacked = router.metal, router.via, router.stacked
 
 
 # CHANNELS: Metal3 tracks, one a net, joined across channels by Metal4 trunks
-# The tracks run over the devices where there is room, because only Metal2 rises through them.
+# cn runs over the copy fingers and collects their drains. gdet keeps a free track either side.
 CHANNELS = {
-    "c0": (9.6, ["gbias", "gdet", "grep"]),
-    "c1": (23.5, ["nrep", "out", "pd", "pdb", "gbias", "src", "pgate", "", "gdet", "", "vbn", "ddet", "drep", "grep"]),
-    "c2": (40.7, ["out", "ddet"]),
-    "c3": (45.5, ["pd", "pdb", "pgate", "gbias", "drep", "nrep"]),
-    "c4": (49.3, ["top"]),
+    "c0": (7.6, ["pd", "pdb", "src", "pgate", "vbn", "ddet", "drep"]),
+    "cn": (21.1, ["out", "", "", "rest"]),
+    "c1": (29.0, ["ddet", "drep", "", "gdet", "", "grep"]),
+    "c2": (40.6, ["out", "rest", "pgate", "ddet", "drep"]),
+    "c3": (45.0, ["out", "rest", "pgate", "pd", "pdb", "topout", "toprest"]),
 }
-TRUNKS = {"out": 4.8, "vbn": 33.8, "gdet": 46.2, "grep": 48.0, "gbias": 48.8, "pgate": 49.6, "pdb": 50.4,
-          "pd": 51.2, "ddet": 52.0, "drep": 52.8, "nrep": 53.6}
-# Every fF on gdet lowers the gate swing by about 1.3 % of the rise. The detector gates therefore
-# reach cin's plate on a trunk of their own over the left dummy, with a free track either side, and
-# the gdet trunk on the right only joins the gate return.
-MIRROR_N = 3.9
-DETECTOR_X = MIRROR_N + device("nmos", PREFIX, 4.0, 1.0, 26).width + 0.3
-GDET_UP = DETECTOR_X + device("nmos", PREFIX, 10.0, 0.25, 1).width / 2
+TRUNKS = {"topout": 0.78, "toprest": 1.78, "pd": 19.4, "pdb": 20.2, "pgate": 21.0, "vbn": 21.8,
+          "ddet": 22.6, "drep": 23.4, "grep": 26.5, "out": 31.0, "rest": 32.0, "gdet": 41.2}
 channels = Channels(router, PREFIX, CHANNELS, TRACK_PITCH, COLUMN)
 track_y, track_x = channels.track_y, channels.track_x
 riser, wide_strip, single = channels.riser, channels.wide_strip, channels.single
 trunk_y = {net: [] for net in TRUNKS}
 
 
-def mirror(kind, x, y, finger_width, length, fingers, drains, gate_taps, rail, rail_top, channel):
+def mirror(kind, x, y, finger_width, length, fingers, drains, gate_taps, rail_top, channel):
     """A mirror row of open fingers: even strips drop to the rail, odd strips rise to the net that
     drains lists for them, and the gate is lifted above the source strips in gate_taps."""
     made = device(kind, PREFIX, finger_width, length, fingers)
@@ -66,228 +61,188 @@ def mirror(kind, x, y, finger_width, length, fingers, drains, gate_taps, rail, r
     return x + made.width
 
 
-# RESISTOR DIVIDER
-# Both lie along y as the PCell draws them, against the left edge. Their lower heads meet at out.
-RES_Y = 1.0
-RTOP_X, RBOT_X = 0.6, 2.5
-place(top, pcell("rppd", PREFIX, w="1u", l="47.75u"), RTOP_X, RES_Y)  # xrtop
-place(top, pcell("rppd", PREFIX, w="1u", l="11.69u"), RBOT_X, RES_Y)  # xrbot
-head_low = RES_Y - 0.28
-box(top, "Metal1", RTOP_X + 0.02, head_low - 0.15, TRUNKS["out"] + PAD / 2, head_low + 0.15)
-stacked("out", TRUNKS["out"], head_low, (1, 2, 3))
-trunk_y["out"].append(head_low)
-rtop_head = RES_Y + 47.75 + 0.28
-stacked("top", RTOP_X + 0.5, rtop_head, (1, 2))
-track_x[("c4", "top")].append(RTOP_X + 0.5)
-
 # SUPPLY STRAPS
 VSS_Y = (15.8, 17.3)
 VDD_Y = (48.0, 50.0)
-port(top, "Metal1", "vss", RBOT_X, VSS_Y[0], WIDTH, VSS_Y[1])
-port(top, "Metal1", "vdd", RBOT_X, VDD_Y[0], WIDTH, VDD_Y[1])
-box(top, "Metal1", RBOT_X + 0.02, RES_Y + 11.69 + 0.13, RBOT_X + 0.98, VSS_Y[0])  # xrbot to vss
+port(top, "Metal1", "vss", 2.5, VSS_Y[0], WIDTH, VSS_Y[1])
+port(top, "Metal1", "vdd", 1.6, VDD_Y[0], WIDTH, VDD_Y[1])
 tap_p = pcell("ptap1", PREFIX, w="1u", l="1u")
 tap_n = pcell("ntap1", PREFIX, w="1u", l="1u")
 for index in range(13):
     place(top, tap_p, 5.0 + 4.0 * index, VSS_Y[0] + 0.25)
 
+# DIVIDERS
+# The four rppd lie along x at the bottom edge, the out divider below the rest divider. Each
+# upper resistor's free head (topout, toprest) sits at the left edge under its trunk, and the
+# lower resistor's far head drops to vss on a Metal2 column.
+DIVIDERS = (("out", "topout", 0.6, 30.3), ("rest", "toprest", 2.0, 31.3))
+for net, head_net, y, right in DIVIDERS:
+    upper = pcell("rppd", PREFIX, w="0.5u", l="29.12u")
+    lower = pcell("rppd", PREFIX, w="0.5u", l="7.28u")
+    lower_right = right + 0.28 + 0.86 + 7.68
+    place(top, upper, right, y, rotation=QUARTER)  # xrtout, xrtrest
+    place(top, lower, lower_right, y, rotation=QUARTER)  # xrbout, xrbrest
+    head_y = y + 0.25
+    stacked(head_net, right - 29.52, head_y, (1, 2, 3))
+    trunk_y[head_net].append(head_y)
+    box(top, "Metal1", right + 0.13, head_y - 0.15, lower_right - 7.68 + 0.15, head_y + 0.15)
+    stacked(net, TRUNKS[net], head_y, (1, 2, 3))
+    trunk_y[net].append(head_y)
+    ground_x = lower_right + 0.28
+    via(1, "vss", ground_x, head_y)
+    metal("Metal2", "vss", ground_x - COLUMN / 2, head_y, ground_x + COLUMN / 2, VSS_Y[0] + 0.6)
+    via(1, "vss", ground_x, VSS_Y[0] + 0.6)
+
 # CAPACITORS
-# cin and crep are alike and side by side, in one orientation; cf is beside them. The bottom plates
-# of cf and crep reach the vss strap through a Metal5 tongue and a stack of cuts.
-CF = (6.8, 0.6)
-CREP = (22.8, 2.6)
-CIN = (34.8, 2.6)
-place(top, pcell("cmim", PREFIX, w="14u", l="14u"), *CF)
+# crep and cin are alike and side by side, in one orientation. crep's bottom plate reaches the vss
+# strap through a Metal5 tongue.
+CREP = (25.0, 3.6)
+CIN = (37.0, 3.6)
 place(top, pcell("cmim", PREFIX, w="10u", l="10u"), *CREP)
 place(top, pcell("cmim", PREFIX, w="10u", l="10u"), *CIN)
+plate_top = CREP[1] + 10.6
 strap_mid = sum(VSS_Y) / 2
-for tongue_x, plate_top in ((CF[0] + 6.7, CF[1] + 14.6), (CREP[0] + 4.7, CREP[1] + 10.6)):
-    box(top, "Metal5", tongue_x - 0.5, plate_top - 0.1, tongue_x + 0.5, strap_mid + 0.35)
-    stacked("vss", tongue_x, strap_mid, (1, 2, 3))
-    box(top, "Via4", tongue_x - 0.095, strap_mid - 0.095, tongue_x + 0.095, strap_mid + 0.095)
-    box(top, "Metal4", tongue_x - 0.3, strap_mid - 0.3, tongue_x + 0.3, strap_mid + 0.3)
+tongue_x = CREP[0] + 4.7
+box(top, "Metal5", tongue_x - 0.5, plate_top - 0.1, tongue_x + 0.5, strap_mid + 0.35)
+stacked("vss", tongue_x, strap_mid, (1, 2, 3))
+box(top, "Via4", tongue_x - 0.095, strap_mid - 0.095, tongue_x + 0.095, strap_mid + 0.095)
+box(top, "Metal4", tongue_x - 0.3, strap_mid - 0.3, tongue_x + 0.3, strap_mid + 0.3)
 
-# cf's top plate (out) goes left to the out trunk on TopMetal1
-cf_mid = CF[1] + 7.0
-place(top, pcell("via_stack", PREFIX, b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
-                 vt1_columns=1, vt1_rows=1), TRUNKS["out"], cf_mid)
-box(top, "TopMetal1", TRUNKS["out"] - 0.82, cf_mid - 0.82, CF[0] + 1.0, cf_mid + 0.82)
-trunk_y["out"].append(cf_mid)
-
-# crep's top plate (grep) drops above the plate onto its own track
-GREP_CAP = (CREP[0] + 8.2, 14.4)
+# crep's top plate (grep) rises above the plate onto its trunk
+GREP_CAP = (TRUNKS["grep"], 15.0)
 place(top, pcell("via_stack", PREFIX, b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
                  vt1_columns=1, vt1_rows=1), *GREP_CAP)
-box(top, "TopMetal1", GREP_CAP[0] - 0.82, CREP[1] + 9.5, GREP_CAP[0] + 0.82, GREP_CAP[1] + 0.82)
-via(3, "grep", *GREP_CAP)
-CHANNELS["grep_cap"] = (GREP_CAP[1], ["grep"])
-track_y[("grep_cap", "grep")] = GREP_CAP[1]
-track_x[("grep_cap", "grep")] = [GREP_CAP[0]]
+box(top, "TopMetal1", GREP_CAP[0] - 0.82, CREP[1] + 8.5, GREP_CAP[0] + 0.82, GREP_CAP[1] + 0.82)
+trunk_y["grep"].append(GREP_CAP[1])
 
-# cin's top plate (in) comes down to the port, its bottom plate (gdet) right to its trunk
-IN_X = CIN[0] + 5.2
+# cin's top plate (in) comes down to the port, its bottom plate (gdet) rises on a tongue to its trunk
+IN_X = CIN[0] + 5.0
 place(top, pcell("via_stack", PREFIX, b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
                  vt1_columns=1, vt1_rows=1), IN_X, 0.9)
 box(top, "TopMetal1", IN_X - 0.82, 0.08, IN_X + 0.82, CIN[1] + 1.0)
 port(top, "Metal3", "in", IN_X - 0.25, 0.0, IN_X + 0.25, 0.9)
-cin_mid = CIN[1] + 5.0
-box(top, "Metal5", CIN[0] + 10.0, cin_mid - 0.3, TRUNKS["gdet"] + 0.35, cin_mid + 0.3)
-place(top, pcell("via_stack", PREFIX, b_layer="Metal4", t_layer="Metal5", vn_columns=2, vn_rows=2),
-      TRUNKS["gdet"], cin_mid)
-trunk_y["gdet"].append(cin_mid)
-
 gdet_tongue = CIN[1] + 11.4
-box(top, "Metal5", GDET_UP - 0.35, CIN[1] + 10.5, GDET_UP + 0.35, gdet_tongue + 0.31)
+box(top, "Metal5", TRUNKS["gdet"] - 0.35, plate_top - 0.1, TRUNKS["gdet"] + 0.35, gdet_tongue + 0.31)
 place(top, pcell("via_stack", PREFIX, b_layer="Metal4", t_layer="Metal5", vn_columns=2, vn_rows=2),
-      GDET_UP, gdet_tongue)
+      TRUNKS["gdet"], gdet_tongue)
+trunk_y["gdet"].append(gdet_tongue)
 
-# GATE RETURNS
-# Both rhigh lie along x at the bottom right, their gbias heads to the right.
-for right, y, net in ((54.2, 1.0, "gdet"), (53.2, 2.5, "grep")):
-    place(top, pcell("rhigh", PREFIX, w="0.5u", l="3.3u"), right, y, rotation=1.5707963267948966)
-    for head_x, head_net in ((right + 0.28, "gbias"), (right - 3.58, net)):
-        via(1, head_net, head_x, y + 0.25)
-        riser("c0", head_net, head_x, y + 0.25)
-
-# NMOS ROW
-# The mirror and the detector group sit on the vss strap. The detector, the replica and the bias
-# diode are single 10 um fingers in one orientation, D B X R R X B D, so that the three share one
-# centroid.
-ROW_N = 18.3
-rail_n = VSS_Y[1]
-x = mirror("nmos", MIRROR_N, ROW_N, 4.0, 1.0, 26, ["out"] * 6 + ["nrep"] + ["out"] * 6,
-           {6: "nrep", 20: "nrep"}, "vss", rail_n, "c1")  # xnr1 (centre strip) and xnr2
-DETECTOR = ("nmos", 10.0, 0.25, 1)
-units = {"D": DETECTOR + ([], "tie"), "B": DETECTOR + (["vss", "gbias"], "gbias"),
-         "X": DETECTOR + (["vss", "ddet"], "gdet"), "R": DETECTOR + (["vss", "drep"], "grep")}
-x = DETECTOR_X
-for name in "DBXRRXBD":
-    x = single(units[name], x, ROW_N, "vss", rail_n, "c1", gap=0.4)
-if x > WIDTH - 0.5:
-    raise RuntimeError(f"NMOS row ends at {x:.2f}")
-
-# SMALL NMOS ROW above the mirror, on a vss bar of its own
-# It starts above the mirror's out track, so that its strips clear the mirror's risers.
-ROW_S = 24.6
-bar_s = (RBOT_X + 0.4, ROW_S - 0.73, 14.0, ROW_S - 0.43)
+# SMALL NMOS ROW at the bottom left, on a vss bar of its own joined to the strap
+ROW_S = 4.6
+bar_s = (2.5, ROW_S - 0.73, 18.4, ROW_S - 0.43)
 box(top, "Metal1", *bar_s)
-box(top, "Metal1", bar_s[0], rail_n, bar_s[0] + 0.7, bar_s[3])
-x = 5.0
+box(top, "Metal1", bar_s[0], bar_s[1], bar_s[0] + 0.7, VSS_Y[0])
+x = 4.0
 for spec in [
     ("nmos", 0.5, 0.13, 1, ["vss", "pdb"], "pd"),  # xinvn
-    ("nmos", 0.5, 0.13, 1, ["vss", "gbias"], "pd"),  # xpulln
     ("nmos", 1.0, 0.13, 1, ["vss", "src"], "pdb"),  # xsw
     ("nmos", 2.0, 1.0, 1, ["src", "pgate"], "vbn"),  # xtail
+    ("nmos", 0.5, 0.13, 1, ["vss", "ddet"], "pd"),  # xpulld
+    ("nmos", 0.5, 0.13, 1, ["vss", "drep"], "pd"),  # xpullr
 ]:
-    x = single(spec, x, ROW_S, "vss", bar_s[3], "c1", gap=0.45)
+    x = single(spec, x, ROW_S, "vss", bar_s[3], "c0", gap=0.6)
 if x > bar_s[2]:
     raise RuntimeError(f"small NMOS row ends at {x:.2f}")
 
+# NMOS ROW on the vss strap
+# The copies are units of two 10 um fingers, each with a gate of its own, in shared diffusion:
+# a tied unit at either end and O R R O six times between them, so that both copies share one
+# centroid. The drains are collected by the cn tracks over the fingers. The detector and the replica
+# follow as single fingers in one orientation, D X R R X D.
+ROW_N = 18.3
+rail_n = VSS_Y[1]
+FINGER = 10.0
+units = ["tie"] + ["out", "rest", "rest", "out"] * 6 + ["tie"]
+copies = split_gates("nmos", PREFIX, FINGER, 0.25, [2] * len(units))
+COPY_X = 2.5
+place(top, copies.cell, COPY_X, ROW_N)
+for index, (x0, x1) in enumerate(copies.strips):
+    if index % 2 == 0:
+        box(top, "Metal1", COPY_X + x0, rail_n, COPY_X + x1, ROW_N)
+for unit, (x0, x1), strap in zip(units, copies.strips[1::2], copies.gate):
+    if unit == "tie":
+        box(top, "Metal1", COPY_X + x0, rail_n, COPY_X + x1, ROW_N + strap[1] + 0.01)
+        continue
+    gate_net = "ddet" if unit == "out" else "drep"
+    middle = wide_strip(unit, COPY_X + x0, COPY_X + x1, ROW_N, ROW_N + FINGER - 0.4)
+    via(2, unit, middle, track_y[("cn", unit)])
+    track_x[("cn", unit)].append(middle)
+    gate_y = ROW_N + (strap[1] + strap[3]) / 2
+    via(1, gate_net, middle, gate_y)
+    riser("c1", gate_net, middle, gate_y)
+
+DETECTOR = ("nmos", FINGER, 0.25, 1)
+singles = {"D": DETECTOR + ([], "tie"), "X": DETECTOR + (["vss", "ddet"], "gdet"),
+           "R": DETECTOR + (["vss", "drep"], "grep")}
+x = COPY_X + copies.width + 0.4
+for name in "DXRRXD":
+    x = single(singles[name], x, ROW_N, "vss", rail_n, "c1", gap=0.4)
+if x > 47.0:
+    raise RuntimeError(f"NMOS row ends at {x:.2f}")
+
+# GATE RETURNS
+# Both rhigh lie along x at the right of the row, their diode heads to the right.
+for right, y, drain, gate in ((54.0, 24.6, "ddet", "gdet"), (53.0, 26.0, "drep", "grep")):
+    place(top, pcell("rhigh", PREFIX, w="0.5u", l="3.3u"), right, y, rotation=QUARTER)
+    for head_x, head_net in ((right + 0.28, drain), (right - 3.58, gate)):
+        via(1, head_net, head_x, y + 0.25)
+        riser("c1", head_net, head_x, y + 0.25)
+
 # PMOS ROWS
-# One NWell. Row one is xhead, twelve of xpd2's 2 um fingers and the xpd1 diode, a single 4 um finger
-# as in the schematic, at the row's end. The other twelve lie in the same orientation right under
-# the first twelve (row zero), and their drains and gates rise straight into the strips above.
-# Row two starts with the replica mirror, xpr1 (drep) and xpr2 (nrep) as two 4 um fingers on one
-# shared source strip, in the same orientation.
-ROW_P0, ROW_P1, ROW_P2 = 33.2, 38.0, 42.6
-box(top, "NWell", 4.0, 32.0, WIDTH - 1.0, 47.9)
-box(top, "Metal1", RBOT_X, ROW_P0 - 0.73, RBOT_X + 1.0, VDD_Y[0])
-bar_p1 = (RBOT_X, ROW_P1 - 0.73, 51.5, ROW_P1 - 0.43)
+# One NWell. Both rows start with twelve 4 um fingers of the branch sources at l = 2 um, whose drain
+# strips carry O R R O O R in the first row and R O O R R O in the second. The first row ends with
+# the two diode sources side by side, the second with the reference diode, the inverter, the pull-up
+# and the divider heads, which start past the first row's diode sources so that their risers pass.
+ROW_P1, ROW_P2 = 35.8, 42.6
+MIRROR_P = 2.5
+box(top, "NWell", 1.6, 33.1, WIDTH - 0.2, 47.9)
+bar_p1 = (1.6, ROW_P1 - 0.73, 41.0, ROW_P1 - 0.43)
+bar_p2 = (1.6, ROW_P2 - 0.73, 54.6, ROW_P2 - 0.43)
 box(top, "Metal1", *bar_p1)
-for index in range(11):
-    tap_x = 4.6 + 4.5 * index
+box(top, "Metal1", *bar_p2)
+box(top, "Metal1", 1.6, bar_p1[1], 2.3, VDD_Y[0])
+for index in range(9):
+    tap_x = 3.0 + 4.5 * index
     place(top, tap_n, tap_x, bar_p1[1] - 1.3)
     box(top, "Metal1", tap_x + 0.08, bar_p1[1] - 0.4, tap_x + 0.92, bar_p1[1])
 
-xhead = device("pmos", PREFIX, 5.0, 0.13, 2)
-HEAD_X = 4.6
-place(top, xhead.cell, HEAD_X, ROW_P1)
-for (x0, x1), net in zip(xhead.strips, ["vdd", "top", "vdd"]):
-    if net == "vdd":
-        box(top, "Metal1", HEAD_X + x0, bar_p1[3], HEAD_X + x1, ROW_P1)
-    else:
-        head_top = wide_strip("top", HEAD_X + x0, HEAD_X + x1, ROW_P1, ROW_P1 + 5.0)
-        riser("c4", "top", head_top, ROW_P1 + 5.0)
-pd_x = HEAD_X + (xhead.strips[-1][0] + xhead.strips[-1][1]) / 2 + 0.6
-g0, g1, g2, g3 = xhead.gate
-box(top, "Metal1", HEAD_X + g0, ROW_P1 + g1, pd_x + PAD / 2, ROW_P1 + g3)
-via(1, "pd", pd_x, ROW_P1 + (g1 + g3) / 2)
-metal("Metal2", "pd", pd_x - COLUMN / 2, ROW_P1 + (g1 + g3) / 2, pd_x + COLUMN / 2, HEIGHT)
-via(2, "pd", pd_x, track_y[("c3", "pd")])
-track_x[("c3", "pd")].append(pd_x)
-port(top, "Metal2", "pd", pd_x - COLUMN / 2, HEIGHT - 0.6, pd_x + COLUMN / 2, HEIGHT)
+TAPS = {2: "pgate", 10: "pgate"}
+x = mirror("pmos", MIRROR_P, ROW_P1, 4.0, 2.0, 12, ["out", "rest", "rest", "out", "out", "rest"], TAPS,
+           bar_p1[3], "c2")  # xpout and xprest
+x = single(("pmos", 4.0, 2.0, 1, ["vdd", "ddet"], "pgate"), x + 0.6, ROW_P1, "vdd", bar_p1[3], "c2")  # xsdet
+x = single(("pmos", 4.0, 2.0, 1, ["vdd", "drep"], "pgate"), x, ROW_P1, "vdd", bar_p1[3], "c2")  # xsrep
+if x > bar_p1[2]:
+    raise RuntimeError(f"PMOS row one ends at {x:.2f}")
+P2_SINGLES = x + 0.3
 
-MIRROR_P = 7.6
-OUT_TAPS = {2: "ddet", 10: "ddet"}
-x = mirror("pmos", MIRROR_P, ROW_P1, 2.0, 2.0, 12, ["out"] * 6, OUT_TAPS, "vdd", bar_p1[3], "c2")  # xpd2
-single(("pmos", 4.0, 2.0, 1, ["vdd", "ddet"], "ddet"), x + 0.6, ROW_P1, "vdd", bar_p1[3], "c2")  # xpd1
-
-# row zero, the rest of xpd2
-lower = device("pmos", PREFIX, 2.0, 2.0, 12)
-place(top, lower.cell, MIRROR_P, ROW_P0)
-bar_p0 = (RBOT_X, ROW_P0 - 0.73, MIRROR_P + lower.strips[-1][1], ROW_P0 - 0.43)
-box(top, "Metal1", *bar_p0)
-for index, (x0, x1) in enumerate(lower.strips):
-    if index % 2 == 0:
-        box(top, "Metal1", MIRROR_P + x0, bar_p0[3], MIRROR_P + x1, ROW_P0)
-        continue
-    middle = wide_strip("out", MIRROR_P + x0, MIRROR_P + x1, ROW_P0, ROW_P0 + 2.0)
-    metal("Metal2", "out", middle - COLUMN / 2 + 0.005, ROW_P0 + 2.0, middle + COLUMN / 2 - 0.005, ROW_P1)
-g0, g1, g2, g3 = lower.gate
-for index in OUT_TAPS:
-    x0, x1 = lower.strips[index]
-    tap_x = MIRROR_P + (x0 + x1) / 2
-    via(1, "ddet", tap_x, ROW_P0 + (g1 + g3) / 2)
-    metal("Metal2", "ddet", tap_x - COLUMN / 2, ROW_P0 + (g1 + g3) / 2, tap_x + COLUMN / 2, ROW_P1 + (g1 + g3) / 2)
-
-# Row two's source bar stops short of xhead and reaches vdd at its right end.
-bar_p2 = (MIRROR_P - 0.3, ROW_P2 - 0.73, 29.5, ROW_P2 - 0.43)
-box(top, "Metal1", *bar_p2)
-box(top, "Metal1", bar_p2[2] - 0.5, bar_p2[1], bar_p2[2], VDD_Y[0])
-x = MIRROR_P
-for spec, channel in [
-    (("pmos", 4.0, 2.0, 2, ["drep", "vdd", "nrep"], "drep"), "c3"),  # xpr1 and xpr2
-    (("pmos", 4.0, 1.0, 1, ["vdd", "pgate"], "pgate"), "c3"),  # xpdiode
-    (("pmos", 4.0, 1.0, 1, ["vdd", "gbias"], "pgate"), "c3"),  # xpfeed
-    (("pmos", 1.0, 0.13, 1, ["vdd", "pdb"], "pd"), "c3"),  # xinvp
-    (("pmos", 0.5, 0.13, 1, ["vdd", "pgate"], "pdb"), "c3"),  # xpullp
-    (("pmos", 0.5, 0.13, 1, ["vdd", "drep"], "pdb"), "c3"),  # xpullr
+mirror("pmos", MIRROR_P, ROW_P2, 4.0, 2.0, 12, ["rest", "out", "out", "rest", "rest", "out"], TAPS,
+       bar_p2[3], "c3")  # xpout and xprest
+x = P2_SINGLES
+for spec in [
+    ("pmos", 4.0, 2.0, 1, ["vdd", "pgate"], "pgate"),  # xpdiode
+    ("pmos", 1.0, 0.13, 1, ["vdd", "pdb"], "pd"),  # xinvp
+    ("pmos", 0.5, 0.13, 1, ["vdd", "pgate"], "pdb"),  # xpullp
+    ("pmos", 2.5, 0.13, 4, ["vdd", "topout", "vdd", "topout", "vdd"], "pd"),  # xhout
+    ("pmos", 2.5, 0.13, 4, ["vdd", "toprest", "vdd", "toprest", "vdd"], "pd"),  # xhrest
 ]:
-    x = single(spec, x, ROW_P2, "vdd", bar_p2[3], channel)
-
-# xpulld drops its drain to the ddet track below the row and lifts its gate to pdb
-pull = device("pmos", PREFIX, 0.5, 0.13, 1)
-place(top, pull.cell, x, ROW_P2)
-(s0, s1), (d0, d1) = pull.strips
-box(top, "Metal1", x + s0, bar_p2[3], x + s1, ROW_P2)
-middle = wide_strip("ddet", x + d0, x + d1, ROW_P2, ROW_P2 + 0.5)
-riser("c2", "ddet", middle, ROW_P2)
-gate_x = x + (d0 + d1) / 2 + 0.6
-g0, g1, g2, g3 = pull.gate
-box(top, "Metal1", x + g0, ROW_P2 + g1, gate_x + PAD / 2, ROW_P2 + g3)
-via(1, "pdb", gate_x, ROW_P2 + (g1 + g3) / 2)
-riser("c3", "pdb", gate_x, ROW_P2 + (g1 + g3) / 2)
-if gate_x + 0.5 > bar_p2[2]:
-    raise RuntimeError(f"PMOS row two ends at {gate_x:.2f}")
+    x = single(spec, x, ROW_P2, "vdd", bar_p2[3], "c3", gap=0.45)
+if x > WIDTH - 0.3:
+    raise RuntimeError(f"PMOS row two ends at {x:.2f}")
 
 # TRACKS AND TRUNKS
 for (channel, net), xs in track_x.items():
-    if not xs:
+    if not xs and not (channel == "cn" and net == "out"):
         continue
     y = track_y[(channel, net)]
-    if (channel, net) == ("c1", "gdet"):
-        via(3, net, GDET_UP, y)
-        xs = xs + [GDET_UP]
-    elif net in TRUNKS and channel != "c4":
+    if net in TRUNKS:
         via(3, net, TRUNKS[net], y)
         xs = xs + [TRUNKS[net]]
         trunk_y[net].append(y)
-    metal("Metal3", net, min(xs) - PAD / 2, y - TRACK / 2, max(xs) + PAD / 2, y + TRACK / 2)
+    left = 0.0 if (channel, net) == ("cn", "out") else min(xs) - PAD / 2
+    metal("Metal3", net, left, y - TRACK / 2, max(xs) + PAD / 2, y + TRACK / 2)
 
-# out leaves on the left edge toward the test switch
-OUT_Y = 21.1
-via(3, "out", TRUNKS["out"], OUT_Y)
-metal("Metal3", "out", 0.0, OUT_Y - TRACK / 2, TRUNKS["out"], OUT_Y + TRACK / 2)
+# out leaves on its cn track at the left edge toward the test switch
+OUT_Y = track_y[("cn", "out")]
 port(top, "Metal3", "out", 0.0, OUT_Y - TRACK / 2, 1.0, OUT_Y + TRACK / 2)
 
 # vbn comes up from the bottom edge on its trunk
@@ -295,9 +250,15 @@ via(3, "vbn", TRUNKS["vbn"], 0.6)
 trunk_y["vbn"].append(0.6)
 port(top, "Metal3", "vbn", TRUNKS["vbn"] - 0.25, 0.0, TRUNKS["vbn"] + 0.25, 0.75)
 
-gdet_top = track_y[("c1", "gdet")]
-metal("Metal4", "gdet", GDET_UP - TRUNK / 2, gdet_tongue - 0.3, GDET_UP + TRUNK / 2, gdet_top + PAD / 2)
+# pd leaves at the top edge on Metal2 above its c3 track
+pd_y = track_y[("c3", "pd")]
+via(2, "pd", TRUNKS["pd"], pd_y)
+metal("Metal2", "pd", TRUNKS["pd"] - COLUMN / 2, pd_y, TRUNKS["pd"] + COLUMN / 2, HEIGHT)
+port(top, "Metal2", "pd", TRUNKS["pd"] - COLUMN / 2, HEIGHT - 0.6, TRUNKS["pd"] + COLUMN / 2, HEIGHT)
+
 for net, ys in trunk_y.items():
+    if not ys:
+        continue
     x = TRUNKS[net]
     metal("Metal4", net, x - TRUNK / 2, min(ys) - PAD / 2, x + TRUNK / 2, max(ys) + PAD / 2)
 
