@@ -290,6 +290,25 @@ the other four).
   core and the bias's M3 and m2r were drawn again at those sizes. With M3 and
   m2r at the new unit the tables and the search rebuild the same result.
 
+- **Divider heads on the vdd strap.** In the second drawing of lna_det the
+  two divider heads were two 5 um fingers each at the end of the second PMOS
+  row, and their gate straps reached 0.08 um into the vdd strap. LVS found pd
+  shorted to vdd (``signoff extract signoff/lna_det.toml lna_det`` on the
+  first script of that drawing). The heads are four 2.5 um fingers each, in
+  the drawing and in the schematic.
+- **The search moves with the new detector.** The balanced detector keeps the
+  150 fF coupling capacitor and the 20 by 0.25 um detector device, but its
+  drain now sits at its gate voltage. ``make tables`` then gives a buffer
+  admittance 0.08 to 0.26 % away from the previous one (test state at typ:
+  12.88 fF and -23.3 uS against 12.90 fF and -24.1 uS), and
+  ``python3 -m lna.search`` on f441f2d moves to W1 = 143.3 um, W2 = 86.7 um and
+  R2 = 18.5 kohm at a cost of 2.038 against 2.070, so
+  ``tests/test_search.py::test_search_rebuilds_the_committed_file`` fails.
+  The drawn core is unchanged, and rf on the extracted design reads S21 of
+  14.69 dB, S11 of -12.34 dB and a test-mode K of 2.43 at typ
+  (``signoff sim signoff/lna.toml rf --corner typ`` on f441f2d). This stays open until
+  the sizing is passed again with the core.
+
 Search
 ------
 
@@ -338,6 +357,30 @@ Benches
 Test path
 ---------
 
+- **Offset of the replica subtraction.** The common-source squarer with a
+  replica subtracted through two 1:12 mirrors rested 42 to 55 mV above vdd/5
+  with no mismatch and 3 to 93 mV over the mismatch samples, because the two
+  mirrors ran at unequal drain voltages and their ratio multiplied the pair's
+  mismatch. The detector and the replica are now diodes, each copied twelve
+  times into a branch of its own with the same PMOS source and the same
+  divider, so out equals the rest branch with no tone. The extracted
+  testpath reads -0.0007 to +0.0000 mV without mismatch at the four corners
+  (``signoff sim signoff/lna.toml testpath --corner CORNER`` on f441f2d, every
+  block extracted).
+- **Rise of the diode detector.** With the old 2.5 kohm divider the diode
+  detector rose 17.77 mV at slow_hot on the schematic (``signoff sim
+  signoff/lna_det.toml det_step --corner slow_hot --schematic`` on the
+  circuit of 938b668 with that divider), against 19.19 mV for the squarer, because the tone compresses the copy's current
+  where it expanded the squarer's. A 3 kohm divider gives 19.63 mV. The
+  gain rises 10.5 % and not 20 %, because the copies and the sources shunt
+  the divider.
+- **Offset spread, recorded.** The pair's mismatch is multiplied by the copy
+  ratio just as the signal is. Over the 8 fixed-seed samples with every block
+  extracted (``signoff sim signoff/lna.toml testpath --corner CORNER
+  --samples 8`` on f441f2d) the no-tone offset is -38.6 to +20.0 mV at slow_hot, -46.6 to
+  +23.3 mV at typ, -51.9 to +24.6 mV at slow_cold and -58.5 to +28.6 mV at
+  fast_cold. The highest sample level at -30 dBm at slow_cold is 0.352 V,
+  within the 0.38 V up to which the switch stays under 2 kohm there.
 - **Rise after the move to rfout.** rfout swings about 12 dB less than the
   drain, and with the divider gone and the old detector the rise at slow_hot
   was 5.9 mV. The detector now runs at 20 uA behind a 150 fF coupling

@@ -109,36 +109,40 @@ lna_det
 .. image:: lna_det.png
 
 The block is 55 by 50 um, the floorplan's footprint, with a 1.5 um vss strap
-across the middle and a 2 um vdd strap along the top. The three capacitors sit
-side by side below the vss strap: cf on the left, then crep and cin, which are
-alike and in one orientation. The gate returns lie along x at the bottom right.
-The divider's two rppd run straight along y against the left edge as the PCell
-draws them, and their lower heads meet at out.
+across the middle and a 2 um vdd strap along the top. The two dividers lie
+along x at the bottom edge, the out divider below the rest divider, each
+upper rppd with its free head at the left edge and its lower rppd beside it.
+crep and cin sit above them, alike and in one orientation. The power-down
+devices and the tail of the current reference sit at the bottom left on a
+vss bar of their own, which is joined to the strap at its left end.
 
-Two groups sit on the vss strap in one row:
+The NMOS devices on the vss strap form one row:
 
-- xnr1 and xnr2 as one row of 26 fingers of 4 um, with xnr1's two fingers on
-  the centre drain strip and xnr2's 24 around them;
-- the detector, the replica and the bias diode as single 10 um fingers in one
-  orientation, D B X R R X B D, where X is xdet, R xrep, B xbias and D a dummy
-  with every terminal on vss, so that the three share one centroid.
+- the two copies as 24 units of two 10 um fingers in shared diffusion, each
+  unit with a gate bar of its own, in the order T O R R O ... O R R O T, where
+  O is xnout, R is xnrest and T a unit with every terminal on vss. Both
+  copies share one centroid, and every unit sees the same neighbours on
+  both sides. The drains are collected by two Metal3 tracks that run over
+  the fingers, and the gates rise to the ddet and drep tracks above the row.
+- the detector and the replica as single 10 um fingers in one orientation,
+  D X R R X D, where X is xdet, R is xrep and D a tied dummy.
 
-The power-down devices and the tail of the gate bias sit in a short row of
-their own above the left end of the mirror, on a vss bar joined to the strap
-at the left edge. The row starts above the mirror's out track, so that its
-strips clear the mirror's risers.
+The two rhigh gate returns lie along x at the right end of the row.
 
-The PMOS devices share one NWell, with 1 um ntap1 ties every 4.5 um under the
-first row. A row of 24 fingers of 2 um at l = 2 um is 58 um long, so xpd2 is
-drawn as two rows of twelve in one orientation, one above the other. The first
-row holds xhead, twelve of xpd2's fingers and the xpd1 diode beside them, a
-single 4 um finger as in the schematic. The other twelve lie under the first,
-below the ties, with their drain and gate strips rising straight into the
-strips above them. The second row starts with xpr1 and xpr2, two 4 um fingers
-on one shared source strip, in the orientation of the first row. The gate node
-gdet reaches cin's bottom plate on a Metal4 trunk of its own over the left
-dummy, with a free track either side, because every fF on it costs about
-1.3 % of the rise (failures note, Layout).
+The PMOS devices share one NWell, with 1 um ntap1 ties every 4.5 um under
+the first row. Both rows start with twelve 4 um fingers at l = 2 um on one
+gate, whose drain strips carry the two branch sources as O R R O O R in the
+first row and R O O R R O in the second, so that xpout and xprest share one
+centroid. The first row ends with xsdet and xsrep side by side. The second
+row ends with the reference diode, the inverter, the pull-up and the two
+divider heads, placed past the first row's diode sources so that their
+risers pass. The heads are four 2.5 um fingers each, because 5 um fingers
+in that row reach the vdd strap.
+
+gdet reaches cin's bottom plate through a Metal5 tongue and a Metal4 trunk
+of its own over the detector group, with a free track on either side. The
+extracted gdet carries 9.8 fF, against 11.2 fF in the previous drawing
+(``signoff extract signoff/lna_det.toml lna_det`` on d844f7d).
 
 .. list-table::
    :header-rows: 1
@@ -147,16 +151,16 @@ dummy, with a free track either side, because every fF on it costs about
      - Side
      - Metal
    * - in
-     - bottom, x = 40 um, onto cin's top plate
+     - bottom, x = 42 um, onto cin's top plate
      - Metal3
    * - vbn
-     - bottom, x = 33.8 um
+     - bottom, x = 21.8 um
      - Metal3
    * - out
      - left, y = 21.1 um
      - Metal3
    * - pd
-     - top, x = 6.4 um
+     - top, x = 19.4 um
      - Metal2
    * - vss
      - strap, y = 15.8 to 17.3 um
@@ -262,7 +266,8 @@ lna_buf passes DRC, LVS and extraction and ends SIGNOFF OPEN, because its gain
 row misses at tt and slow_hot and is listed in ``signoff/pending``. lna_tmux
 takes slow_cold and a corner of its own, fast_hot (ff, 1.32 V, 85 C, bcs), where
 its on-resistance and its leakage are worst. The figures below are from the
-extracted netlists in the clean-clone CI run on 339b6f6.
+extracted netlists in the clean-clone CI run on 339b6f6, except lna_det's,
+which are from its own run on f441f2d (below).
 
 .. list-table::
    :header-rows: 1
@@ -299,18 +304,25 @@ extracted netlists in the clean-clone CI run on 339b6f6.
    * - lna_det
      - rise of out from a -40 to a -30 dBm tone at rfout, through the
        schematic's lna_buf and into lna_tmux and the pad (det_step)
-     - 15.3 to 43.0 mV
-     - 23.32 mV
-     - 16.23 mV (slow_hot)
-     - 32.40 mV (fast_cold)
-     - 225 fF
+     - 15.7 to 38.0 mV
+     - 22.33 mV
+     - 17.12 mV (slow_hot)
+     - 29.51 mV (fast_cold)
+     - 292 fF
    * - lna_det
-     - level of out above vdd/5 with no tone (det_step)
-     - 37.0 to 50.0 mV
-     - 44.33 mV
-     - 42.13 mV (slow_hot)
-     - 45.51 mV (fast_cold)
-     - 225 fF
+     - level of out against the rest branch with no tone (det_step)
+     - -5.0 to 5.0 mV
+     - -0.042 mV
+     - -0.044 mV (slow_hot)
+     - -0.039 mV (fast_cold)
+     - 292 fF
+   * - lna_det
+     - time from the tone step to 98 % of the rise at out (det_step)
+     - <= 150 ns
+     - 18.2 ns
+     - 18.9 ns (slow_hot)
+     - 17.2 ns (fast_cold)
+     - 292 fF
    * - lna_tmux
      - on-resistance from in to pad with sel high, at 0.3 V (tmux_dc)
      - <= 1.1 kohm
@@ -337,13 +349,15 @@ rise's margin instead (doc/failures.rst).
 
 The tone in det_step is the rfout amplitude of testpath at typ on the
 schematic (16.8 and 53.1 mV peak), at every corner. The schematic's rise is
-27.00, 19.19 and 37.16 mV at tt, slow_hot and fast_cold, so the drawn gdet
-wiring (11.2 fF) costs 13 to 16 %. The rise row's bar is 20 % below the
+25.34, 19.63 and 33.07 mV at tt, slow_hot and fast_cold, so the drawn gdet
+wiring (9.8 fF) costs 11 to 13 %. The rise row's bar is 20 % below the
 schematic's least and 15 % above its greatest. The offset of the drawn block
-equals the schematic's within 0.01 mV, and its bar is the schematic's range
-widened by 10 % of its middle on each side. At slow_cold, which is not one of
-the block's corners, the offset is 55.07 mV, above that bar. The switch's rows
-leave about 12 % and a quarter above the schematic's 0.98 kohm and 8.1 nA.
+equals the schematic's within 0.001 mV. It is not zero because the tester's
+10 Mohm draws about 27 nA through out's divider, and its bar is the project's
++-5 mV. The lna_det figures are from ``signoff run signoff/lna_det.toml -j 1``
+on f441f2d, which ends SIGNOFF PASS with the strap-slip fault caught by LVS.
+The switch's rows leave about 12 % and a quarter above the schematic's
+0.98 kohm and 8.1 nA.
 
 Drawn gate and wiring resistance
 --------------------------------
@@ -531,7 +545,9 @@ round distance from the farthest point. The kit's own latch-up check only asks
 that each N+ area touch a grown tie. The wide-metal rules ask for 0.22 um
 between Metal1 shapes where one is wider than 0.3 um over a run above 1 um,
 0.24 um on Metal2 to Metal5 for widths above 0.39 um, 0.6 um where width and run
-pass 10 um, and 5 um on TopMetal2 for widths above 5 um over 50 um.
+pass 10 um, and 5 um on TopMetal2 for widths above 5 um over 50 um. The
+lna_det row is from ``python3 -m lna.rules build/layout/lna_det.gds`` on
+d844f7d.
 
 .. list-table::
    :header-rows: 1
@@ -546,8 +562,8 @@ pass 10 um, and 5 um on TopMetal2 for widths above 5 um over 50 um.
      - 5.90 um
      - +0.25 um (Metal1)
    * - lna_det
-     - 11.35 um
-     - +0.06 um (Metal4)
+     - 11.53 um
+     - +0.05 um (Metal1)
    * - lna_buf
      - 8.02 um
      - +0.05 um (Metal1)
