@@ -32,12 +32,13 @@ xrep drep grep vss vss sg13_lv_nmos w=20u l=0.25u ng=2
 * divider that rests at vdd/5. With no tone out equals rest and every pair sits at equal Vds. A tone
 * lowers the detector copy's current, and the difference flows into the divider's 3 kohm.
 xpout out pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=12
-xnout out ddet vss vss sg13_lv_nmos w=240u l=0.25u ng=24  $ 12 detector units, 240 uA
+xnout out ddet vss vss sg13_lv_nmos w=240u l=0.25u ng=24  $ 12 detector units, 240 uA; least drawn test rise 8.95 mV at slow_hot
 xprest rest pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=12
 xnrest rest drep vss vss sg13_lv_nmos w=240u l=0.25u ng=24
 
 * LOADS
-* The 3 kohm Thevenin resistance sets the gain and, with the pad, its settling time. The low level
+* The 3 kohm Thevenin resistance sets the gain and, with the pad and the switch, a time constant
+* near 10 ns, which testpath's reading 89 ns after the switch closes allows. The low level
 * keeps out in reach of the pad switch's NMOS halves at slow_cold, where the switch has a dead band
 * near 0.5 V.
 xhout topout pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4  $ under 1 % of the upper resistor
