@@ -228,8 +228,8 @@ or the plan.
      - medium
      - The drawn gate resistance of M1 (poly, contacts, strap, vias and bus)
        is computed from the layout and added in series at the input in lna_rf.
-       M2's cannot be put back outside the core, where Cvcas grounds its
-       gates, and is left out.
+       M2's is put back inside the extracted core, between its gates and
+       Cvcas (finding E4).
      - rf prints rg_share, drawn_gate_share and gate_share. At typ with the
        core extracted M1's gate carries 3.7 % of the output noise against
        4.2 % on the schematic, and NF is 2.03 dB against 2.04 dB.
@@ -383,3 +383,90 @@ and each case below was run on the extracted netlists.
        tables built in CI.
      - yes
 
+
+Review of the drawn design
+--------------------------
+
+The extracted netlists were read against the specification and run, and the
+noise, the linearity and the finger forms were measured term by term. E5
+belongs to the control logic, whose asynchronous power-down is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - E1
+     - The constant-gm reference is not in saturation. mnb has Vds 152 mV
+       against a Vdsat of 172 mV at typ and 123 against 195 mV at ff, 85 C,
+       1.08 V, where mna is in triode too, and m2r is in triode at fast_cold.
+       gm of M1 then does not follow 1/rref.
+     - medium
+     - The reference cascodes take their gate from a bias of their own (vcn),
+       and the level shift of the M2 replica follows the supply.
+     - bias_dc prints the saturation margin of mna, mnb, xmxa, xmxb and m2r,
+       and signoff/lna_bias.toml holds each to 50 mV at five corners,
+       ff, 85 C, 1.08 V among them. The gm spread of M1 is measured by
+       benches/gm_m1.sp and recorded in the README. It is still over its
+       budget and stands in signoff/pending.
+     - yes
+   * - E2
+     - The replica does not cancel the detector's offset. With no mismatch
+       the pad rests 46.9 mV above its rest level at ss, 25 C, 1.2 V, because
+       the two 1:12 output mirrors run at unequal Vds.
+     - high
+     - Balanced output and rest branches, each a PMOS source against an NMOS
+       copy of its diode into the same divider, so every pair sits at equal
+       Vds with no tone.
+     - The project row test_offset holds testpath's offset_mv within +-5 mV at
+       every corner without mismatch. The spread over the 8 samples is in the
+       README. lna_det.toml holds det_step's offset to the same band.
+     - yes
+   * - E3
+     - The detector is a common-source squarer, not the diode-connected
+       envelope detector of the specification.
+     - high
+     - lna_det is redesigned around a diode-connected detector, its gate
+       returned to its own drain and the buffer's swing coupled in, with an
+       identical replica at the same current. It is drawn again with the
+       pair and replica interleaved between dummies.
+     - The netlist read against the specification. testpath at every corner
+       with 8 samples and det_step in signoff/lna_det.toml, both on the
+       extracted block.
+     - yes
+   * - E4
+     - M2's drawn gate resistance (2.93 ohm) is put back nowhere, and NF at
+       typ reads 2.048 dB where the drawn circuit gives 2.065 dB.
+     - low
+     - scripts/split_gate.py moves the M2 gates of the extracted core onto a
+       net of their own and puts the drawn resistance between it and Cvcas.
+     - rf prints gate_m1_share and gate_m2_share at every corner;
+       tests/test_split_gate.py.
+     - yes
+   * - E5
+     - Power-down needs a running clock, so a host that stops clk with pd
+       leaves the core on and, in test mode, the pad connected.
+     - low
+     - pd acts without the clock, in break-before-make order, and is
+       released through the synchroniser.
+     - The logic bench with the clock stopped at pd in every state. Not built
+       yet, and listed in signoff/pending.
+     - no
+   * - E6
+     - The extracted core runs as one device a finger, where the RF card
+       keeps its gate and substrate terms once a device, and Lg and Ld were
+       centred on that form alone.
+     - medium
+     - scripts/regroup_fingers.py regroups the extracted fingers into the
+       drawn units, Lg and Ld are centred between the two forms, and every rf
+       row is held on both.
+     - signoff/lna.toml holds the extracted form at the four locked corners,
+       signoff/crossings.toml at the kept crossing, and
+       signoff/lna_regrouped.toml the regrouped form at all five, in CI.
+       doc/crossings.rst records the centring.
+     - yes
