@@ -4,10 +4,10 @@ vsup vdd 0 {vdd}
 vpd pd 0 0
 
 * CORE: R2 into the M1 array, M2 array on vcas with its 5.4 pF, drain and source at DC through the inductors
-xr2 gate_bias gate 0 rppd w=0.5u l=19.22u
+xr2 gate_bias gate 0 rppd w=0.5u l=31.69u
 xcvcas vcas 0 cap_cmim w=60u l=60u
-xm1 mid gate 0 0 sg13_lv_nmos w=7.36u l=0.13u ng=4 m=20
-xm2 drain vcas mid 0 sg13_lv_nmos w=9.2u l=0.13u ng=5 m=10
+xm1 mid gate 0 0 sg13_lv_nmos w=7.12u l=0.13u ng=4 m=20
+xm2 drain vcas mid 0 sg13_lv_nmos w=9.35u l=0.13u ng=5 m=10
 vcore vdd drain 0
 
 * TEST BLOCKS: two vbn mirror units
@@ -35,7 +35,7 @@ xpmna pna pnref 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=4
 xpmnb pnbd pnref prs 0 sg13_lv_nmos w=9.6u l=0.13u ng=16
 xpmxa pnref pvcn pna 0 sg13_lv_nmos w=32u l=0.5u ng=8
 xpmxb pnb pvcn pnbd 0 sg13_lv_nmos w=32u l=0.5u ng=8
-xpm2r pd2r pvcas pm3d 0 sg13_lv_nmos w=9.2u l=0.13u ng=5
+xpm2r pd2r pvcas pm3d 0 sg13_lv_nmos w=9.35u l=0.13u ng=5
 
 .control
 set num_threads=1

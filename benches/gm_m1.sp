@@ -23,13 +23,13 @@ xdut rfin rfout atp pd_core pd_test sel_pad vdd 0 lna_rf
 
 * M1 COPY
 * Extraction renumbers the core's fingers, so the array is copied here in its extracted form (80
-* fingers of 1.84 um, rfmode = 1, pre_layout = 0) and held at M1's gate, drain and source voltages
+* fingers of 1.78 um, rfmode = 1, pre_layout = 0) and held at M1's gate, drain and source voltages
 * by sensing buffers. Its drain current is printed beside the core current as a check. bias_ma is
 * the supply current less the current in Ld: the bias, the powered-down test path and the kit buffers.
 eprobe_gate pgate 0 xdut.xcore.gate 0 1
 eprobe_mid pmid 0 xdut.xcore.mid 0 1
 eprobe_src psrc 0 xdut.src_core 0 1
-xm1copy pmid pgate psrc 0 sg13_lv_nmos w=1.84u l=0.13u ng=1 rfmode=1 pre_layout=0 m=80
+xm1copy pmid pgate psrc 0 sg13_lv_nmos w=1.78u l=0.13u ng=1 rfmode=1 pre_layout=0 m=80
 
 .control
 set num_threads=1

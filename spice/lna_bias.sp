@@ -51,9 +51,9 @@ xmp3_8 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
 xmp3_9 d2r nb vdd vdd sg13_lv_pmos w=70u l=1.25u ng=10
 * m3 and m2r carry the DC card alone. The RF card's gate network changes nothing at DC, and on the
 * extracted fingers it held the power-down transient to 40 fs steps at slow_cold.
-xm2r d2r vcas m3d vss sg13_lv_nmos w=9.2u l=0.13u ng=5  $ M2 unit
-xm3_1 m3d gate_bias vss vss sg13_lv_nmos w=7.36u l=0.13u ng=4  $ M1 unit
-xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=7.36u l=0.13u ng=4  $ M1 unit
+xm2r d2r vcas m3d vss sg13_lv_nmos w=9.35u l=0.13u ng=5  $ M2 unit
+xm3_1 m3d gate_bias vss vss sg13_lv_nmos w=7.12u l=0.13u ng=4  $ M1 unit
+xm3_2 m3d gate_bias vss vss sg13_lv_nmos w=7.12u l=0.13u ng=4  $ M1 unit
 
 * LEVEL SHIFT
 * m3d follows vdd, so d2r must stay about 0.3 V under vdd while gate_bias does not move with it.
