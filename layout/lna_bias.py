@@ -77,8 +77,8 @@ for spec in row_n:
 
 # M3 AND THE M2 REPLICA
 # Both M3 units come from the call that draws the core's M1 unit, in its orientation.
-m3 = finger_row("nmos", PREFIX, 1.84, 0.13, 4)
-m2r = finger_row("nmos", PREFIX, 1.84, 0.13, 5)
+m3 = finger_row("nmos", PREFIX, 1.78, 0.13, 4)
+m2r = finger_row("nmos", PREFIX, 1.87, 0.13, 5)
 m3_x = [x + 0.6, x + 0.6 + m3.width + 0.6]
 m2r_x = m3_x[1] + m3.width + 1.5
 for unit_x in m3_x:

@@ -35,12 +35,12 @@ STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 
 # DEVICES, as in the schematic
-M1 = dict(finger=1.84, length=0.13, fingers=M1_FINGERS, columns=M1_INSTANCES // 2, pitch=3.2)
-M2 = dict(finger=1.84, length=0.13, fingers=M2_FINGERS, columns=M2_INSTANCES, pitch=3.7)
+M1 = dict(finger=1.78, length=0.13, fingers=M1_FINGERS, columns=M1_INSTANCES // 2, pitch=3.2)
+M2 = dict(finger=1.87, length=0.13, fingers=M2_FINGERS, columns=M2_INSTANCES, pitch=3.7)
 CIN_SIDE = 36.45
-COUT_SIDE = 9.3
+COUT_SIDE = 9.29
 CVCAS = (80.0, 45.0)  # w, l
-R2 = (0.5, 19.22)
+R2 = (0.5, 31.69)
 PLATE_INSET = 0.325  # TopMetal1 plate inside the MIM plate
 
 # PLACEMENT, lower left corners in um
@@ -302,11 +302,14 @@ def draw_passives(top, drawn):
     reach = plate[1] + 5.0
     rect(top, "TopMetal2", DRAIN_PORT[0], DRAIN_PORT[3] - 0.1, DRAIN_PORT[0] + 10.0, reach)
     cut_array(top, "TopVia2", plate[0], plate[1], COUT_AT[0] + COUT_SIDE - PLATE_INSET, reach)
+    # The lift starts 1.45 um above the MIM so that its TopMetal1 keeps the 1.64 um of TM1.b from the
+    # plate's, which the PCell draws 0.235 um inside the MIM.
     mim_top = COUT_AT[1] + COUT_SIDE
+    lift = mim_top + 1.45
     rect(top, "Metal5", OUT_X[0], mim_top - 0.1, OUT_X[1], mim_top + 6.3)
-    stack(top, OUT_X[0], mim_top + 1.4, OUT_X[1], mim_top + 6.3, "Metal5", "TopMetal1")
-    stack(top, OUT_X[0], mim_top + 1.4, OUT_X[1], mim_top + 6.3, "TopMetal1", "TopMetal2", metals=False)
-    port(top, "TopMetal2", "out", OUT_X[0], mim_top + 1.4, OUT_X[1], SIDE)
+    stack(top, OUT_X[0], lift, OUT_X[1], mim_top + 6.3, "Metal5", "TopMetal1")
+    stack(top, OUT_X[0], lift, OUT_X[1], mim_top + 6.3, "TopMetal1", "TopMetal2", metals=False)
+    port(top, "TopMetal2", "out", OUT_X[0], lift, OUT_X[1], SIDE)
 
     port(top, "Metal5", "vss", *VSS_PORT)
 

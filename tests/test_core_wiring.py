@@ -51,10 +51,10 @@ def test_parts_add_up_to_each_value(generated):
 
 
 def test_m1_finger_poly_by_hand(generated):
-    # 7 ohm/sq over 1.84 um by 0.13 um, contacted at one end, is 33.03 ohm of channel poly per finger,
+    # 7 ohm/sq over 1.78 um by 0.13 um, contacted at one end, is 31.95 ohm of channel poly per finger,
     # and the 80 fingers of M1 share the poly part with the end cap and the bar up to the contact
-    channel = 7.0 * 1.84 / 0.13 / 3
-    assert channel == pytest.approx(33.026, abs=1e-3)
+    channel = 7.0 * 1.78 / 0.13 / 3
+    assert channel == pytest.approx(31.949, abs=1e-3)
     endcap = 7.0 * 0.17 / 0.13 + 7.0 * 0.10 / 0.16
     assert parts(generated, "rdrawn_gate_m1")["poly"] == pytest.approx((channel + endcap) / 80, rel=2e-3)
 
