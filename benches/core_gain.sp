@@ -1,5 +1,5 @@
 * core_gain: gain of lna_core at 6.5 GHz into its next stage, lumped inductors as in lna_rf
-.param lg_h=2.20n ls_h=0.2515n ld_h=2.70n q_ind=10 f0=6.5e9 i_core=4.5m
+.param lg_h=2.390n ls_h=0.2663n ld_h=2.720n q_ind=10 f0=6.5e9 i_core=4.5m
 
 * SUPPLY
 vsup vdd 0 {vdd}

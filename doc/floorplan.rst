@@ -137,14 +137,14 @@ and the placed squares keep room around them.
      - Outer side (um)
      - Placed (um)
    * - Lg
-     - 2.340
+     - 2.390
      - 2.5
-     - 208.1
+     - 211.1
      - 215
    * - Ls
-     - 0.252
+     - 0.266
      - 1.5
-     - 76.8
+     - 79.5
      - 80
    * - Ld
      - 2.720

@@ -110,7 +110,7 @@ def spiral_outer_um(inductance_h, turns, width_um=SPIRAL_WIDTH_UM, spacing_um=SP
     return high
 
 
-SPIRALS = {"Lg": (2.34e-9, 2.5), "Ls": (0.2515e-9, 1.5), "Ld": (2.72e-9, 2.5)}  # henry, turns, as lna_rf
+SPIRALS = {"Lg": (2.39e-9, 2.5), "Ls": (0.2663e-9, 1.5), "Ld": (2.72e-9, 2.5)}  # henry, turns, as lna_rf
 
 
 # DEVICE FOOTPRINTS FROM THE SCHEMATICS

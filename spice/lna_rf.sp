@@ -1,6 +1,6 @@
 * lna_rf: analog assembly of the LNA with lumped inductors and the floorplan's wire loads
 .subckt lna_rf rfin rfout atp pd_core pd_test sel_pad vdd vss
-.param lg_h=2.340n ls_h=0.2515n ld_h=2.720n q_ind=10 f0=6.5e9  $ Ls from sizing/lna_sizes.json; Lg and Ld 1 and 8 % below it, centred between the two forms of the extracted core
+.param lg_h=2.390n ls_h=0.2663n ld_h=2.720n q_ind=10 f0=6.5e9  $ Ls from sizing/lna_sizes.json; Lg and Ld 1 and 7 % below it, centred between the two forms of the extracted core
 
 * RF PIN
 * The kit's bondpad model is empty, so the pad is typed in. An 80 um pad on TopMetal2 and TopMetal1
