@@ -115,8 +115,8 @@ fingers of each device by their terminals and deals them in turn into the schema
 outer source strip and two inner ones, and each M2 unit one finger on each outer strip and three
 inner ones, as the rows are drawn. No unit shares a strip with its neighbour, since Magic reports
 40 outer M1 strips and 20 outer M2 strips at full size. Every unit therefore sums to the kit's own
-ng formulas (M1 as = 1.9504 pm2, ad = 1.3984 pm2, ps = 13.16 um, pd = 8.88 um; M2 2.024 pm2 and
-13.24 um on each side). The script stops when the units would differ, or when a finger's width,
+ng formulas. At 1.78 um M1 fingers a unit has as = 1.8868 pm2, ad = 1.3528 pm2, ps = 12.8 um and
+pd = 8.64 um, and at 1.87 um an M2 unit has 2.057 pm2 and 13.42 um on each side. The script stops when the units would differ, or when a finger's width,
 length, nets or count does not fit the schematic.
 
 M2's gates share the net vcas with Cvcas's plate inside the core, so ``scripts/split_gate.py``
@@ -139,86 +139,83 @@ but not the straps, vias and bus that join the units. The regrouped form's wirin
 Centring Lg and Ld
 ------------------
 
-With Lg and Ld at 2.200 and 2.700 nH, centred on the extraction alone, the regrouped form read a
-worst S11 of -8.44 dB at the kept crossing, against a budget of -9.5 dB. Lg moves the two forms'
-worst S11 in opposite directions (the extracted form is worst at fast_cold above the band, the
-regrouped one at the crossing below it), and a larger Ld deepens both but costs S21 at slow_hot,
-where the extracted form has the least gain. Each pair below was run on both forms at the four
-locked corners and the crossing, with the budget targets of S21 >= 13.5 dB and NF <= 3.6 dB at
-slow_hot and S11 <= -9.5 dB everywhere. Runs on faee623 with ``lg_h`` and ``ld_h`` of
-``spice/lna_rf.sp`` set to each pair::
+Lg moves the two forms' worst S11 in opposite directions. The extracted form is worst at
+fast_cold above the band, the regrouped one at the kept crossing below it. A larger Ld deepens
+both but costs S21 at slow_hot, where the extracted form has the least gain. Each pair below was
+run on both forms at the four locked corners and the crossing, against the budget targets of
+S21 >= 13.5 dB and NF <= 3.6 dB at slow_hot and S11 <= -9.5 dB everywhere.
 
-    signoff sim signoff/lna.toml rf --corner typ,slow_hot,slow_cold,fast_cold -j 1
+The core of this table is the one drawn at W1 = 142.4 um, W2 = 93.5 um, R2 = 16.23 kohm and
+Cout = 131 fF, with Ls at 0.2663 nH. Runs on the circuits of ee8abbc, with every drawn block
+extracted, and ``lg_h`` and ``ld_h`` of ``spice/lna_rf.sp`` set to each pair::
+
+    signoff sim signoff/lna.toml rf --corner typ,slow_hot,slow_cold,fast_cold -j 2
     signoff sim signoff/crossings.toml rf --corner ss_85_1v08_bcs -j 1
-    signoff sim signoff/lna_regrouped.toml rf --corner typ,slow_hot,slow_cold,fast_cold,ss_85_1v08_bcs -j 1
+    signoff sim signoff/lna_regrouped.toml rf --corner typ,slow_hot,slow_cold,fast_cold,ss_85_1v08_bcs -j 2
 
 ======= ======= =================== ========== ======== =================== ========== ========
 Lg (nH) Ld (nH) Extracted S11 (dB)  S21 at     NF at    Regrouped S11 (dB)  S21 at     NF at
                 worst               slow_hot   slow_hot worst               slow_hot   slow_hot
 ======= ======= =================== ========== ======== =================== ========== ========
-2.200   2.700   -10.81 (crossing)   13.73      2.602    -8.44 (crossing)    14.55      2.546
-2.400   2.700   -9.17 (fast_cold)   13.54      2.645    -9.89 (crossing)    14.47      2.548
-2.600   2.700   -7.61 (fast_cold)   13.27      2.714    -9.23 (fast_cold)   14.31      2.571
-2.350   2.500   -9.27 (fast_cold)   13.41      2.638    -8.71 (crossing)    14.43      2.550
-2.350   2.900   -10.43 (fast_cold)  13.27      2.627    -11.16 (crossing)   14.10      2.541
-2.300   2.750   -10.26 (fast_cold)  13.60      2.619    -9.52 (crossing)    14.45      2.543
-2.350   2.750   -9.78 (fast_cold)   13.55      2.630    -9.88 (crossing)    14.43      2.544
-2.400   2.750   -9.32 (fast_cold)   13.49      2.644    -10.21 (crossing)   14.40      2.546
-2.250   2.750   -10.77 (fast_cold)  13.64      2.609    -9.14 (crossing)    14.47      2.543
-2.300   2.800   -10.48 (fast_cold)  13.53      2.618    -9.89 (crossing)    14.36      2.542
-2.350   2.800   -9.98 (fast_cold)   13.48      2.629    -10.25 (crossing)   14.34      2.543
-2.250   2.800   -11.02 (fast_cold)  13.57      2.608    -9.51 (crossing)    14.38      2.542
-2.300   2.850   -10.73 (fast_cold)  13.43      2.616    -10.32 (crossing)   14.25      2.541
-2.350   2.710   -9.64 (fast_cold)   13.58      2.631    -9.61 (crossing)    14.48      2.545
-2.360   2.700   -9.52 (fast_cold)   13.58      2.634    -9.62 (crossing)    14.49      2.546
-2.340   2.720   -9.76 (fast_cold)   13.59      2.629    -9.61 (crossing)    14.48      2.544
+2.340   2.720   -10.41 (fast_cold)  13.64      2.590    -9.43 (crossing)    14.51      2.513
+2.400   2.700   -9.76 (fast_cold)   13.59      2.604    -9.76 (crossing)    14.51      2.514
+2.400   2.720   -9.82 (fast_cold)   13.58      2.603    -9.89 (crossing)    14.48      2.513
+2.400   2.680   -9.71 (fast_cold)   13.60      2.604    -9.63 (crossing)    14.53      2.514
+2.380   2.700   -9.95 (fast_cold)   13.61      2.599    -9.61 (crossing)    14.52      2.513
+2.420   2.700   -9.58 (fast_cold)   13.57      2.609    -9.90 (crossing)    14.50      2.514
+2.390   2.760   -10.06 (fast_cold)  13.54      2.600    -10.10 (crossing)   14.43      2.512
+2.400   2.760   -9.96 (fast_cold)   13.53      2.602    -10.17 (crossing)   14.42      2.513
+2.390   2.720   -9.92 (fast_cold)   13.59      2.601    -9.81 (crossing)    14.49      2.513
 ======= ======= =================== ========== ======== =================== ========== ========
 
-The pair 2.600 and 2.700 nH was not run at the crossing on the extracted form, because it had
-already failed the specification's S11 at fast_cold. Near the chosen pair the three binding
-figures move against each other at about the same rate, so no pair gives more than about 0.1 dB
-on each. We keep 2.340 and 2.720 nH. Its margins are 0.09 dB on S21 at slow_hot (extracted) and
-0.11 dB on S11 at the crossing (regrouped). Test-mode Rollett K stays at 1.81 or more. The
-least test rise at slow_hot over the 8 mismatch samples falls with the gain from 8.43 to 8.17 mV
-(sample 6), against the specification's 4 mV (``signoff sim signoff/lna.toml testpath --corner
-slow_hot --samples 8 -j 2`` on 6e1856d, every block extracted).
+The first pair is the one kept for the previous core. Its regrouped figures leave out slow_cold,
+whose receive-mode operating point failed before ``rshunt`` was added to
+``signoff/lna_regrouped.toml`` (doc/failures.rst). Near the chosen pair, 10 pH of Lg moves the
+worst S11 of each form by about 0.15 dB in opposite directions, and 40 pH of Ld buys 0.15 to
+0.3 dB of S11 for 0.05 dB of S21 at slow_hot. We keep 2.390 and 2.720 nH, 1 and 7 % below the
+searched 2.421 and 2.923 nH. Its margins are 0.09 dB on S21 at slow_hot (extracted) and 0.31 dB
+on S11 at the crossing (regrouped). Test-mode Rollett K stays at 1.81 or more.
+
+The least test rise at slow_hot over the 8 mismatch samples is 9.75 mV (sample 6), against
+8.95 mV for the previous core and the specification's 4 mV (``signoff sim signoff/lna.toml
+testpath --corner slow_hot --samples 8 -j 2`` on ee8abbc's circuits, every block extracted).
 
 Results on both forms
 ---------------------
 
-Lg and Ld at 2.340 and 2.720 nH on 6e1856d, every drawn block extracted. The extracted form's
+Lg and Ld at 2.390 and 2.720 nH on ee8abbc, every drawn block extracted. The extracted form's
 locked corners are from ``signoff sim signoff/lna.toml rf --corner typ,slow_hot,slow_cold,fast_cold
--j 2``, its crossing from ``signoff run signoff/crossings.toml -j 2``, and the regrouped form from
-``signoff run signoff/lna_regrouped.toml -j 2``. The gate shares are the shares of the output
-noise at 6.5 GHz from each device's gate resistance, the card's term plus the drawn one put back.
+-j 1``, its crossing from ``signoff sim signoff/crossings.toml rf --corner ss_85_1v08_bcs``, and the
+regrouped form from ``signoff sim signoff/lna_regrouped.toml rf --corner
+typ,slow_hot,slow_cold,fast_cold,ss_85_1v08_bcs -j 2``. ``signoff run`` on
+``signoff/crossings.toml`` and ``signoff/lna_regrouped.toml`` ends SIGNOFF PASS. The gate shares
+are the shares of the output noise at 6.5 GHz from each device's gate resistance, the card's term
+plus the drawn one put back.
 
 .. table:: rf on the extracted core, one device a finger
 
    ============== ======== ======= ======== ===== ========== ========== ======= =======
-   Corner         S21 (dB) NF (dB) S11 (dB) K     abs(delta) K, test   M1 gate M2 gate
+   Corner         S21 (dB) NF (dB) S11 (dB) K     abs(delta) K, test    M1 gate M2 gate
    ============== ======== ======= ======== ===== ========== ========== ======= =======
-   typ            14.62    2.093   -11.25   2.502 0.9907     2.369      0.0340  0.0067
-   slow_hot       13.59    2.629   -12.65   2.743 0.9913     2.628      0.0325  0.0073
-   slow_cold      14.20    1.814   -11.65   2.752 0.9917     2.582      0.0329  0.0076
-   fast_cold      15.17    1.613   -9.77    2.367 0.9902     2.201      0.0349  0.0065
-   ss_85_1v08_bcs 13.81    2.567   -10.61   2.616 0.9901     2.488      0.0332  0.0075
+   typ            14.61    2.068   -11.38   2.506 0.9931     2.364      0.0339  0.0066
+   slow_hot       13.59    2.601   -12.72   2.743 0.9935     2.620      0.0325  0.0072
+   slow_cold      14.15    1.799   -11.78   2.759 0.9940     2.580      0.0328  0.0075
+   fast_cold      15.12    1.597   -9.92    2.377 0.9927     2.199      0.0348  0.0064
+   ss_85_1v08_bcs 13.78    2.546   -10.62   2.614 0.9923     2.474      0.0330  0.0077
    ============== ======== ======= ======== ===== ========== ========== ======= =======
 
 .. table:: rf on the extracted core regrouped into its drawn units
 
    ============== ======== ======= ======== ===== ========== ========== ======= =======
-   Corner         S21 (dB) NF (dB) S11 (dB) K     abs(delta) K, test   M1 gate M2 gate
+   Corner         S21 (dB) NF (dB) S11 (dB) K     abs(delta) K, test    M1 gate M2 gate
    ============== ======== ======= ======== ===== ========== ========== ======= =======
-   typ            15.60    2.038   -11.35   2.017 0.9905     1.950      0.0362  0.0092
-   slow_hot       14.48    2.544   -12.49   2.223 0.9911     2.165      0.0347  0.0097
-   slow_cold      15.21    1.731   -12.22   2.182 0.9915     2.092      0.0352  0.0103
-   fast_cold      16.33    1.567   -10.10   1.893 0.9898     1.807      0.0373  0.0089
-   ss_85_1v08_bcs 14.91    2.476   -9.61    2.131 0.9897     2.077      0.0357  0.0096
+   typ            15.59    2.012   -11.76   2.026 0.9930     1.956      0.0360  0.0091
+   slow_hot       14.49    2.513   -12.89   2.228 0.9934     2.168      0.0345  0.0096
+   slow_cold      15.17    1.714   -12.63   2.196 0.9938     2.104      0.0350  0.0101
+   fast_cold      16.28    1.550   -10.47   1.907 0.9925     1.816      0.0371  0.0088
+   ss_85_1v08_bcs 14.91    2.446   -9.81    2.137 0.9921     2.080      0.0355  0.0096
    ============== ======== ======= ======== ===== ========== ========== ======= =======
 
-The regrouped form has 0.9 to 1.2 dB more gain and its input match sits higher in frequency.
-Its NF is 0.04 to 0.09 dB lower, although the card's gate and substrate terms come back (the
-card's own gate share at typ is 2.8 % against 1.2 %). We take this to be the lower gate capacitance
-of the drawn units, which raises M1's fT. The earlier estimate of 0.06 to 0.14 dB more NF put
-those terms back on the extracted form's capacitance. Both signoff runs end SIGNOFF PASS, in 24 s
-(crossings.toml, rf and startup) and 32 s (lna_regrouped.toml) of wall time.
+The regrouped form has 0.9 to 1.2 dB more gain and its input match sits higher in frequency, as
+with the previous core. Its NF is 0.05 to 0.09 dB lower, because the drawn units have less gate
+capacitance, which raises M1's fT, although the card's gate and substrate terms come back.
