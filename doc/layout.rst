@@ -19,15 +19,21 @@ lna_core
 .. image:: lna_core.png
 
 The block is 95 by 95 um. M1 is two rows of ten identical units of four
-1.84 um fingers, every unit drawn by the same call in the same orientation, so
+1.78 um fingers, every unit drawn by the same call in the same orientation, so
 the bias block's M3 copies it exactly. M2 is one row of ten units of five
-1.84 um fingers above them. A ring of substrate ties closes around the arrays
+1.87 um fingers above them. A ring of substrate ties closes around the arrays
 and is joined to vss through Cvcas's bottom plate. The gate is fed at the
 centre of the M1 rows from Cin's bottom plate through a Metal4 and Metal5
 trunk and spine, kept 0.55 um clear of the mid line, because a gate bus beside
 it put 25 fF on mid and cost 0.5 dB of S21. The sources rise to a TopMetal1
 plate over the source rails and leave at the bottom for Ls. The drains leave on
 the right for Ld.
+
+R2 is 31.69 um of rppd, 0.5 um wide. It still lies straight, along y in the
+channel between Cin and the tie ring, from the gate trunk at the bottom to
+y = 35 um, where gate_bias rises on Metal4 to the top edge. The out port's lift
+starts 1.45 um above Cout, so that its TopMetal1 keeps the 1.64 um of TM1.b
+from the plate that the cmim PCell draws 0.235 um inside the MIM.
 
 Cvcas is 80 by 45 um, the area of the 60 um square that the schematic first
 had, so that Cin, Cvcas and Cout fit the square footprint. The RF ports are
@@ -83,7 +89,8 @@ set the width. Every NMOS device sits on the vss strap in one row:
   each, and xmc, one finger of the same size, beside them;
 - the start-up and power-down devices, the level shift's xmnv and xmsh;
 - the two M3 units, each from the call that draws the core's M1 unit
-  (1.84 um fingers) and in its orientation, with the M2 replica beside them.
+  (1.78 um fingers) and in its orientation, with the M2 replica (1.87 um
+  fingers) beside them.
 
 xmpv and xmpr, the PMOS pair of the level shift, sit at the right end of the
 NMOS row in a well of their own, tied to vcas with one ntap1 and fed from a
@@ -275,7 +282,9 @@ row misses at tt and slow_hot and is listed in ``signoff/pending``. lna_tmux
 takes slow_cold and a corner of its own, fast_hot (ff, 1.32 V, 85 C, bcs), where
 its on-resistance and its leakage are worst. The figures below are from the
 extracted netlists in the clean-clone CI run on 339b6f6, except lna_det's,
-which are from its own run on f441f2d (below).
+which are from its own run on f441f2d (below), and lna_core's and lna_bias's,
+which are from ``signoff run signoff/lna_core.toml -j 1`` and
+``signoff run signoff/lna_bias.toml -j 1`` on the circuits of ee8abbc.
 
 .. list-table::
    :header-rows: 1
@@ -291,17 +300,17 @@ which are from its own run on f441f2d (below).
      - gain at 6.5 GHz between the lumped Lg, Ls and Ld, 50 ohm and the 150 fF
        mixer load, core held at 4.5 mA (core_gain)
      - >= 13.5 dB
-     - 15.49 dB
-     - 14.72 dB (slow_hot)
-     - 15.59 dB (fast_cold)
+     - 15.30 dB
+     - 14.49 dB (slow_hot)
+     - 15.44 dB (fast_cold)
      - 247 fF
    * - lna_bias
      - core current that the loaded bias sets through the M1 array (bias_dc)
      - 4.05 to 5.60 mA
-     - 4.720 mA
-     - 4.178 mA (slow_hot)
-     - 5.441 mA (fast_cold)
-     - 606 fF
+     - 4.730 mA
+     - 4.235 mA (slow_hot)
+     - 5.368 mA (fast_cold)
+     - 672 fF
    * - lna_buf
      - gain at 6.5 GHz from rfout into the detector's input (buf_gain)
      - 0.61 to 0.68
@@ -378,7 +387,8 @@ geometry by ``python3 layout/lna_core.py --wiring`` (``make wiring``) into
 ports in every run of ``signoff/lna.toml``. The poly of a finger is contacted at
 one end and counts a third of its resistance. Sheets are 7 ohm/sq for the
 salicided GatPoly and the metal figures of the floorplan note, and a cut
-counts at the kit's RPV.
+counts at the kit's RPV. The table is the output of ``make wiring`` on
+e42a6dd, at the 1.78 and 1.87 um fingers.
 
 .. list-table::
    :header-rows: 1
@@ -387,11 +397,11 @@ counts at the kit's RPV.
      - Total (ohm)
      - Parts (ohm)
    * - M1 gate
-     - 1.898
-     - poly 0.575, contacts 0.188, strap 0.010, vias 0.412, bus 0.713
+     - 1.890
+     - poly 0.569, contacts 0.188, strap 0.010, vias 0.412, bus 0.712
    * - M2 gate
-     - 2.966
-     - poly 0.971, contacts 0.300, strap 0.022, vias 0.645, bus 1.028
+     - 2.940
+     - poly 0.942, contacts 0.300, strap 0.022, vias 0.645, bus 1.031
    * - input
      - 0.052
      - port 0.008, TopVia2 0.044
@@ -399,8 +409,8 @@ counts at the kit's RPV.
      - 0.284
      - strips 0.013, vias 0.182, plate 0.013, port vias 0.073, rails 0.002
    * - drain
-     - 0.632
-     - strips 0.077, bars 0.023, vias 0.416, plate 0.062, port vias 0.055
+     - 0.648
+     - strips 0.093, bars 0.023, vias 0.416, plate 0.062, port vias 0.055
 
 Two parts are counted twice, on the safe side. The poly of M1's fingers is in
 the RF card's per-finger gate resistance as well, and the port cuts are in the
@@ -543,6 +553,15 @@ resistance deepens S11 by 1.2 dB at the cost of 0.4 dB of S21. The budget
 targets with the core extracted (S21 >= 13.5 dB and NF <= 3.6 dB at slow_hot,
 S11 <= -9.5 dB) hold at both corners.
 
+The search was run again on the tables of the present bias and detector
+(``make sizing`` on c8c275c) and moved to W1 = 142.5 um, W2 = 93.49 um,
+Ls = 0.2663 nH, R2 = 16.23 kohm and Cout = 131.0 fF. The core is drawn at
+W1 = 142.4 um in 1.78 um fingers, W2 = 93.5 um in 1.87 um fingers, R2 of
+31.69 um and a Cout side of 9.29 um, and M3 and the M2 replica of lna_bias
+follow. Rebuilding the tables with the new M3 gives the same search result,
+byte for byte. Lg and Ld were centred between the two device forms at 2.390 and
+2.720 nH (doc/crossings.rst).
+
 Project rules
 -------------
 
@@ -555,7 +574,7 @@ between Metal1 shapes where one is wider than 0.3 um over a run above 1 um,
 0.24 um on Metal2 to Metal5 for widths above 0.39 um, 0.6 um where width and run
 pass 10 um, and 5 um on TopMetal2 for widths above 5 um over 50 um. The
 lna_det row is from ``python3 -m lna.rules build/layout/lna_det.gds`` on
-d844f7d.
+d844f7d, and the lna_core and lna_bias rows from ``make rules`` on e42a6dd.
 
 .. list-table::
    :header-rows: 1
@@ -568,7 +587,7 @@ d844f7d.
      - +0.06 um (Metal4)
    * - lna_bias
      - 5.90 um
-     - +0.25 um (Metal1)
+     - +0.08 um (Metal1)
    * - lna_det
      - 11.53 um
      - +0.05 um (Metal1)
