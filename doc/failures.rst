@@ -383,8 +383,27 @@ the other four).
   ``tests/test_search.py::test_search_rebuilds_the_committed_file`` fails.
   The drawn core is unchanged, and rf on the extracted design reads S21 of
   14.69 dB, S11 of -12.34 dB and a test-mode K of 2.43 at typ
-  (``signoff sim signoff/lna.toml rf --corner typ`` on f441f2d). This stays open until
-  the sizing is passed again with the core.
+  (``signoff sim signoff/lna.toml rf --corner typ`` on f441f2d). It was closed
+  by one more search pass on the tables of today's bias and detector
+  (``make sizing`` on c8c275c: W1 = 142.5 um, W2 = 93.49 um, Ls = 0.2663 nH,
+  R2 = 16.23 kohm, Cout = 131.0 fF, cost 2.0439). The core, M3 and m2r were
+  drawn again at 1.78 and 1.87 um fingers, and the tables rebuilt with the new
+  M3 give the same file byte for byte.
+- **Out lift against Cout's plate (TM1.b).** With Cout at 9.29 um the
+  TopMetal1 of the out port's lift stood 1.635 um above the plate that the cmim
+  PCell draws 0.235 um inside the MIM, under the 1.64 um of TM1.b
+  (``signoff run signoff/lna_core.toml -j 1`` on the first drawing at the new
+  sizes). The lift now starts 1.45 um above the MIM instead of 1.4 um.
+- **Start-up with the larger R2, open.** R2 grew from 9.90 to 16.23 kohm with
+  the search, so the R2 Cin time constant of the gate grew from 20 to 32 ns.
+  The core current now settles within 5 % in 328 ns after the release of pd at
+  slow_cold, 305 ns at slow_hot and 222 ns at typ, against the 300 ns budget
+  and the specification's 1000 ns. A copy of the extracted core with R2 at its
+  former 19.22 um reads 258 ns at slow_cold. ``signoff sim signoff/lna.toml
+  startup --corner slow_cold`` (and ``--corner slow_hot,typ -j 2``) on the
+  circuits of ee8abbc, every block extracted, the copy through
+  ``-D core=... -D core_extracted=...``. The search does not see start-up, so
+  R2 is kept as searched and the budget is missed by 28 ns.
 
 Search
 ------
@@ -430,6 +449,15 @@ Benches
 - **Transient step.** top_rx with a 10 ps step took 4 min 11 s. A 1 ns step
   limit lets the truncation-error control pick the step, and gives the same gain
   (15.187 dB) in 1 min 46 s.
+- **Receive-mode operating point of the regrouped core.** With the core drawn
+  at 1.78 and 1.87 um fingers, rf on ``signoff/lna_regrouped.toml`` at
+  slow_cold gave NaN on every node after gmin stepping, source stepping and
+  the transient operating point, in receive mode only (``signoff sim
+  signoff/lna_regrouped.toml rf --corner slow_cold`` on 33268ad's parent).
+  1000 iterations with 20 gmin and source steps failed too, and so did
+  gmin = 1e-12. ``rshunt = 1e12`` in that configuration's SPICE options brings
+  it to S21 of 15.19 dB and S11 of -12.21 dB. The 1e12 ohm shunts read the same
+  to four digits at the locked corners in an earlier set of crossings runs.
 
 Test path
 ---------
