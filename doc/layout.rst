@@ -414,8 +414,9 @@ e42a6dd, at the 1.78 and 1.87 um fingers.
 
 Two parts are counted twice, on the safe side. The poly of M1's fingers is in
 the RF card's per-finger gate resistance as well, and the port cuts are in the
-floorplan's wire resistance too. M2's gate resistance is not put back, because
-Cvcas grounds M2's gates inside the core, where lna_rf cannot reach.
+floorplan's wire resistance too. M2's gate resistance is put back inside the
+extracted core, where scripts/split_gate.py moves the M2 gates off Cvcas's
+plate onto a net of their own and joins the two through it.
 
 In the rf bench at typ with both blocks extracted, M1's gate carries 3.7 % of
 the output noise (1.2 % from the cards' per-finger resistance and 2.5 % from
