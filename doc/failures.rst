@@ -107,7 +107,9 @@ Core and bias
   45.48 mS at fast_cold (+15.2 %) and 38.57 mS at ff, 85 C, 1.08 V with typical
   passives (-2.3 %), from ``signoff sim benches/gm_m1.toml gm_m1 --corner
   CORNER`` on the circuit of fa0410f. That is +15.2 / -13.9 %
-  against +13 / -11 %, down from +16.7 / -14.7 %. The rppd corner accounts for
+  against +13 / -11 %, down from +16.7 / -14.7 %. On the redrawn core of
+  90fc506 the same run reads 38.89, 33.43, 34.51, 44.82 and 37.99 mS, which is
+  +15.2 / -14.0 %. The rppd corner accounts for
   +9.1 / -7.8 % (entry above), and the rest is the reference's gm times rref
   moving with the inversion level over process and temperature.
 - **Bias current, still open.** The cascode bias (10 uA) and the level shift's

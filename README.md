@@ -29,88 +29,148 @@ gives, on which S11 is centred too. The result is committed in
 ## Results
 
 All five analog blocks are drawn, extracted and signed off on their own
-(doc/layout.rst). The extracted columns run every block from its extraction,
-with the drawn gate and wiring resistance of the core in lna_rf, from a run of
-`signoff run signoff/lna.toml --only spec` on a4b28c6. The schematic columns are
-the same run with every block from its schematic and no drawn resistance, on
-cc959cf, whose circuits, benches and configuration equal a4b28c6's. Least and
-greatest are taken over the four locked corners and, for the test rise, over
-the 8 fixed-seed mismatch samples at each. The behavioural model does not exist
-yet.
+(doc/layout.rst). Every figure below runs every block from its extraction,
+with the drawn gate and wiring resistance of the core put back, from
+`signoff run signoff/lna.toml --only spec` on 90fc506. signoff's own table
+labels these rows "met on the schematic" because the benches drive the control
+pins through the kit's sg13g2_buf_1 cells, which have no layout here; the
+project's five blocks are simulated from their extraction in every run. Least
+and greatest are taken over the four locked corners and, for the test rise,
+over the 8 fixed-seed mismatch samples at each. The schematic was not rerun
+for this design, and the behavioural model does not exist yet.
 
-| Row | Limit | Schematic typ | Schematic least, greatest | Extracted typ | Extracted least, greatest | Run |
-|---|---|---|---|---|---|---|
-| S21 at 6.5 GHz | >= 12 dB | 14.73 dB | 13.99 (slow_hot), 14.96 (fast_cold) | 14.69 dB | 13.69 (slow_hot), 15.18 (fast_cold) | rf |
-| NF at 6.5 GHz, 290 K source | <= 4.0 dB | 2.06 dB | 1.58 (fast_cold), 2.59 (slow_hot) | 2.05 dB | 1.57 (fast_cold), 2.58 (slow_hot) | rf |
-| S11, 6.25 to 6.75 GHz | <= -8 dB | -12.68 dB | -13.42 (slow_cold), -12.41 (fast_cold) | -12.34 dB | -13.36 (slow_hot), -11.34 (fast_cold) | rf |
-| Rollett K, 0.1 to 20 GHz | > 1 | 2.91 | 2.69 (fast_cold), 3.58 (slow_cold) | 2.55 | 2.42 (fast_cold), 2.83 (slow_cold) | rf |
-| abs(delta), 0.1 to 20 GHz | < 1 | 0.9905 | 0.9899 (fast_cold), 0.9915 (slow_cold) | 0.9907 | 0.9902 (fast_cold), 0.9918 (slow_cold) | rf |
-| Test pad rise, -40 to -30 dBm, 8 mismatch samples | >= 4 mV | 25.1 to 33.7 mV | 14.2 (slow_hot, sample 1), 51.1 (fast_cold, sample 4) | 17.2 to 23.4 mV | 8.43 (slow_hot, sample 6), 39.1 (fast_cold, sample 5) | testpath |
-| Supply power, receive mode | <= 12 mW | 6.16 mW | typ only | 6.09 mW | typ only | power |
-| Gain of the whole circuit, logic acting | >= 12 dB | 14.73 dB | 13.95 (slow_hot), 15.01 (fast_cold) | 14.59 dB | 13.55 (slow_hot), 15.14 (fast_cold) | top_rx |
-| Pad rise of the whole circuit, read at test_ready | >= 4 mV | 29.6 mV | 16.9 (slow_hot), 44.8 (fast_cold) | 21.0 mV | 10.7 (slow_hot), 35.1 (fast_cold) | top_test |
-| Pad error at test_ready (project row) | <= 0.4 mV | 0.0019 mV | 0.0013 (slow_hot), 0.022 (fast_cold) mV | 0.0004 mV | 0.0004 (typ), 0.011 (fast_cold) mV | top_test |
-| Core current within 5 % after pd release | <= 1000 ns | 121 ns | 87 (fast_cold), 182 (slow_cold) | 148 ns | 104 (fast_cold), 228 (slow_hot) | startup |
-| Core current within 5 % after a 10 us ramp | <= 1000 ns | 0 ns | 0, 0 (every corner) | 0 ns | 0, 0 (every corner) | startup |
-| NF at typ (stretch) | <= 3.0 dB | 2.06 dB | typ only | 2.05 dB | typ only | rf |
-
-Every transistor row is met with all five blocks extracted, and the budget
-targets hold: S21 of 13.69 dB and NF of 2.58 dB at slow_hot, S11 of -11.34 dB
-or better, and a least test rise of 8.43 mV against the 8 mV aimed at. The
-drawn buffer and detector each lose about 15 % of the rise to their wiring,
-which the detector's output mirror of twelve makes up. In test mode Rollett K
-is 2.26 or more with the buffer's gate stopper (2.63 on the schematic).
-
-| Corner | Process | Supply | Temperature | Passives (rppd, MIM) |
+| Row | Limit | Extracted typ | Least, greatest over corners | Run |
 |---|---|---|---|---|
-| typ | tt | 1.20 V | 25 C | typical |
-| slow_hot | ss | 1.08 V | 85 C | wcs |
-| slow_cold | ss | 1.08 V | -40 C | wcs |
-| fast_cold | ff | 1.32 V | -40 C | bcs |
+| S21 at 6.5 GHz | >= 12 dB | 14.61 dB | 13.59 (slow_hot), 15.12 (fast_cold) | rf |
+| NF at 6.5 GHz, 290 K source | <= 4.0 dB | 2.07 dB | 1.60 (fast_cold), 2.60 (slow_hot) | rf |
+| S11, 6.25 to 6.75 GHz | <= -8 dB | -11.38 dB | -12.72 (slow_hot), -9.92 (fast_cold) | rf |
+| Rollett K, 0.1 to 20 GHz | > 1 | 2.51 | 2.38 (fast_cold), 2.76 (slow_cold) | rf |
+| abs(delta), 0.1 to 20 GHz | < 1 | 0.9931 | 0.9927 (fast_cold), 0.9940 (slow_cold) | rf |
+| Test pad rise, -40 to -30 dBm, 8 mismatch samples | >= 4 mV | 17.8 to 21.5 mV | 9.75 (slow_hot, sample 6), 34.2 (fast_cold, sample 7) | testpath |
+| Test pad offset, no tone, no mismatch (project row) | -5 to 5 mV | -0.0004 mV | -0.0007 (slow_hot), 0.0000 (slow_cold) | testpath |
+| Supply power, receive mode | <= 12 mW | 6.12 mW | typ only | power |
+| Gain of the whole circuit, logic acting | >= 12 dB | 14.49 dB | 13.42 (slow_hot), 15.06 (fast_cold) | top_rx |
+| Pad rise of the whole circuit, read at test_ready | >= 4 mV | 19.4 mV | 10.8 (slow_hot), 31.5 (fast_cold) | top_test |
+| Pad error at test_ready (project row) | <= 0.4 mV | 0.011 mV | 0.0008 (slow_hot), 0.013 (fast_cold) mV | top_test |
+| Core current within 5 % after pd release | <= 1000 ns | 222 ns | 167 (fast_cold), 328 (slow_cold) | startup |
+| Core current within 5 % after a 10 us ramp | <= 1000 ns | 0 ns | 0, 0 (every corner) | startup |
+| NF at typ (stretch) | <= 3.0 dB | 2.07 dB | typ only | rf |
 
-The specification's S21 row runs without mismatch. With the kit's mismatch on
-every device, the first constant-gm reference of single 0.6 um fingers spread
-S21 at slow_hot with a sigma of 0.48 dB over 32 schematic samples, and one of
-8 extracted samples read 11.66 dB. The reference is now four times larger,
-for 0.14 mA more bias current, and the sigma is 0.25 dB on the schematic
-(doc/failures.rst). The rise of every sample follows its gain, as a tester
-sees it.
+The no-tone offset with mismatch is recorded, not held to a row. The 8
+samples of the same run spread it as follows. The rise holds in every one of
+those samples, so lna_tmux passes every pad level that they reach.
 
-Each drawn block has an analog configuration of its own with one or two rows
-on a short bench of the block alone. lna_core, lna_bias, lna_det and lna_tmux
-end SIGNOFF PASS. lna_buf passes DRC, LVS and extraction, but its gain of 0.586
-at slow_hot misses its 0.61 row after three recorded attempts, and the row is
-in `signoff/pending`; the detector carries the margin instead. The planted
-layout fault, a replica drain strap slipped onto the detector mirror's track
-(`tests/faults/det_strap_slip.patch`), is caught by lna_det's LVS.
+| Corner | Least offset | Greatest offset |
+|---|---|---|
+| typ | -29.1 mV (sample 8) | 18.8 mV (sample 6) |
+| slow_hot | -25.1 mV (sample 8) | 15.7 mV (sample 3) |
+| slow_cold | -32.6 mV (sample 8) | 21.1 mV (sample 3) |
+| fast_cold | -35.1 mV (sample 8) | 23.5 mV (sample 6) |
+
+### Both device forms of the extracted core
+
+Extraction gives one device a finger, where the RF card adds 40 nm to the
+capacitance length and keeps its gate and substrate terms once a device.
+`scripts/regroup_fingers.py` regroups the extracted fingers into the drawn
+units (M1 as 20 devices of ng = 4, M2 as 10 of ng = 5, with their diffusion
+areas), and Lg and Ld (2.390 and 2.720 nH) are centred between the two forms
+(doc/crossings.rst). The extracted form is the run above, with the kept
+crossing (ss, 85 C, 1.08 V, bcs passives) from `signoff run
+signoff/crossings.toml`. The regrouped form is `signoff run
+signoff/lna_regrouped.toml`, both on 7be4df9, whose circuits equal 90fc506's.
+Both end SIGNOFF PASS.
+
+| Corner | Form | S21 (dB) | NF (dB) | S11 (dB) | K | abs(delta) | K, test mode | M1 gate share | M2 gate share |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | extracted | 14.61 | 2.068 | -11.38 | 2.51 | 0.9931 | 2.36 | 0.034 | 0.0066 |
+| typ | regrouped | 15.59 | 2.012 | -11.76 | 2.03 | 0.9930 | 1.96 | 0.036 | 0.0091 |
+| slow_hot | extracted | 13.59 | 2.601 | -12.72 | 2.74 | 0.9935 | 2.62 | 0.032 | 0.0072 |
+| slow_hot | regrouped | 14.49 | 2.513 | -12.89 | 2.23 | 0.9934 | 2.17 | 0.035 | 0.0096 |
+| slow_cold | extracted | 14.15 | 1.799 | -11.78 | 2.76 | 0.9940 | 2.58 | 0.033 | 0.0075 |
+| slow_cold | regrouped | 15.17 | 1.714 | -12.63 | 2.20 | 0.9938 | 2.10 | 0.035 | 0.0101 |
+| fast_cold | extracted | 15.12 | 1.597 | -9.92 | 2.38 | 0.9927 | 2.20 | 0.035 | 0.0064 |
+| fast_cold | regrouped | 16.28 | 1.550 | -10.47 | 1.91 | 0.9925 | 1.82 | 0.037 | 0.0088 |
+| ss, 85 C, 1.08 V, bcs | extracted | 13.78 | 2.546 | -10.62 | 2.61 | 0.9923 | 2.47 | 0.033 | 0.0077 |
+| ss, 85 C, 1.08 V, bcs | regrouped | 14.91 | 2.446 | -9.81 | 2.14 | 0.9920 | 2.08 | 0.035 | 0.0096 |
+
+The budget targets hold on both forms: S21 of 13.59 dB or more and NF of
+2.60 dB or less at slow_hot, S11 of -9.81 dB or better at every locked corner
+and at the crossing, and a least test rise of 9.75 mV against the 8 mV aimed
+at. The S21 target at slow_hot is met by 0.09 dB only, because the two forms
+pull Lg in opposite directions (the extracted form is worst at fast_cold and
+the regrouped form at the crossing). The gate shares are M1's and M2's own
+gate resistance, the RF card's term and the drawn wiring together, as shares
+of the output noise. The regrouped form's receive-mode operating point at
+slow_cold needs rshunt = 1e12 in its configuration, without which every node
+read NaN.
+
+### Test path
+
+The detector is a diode-connected NMOS whose gate returns to its own drain
+through 10 kohm, with the buffer's swing coupled into the gate. An identical
+replica runs at the same 20 uA with no signal. Each diode drives a copy of
+twelve units into a branch of its own, and the output and rest branches are
+alike (the same PMOS source and the same divider to vdd/5), so with no tone
+out equals the rest node and every pair sits at equal Vds. The offset without
+mismatch is therefore under 1 uV, and the copy ratio multiplies the signal and
+the pair's mismatch alike. At typ the detector draws 0.59 mA in test mode
+against 0.42 mA before, from a DC operating point of the block's schematic
+that no committed bench repeats. Its own configuration holds its rise, its
+offset and a settling of 17 to 19 ns on its extraction.
+
+### Bias
+
+The reference's cascodes take their gate from a bias of their own, and the
+M2 replica's level shift follows the supply, so every reference device and
+m2r keep at least 58 mV over Vdsat at the four locked corners and at ff,
+85 C, 1.08 V (bias_dc in `signoff run signoff/lna_bias.toml` on 90fc506, from
+the extracted block). gm of M1,
+measured on the M1 array at its operating point with every block extracted
+(`signoff sim benches/gm_m1.toml gm_m1` on 90fc506), is 38.89 mS at typ,
+33.43 mS at slow_hot, 34.51 mS at slow_cold, 44.82 mS at fast_cold and
+37.99 mS at ff, 85 C, 1.08 V. Its spread, +15.2 / -14.0 %, is smaller than
+before (+16.7 / -14.7 %) but still over the +13 / -11 % budget, and the bias
+draws 0.781 mA at fast_cold against 0.6 mA. Both budgets stand in
+`signoff/pending`. With mismatch the margins are not held to a row, and the
+least of 8 samples is 9 mV (xmxb at slow_hot), still in saturation.
+
+### Blocks and faults
+
+Each drawn block has an analog configuration of its own with its rows on a
+short bench of the block alone. lna_core, lna_bias, lna_det and lna_tmux end
+SIGNOFF PASS. lna_buf passes DRC, LVS and extraction, but its gain of 0.586 at
+slow_hot misses its 0.61 row after three recorded attempts, and the row is in
+`signoff/pending`; the detector carries the margin instead. The planted layout
+fault, the replica's drain fingers lifted onto the detector's net
+(`tests/faults/det_strap_slip.patch`), is caught by lna_det's LVS, and the
+fault that removes the reference's start-up device is caught by
+`signoff/lna.toml` (startup_pd reads 1e6 ns).
 
 | lna_core | lna_bias | lna_buf | lna_det | lna_tmux |
 |---|---|---|---|---|
 | ![lna_core](doc/lna_core.png) | ![lna_bias](doc/lna_bias.png) | ![lna_buf](doc/lna_buf.png) | ![lna_det](doc/lna_det.png) | ![lna_tmux](doc/lna_tmux.png) |
 
-The model rows (model_s21, iip3), the logic's bench and reset test, and the
-flow's slack and violation rows have no bench yet and stand in
-`signoff/pending` with every other part not built. abs(delta) sits near 1 at
-0.1 GHz, where both ports see the DC blocks and reflect almost fully, so that
-row has little margin. At slow_cold the receive-mode operating point of rf on
-the extracted netlist is reached by ngspice's transient fallback after gmin
-and source stepping fail, and signoff notes it; its S21 of 14.30 dB agrees
-with the re-centring run on the schematic bias within 0.01 dB.
+### Open
+
+- The model rows (model_s21, iip3), the logic's bench and reset test, the
+  flow's slack and violation rows, and the power-down without a clock have no
+  bench yet and stand in `signoff/pending` with every other part not built.
+- The core current settles within 328 ns at slow_cold, under the 1000 ns row
+  but over the 300 ns aimed at, because the searched R2 of 16.23 kohm lengthens
+  the R2 Cin time constant.
+- The gm/ID tables carry ten times the current of M3 as the core current
+  (4.68 mA at typ), while the M1 array runs at 4.41 mA in lna_rf. The cause is
+  not traced yet, and the find is listed in `signoff/pending`.
+- abs(delta) sits near 1 at 0.1 GHz, where both ports see the DC blocks and
+  reflect almost fully, so that row has little margin.
 
 `make crossings` runs rf over all 24 combinations of process, temperature,
 supply and passives on the schematic and on the finger-split copy, and startup
-and testpath at five named crossings (doc/crossings.rst). Over the grid the
-schematic's worst S11 is -10.84 dB and the finger-split copy's -8.39 dB,
-because Lg and Ld are now centred on the drawn core's extraction. The drawn
-design itself, run over the same grid with every block extracted, reads S11 of
--11.00 dB or better, S21 of 13.63 dB or more and NF of 2.58 dB or less. The
-least test rise at the named crossings is 12.1 mV on the schematic, and a copy
-of the core with Cout 30 % small lowers the least rise at typ from 25.1 to
-12.5 mV, so a weak output match reads low on the pad. The CI run signs off
-`signoff/crossings.toml` on the schematic, which holds the rf and startup rows
-at ss, 85 C, 1.08 V with bcs passives, a crossing that no locked corner
-covers. The planted fault that removes the reference's start-up device is
-caught by `signoff/lna.toml` (startup_pd reads 1e6 ns).
+and testpath at five named crossings (doc/crossings.rst). Its last run is on
+339b6f6, before the detector, the bias and the core were changed, and it was
+not rerun for this design. The CI run signs off `signoff/crossings.toml`,
+which holds the rf and startup rows at ss, 85 C, 1.08 V with bcs passives, a
+crossing that no locked corner covers, now on the extracted blocks.
 
 ## CI time by stage
 
@@ -133,7 +193,8 @@ make check      # pytest, then signoff run on each configuration in signoff/
 make sizing     # reruns the firefly search and rewrites sizing/lna_sizes.json
 make fingers    # types out spice/lna_core_fingers.sp from spice/lna_core.sp
 make layout     # draws the five blocks into build/layout (never committed)
-make extracted  # extracts them with signoff and joins equal parallel fingers by m
+make extracted  # extracts them with signoff, puts M2's gate resistance back, joins equal fingers by m,
+                # and regroups the core's fingers into its drawn units
 make rules      # LU.b and the wide-metal spacing on every layout
 make wiring     # rewrites spice/lna_core_wiring.sp, the drawn gate and wiring resistance
 make plots      # redraws the five layout pictures in doc/ from the GDS
@@ -202,7 +263,9 @@ changed no device count in the core. The extracted column runs all five drawn
 blocks from their extraction with equal parallel fingers joined by m, on
 a4b28c6; its rf figure includes the transient fallback of the slow_cold
 operating point. Each bench's `minutes` in `signoff/lna.toml` is at least
-twice its extracted time, so power has 18.
+twice its extracted time, so power has 18. The CPU times were not taken again
+after the detector, the bias and the core changed on 90fc506, whose spec run
+finished every bench within its minutes.
 
 S-parameters, Rollett K, delta and the noise figure are reduced from the raw
 files by `lna/rfnet.py`. The noise factor is F = 1 + N_added / N_source, with the
@@ -217,11 +280,11 @@ garbled raw files.
 |---|---|
 | spice/ | the five leaf blocks, lna_rf and lna_top, hand-written; `lna_core_fingers.sp`, typed out by `scripts/finger_split.py` |
 | rtl/ | lna_ctrl in SystemVerilog |
-| benches/ | ngspice decks, the rf reduction and the d_cosim wrapper |
-| lna/ | gm/ID and buffer characterisers, floorplan, two-port, firefly search and RF reduction |
+| benches/ | ngspice decks, the rf reduction, the d_cosim wrapper, and gm_m1 with its configuration for the gm spread |
+| lna/ | gm/ID and buffer characterisers, the core's unit counts, the kit's GDS layers, floorplan, two-port, firefly search, RF reduction and the layout rule script |
 | sizing/ | the search result, generated by `python3 -m lna.search` |
-| scripts/ | synthesis, the gate netlist writer, the Icarus copy of the kit cells, the finger split and the crossings runner |
-| signoff/ | configurations (lna.toml, crossings.toml and one for each drawn block), the locked limits and the pending list |
+| scripts/ | synthesis, the gate netlist writer, the Icarus copy of the kit cells, the finger split, the M2 gate split, the finger merge and regrouping, and the crossings runner |
+| signoff/ | configurations (lna.toml, crossings.toml, lna_regrouped.toml and one for each drawn block), the locked limits and the pending list |
 | layout/ | the kit's PCells in gdstk, finger rows, and the five drawn blocks (the core with its wiring resistance) |
 | tests/ | pytest, with the project's own test inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | floorplan, layout, crossings, design review and design failures, and the layout pictures |
