@@ -49,10 +49,8 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space, margin):
             box(cell, layer, x, y, x + size, y + size)
 
 
-def gated_fingers(kind, prefix, finger_width, length, fingers, name):
-    """Fingers of one PCell in a cell of their own, with a GatPoly gate bar on top and a Metal1
-    strap over its contacts. Returns the cell, the (x0, x1) of every diffusion strip's Metal1
-    and the gate strap."""
+def _fingers_cell(kind, prefix, finger_width, length, fingers, name):
+    """The PCell of a finger row in a cell of its own, with the (x0, x1) of every diffusion strip."""
     base = pcell(kind, prefix, w=f"{finger_width * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(base))
@@ -61,6 +59,14 @@ def gated_fingers(kind, prefix, finger_width, length, fingers, name):
     strips = sorted({(round(s[0], 3), round(s[2], 3)) for s in strips})
     if len(strips) != fingers + 1:
         raise RuntimeError(f"{kind} PCell gave {len(strips)} diffusion strips for {fingers} fingers")
+    return base, cell, strips
+
+
+def gated_fingers(kind, prefix, finger_width, length, fingers, name):
+    """Fingers of one PCell in a cell of their own, with a GatPoly gate bar on top and a Metal1
+    strap over its contacts. Returns the cell, the (x0, x1) of every diffusion strip's Metal1
+    and the gate strap."""
+    base, cell, strips = _fingers_cell(kind, prefix, finger_width, length, fingers, name)
     poly = sorted(s for s in shapes(base, "GatPoly"))
     top = finger_width + POLY_ENDCAP
 
@@ -147,14 +153,7 @@ def split_gates(kind, prefix, finger_width, length, runs):
         return _devices[key]
     fingers = sum(runs)
     name = f"{prefix}_split_{kind}_{fingers}x{finger_width:.3f}x{length:.3f}_{len(runs)}"
-    base = pcell(kind, prefix, w=f"{finger_width * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
-    cell = gdstk.Cell(name)
-    cell.add(gdstk.Reference(base))
-
-    strips = [s for s in shapes(base, "Metal1") if s[1] <= 0.0 and s[3] >= finger_width - 1e-6]
-    strips = sorted({(round(s[0], 3), round(s[2], 3)) for s in strips})
-    if len(strips) != fingers + 1:
-        raise RuntimeError(f"{kind} PCell gave {len(strips)} diffusion strips for {fingers} fingers")
+    base, cell, strips = _fingers_cell(kind, prefix, finger_width, length, fingers, name)
     middles = sorted({round((x0 + x1) / 2, 4) for x0, _, x1, _ in shapes(base, "GatPoly")})
     top = finger_width + POLY_ENDCAP
     contact_y = top + GATE_BAR / 2 - CONT / 2
