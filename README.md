@@ -174,16 +174,18 @@ crossing that no locked corner covers, now on the extracted blocks.
 
 ## CI time by stage
 
-| Stage | Schematic, clean clone on 4055c2e | Two blocks extracted, clean clone on 7d1f036 | Every block extracted, clean clone on 339b6f6 |
-|---|---|---|---|
-| install | 2 s | 2 s | 3 s |
-| build (tables, buffer characterisation, logic, layouts, extraction) | 206 s | 125 s | 199 s |
-| check (pytest, rules, and signoff run of every configuration with its fault reruns) | not printed | not printed | 796 s |
-| whole run on 8 cores | not printed | stopped at its fault check | 998 s (16.6 min) |
+| Stage | Every block extracted, clean clone on 339b6f6 | Every block extracted, both core forms, clean clone on 7be4df9 |
+|---|---|---|
+| install | 3 s | 1 s |
+| build (tables, buffer characterisation, logic, layouts, extraction, the core's second form) | 199 s | 184 s |
+| check (pytest, rules, and signoff run of every configuration with its fault reruns) | 796 s | 691 s |
+| whole run on 8 cores | 998 s (16.6 min) | 876 s (14.6 min) |
 
-In the run on 339b6f6, pytest took 64 s, the spec of lna.toml 620 s and its
-fault rerun 27 s. The spec of crossings.toml took 14 s, and each block's
-configuration under a minute.
+In the run on 7be4df9, pytest took 51 s, the spec of lna.toml 520 s and its
+fault rerun 16 s. The spec of crossings.toml, now on the extracted blocks,
+took 14 s, lna_regrouped.toml 24 s, and each block's configuration under a
+minute. The schematic-only and two-block columns of earlier runs are in the
+history of this file.
 
 ## Use
 
