@@ -3,20 +3,14 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lna.floorplan import number  # noqa: E402
+
 MOS = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.IGNORECASE)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
 TERMINALS = ("ad", "as", "pd", "ps")
 CARD_PARTS = ("poly", "contacts")  # what the RF card computes for one device by itself
 GATES = ("rdrawn_gate_m1", "rdrawn_gate_m2")
-
-
-def number(text):
-    found = NUMBER.match(text.strip())
-    if not found:
-        raise ValueError(f"not a number: {text!r}")
-    value = float(found.group(1))
-    return value * SCALE[found.group(2).lower()] if found.group(2) else value
 
 
 def parameters(text):
