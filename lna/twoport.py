@@ -397,28 +397,100 @@ def cost_of(result):
     return result["nf"] + penalty
 
 
+# INPUT MATCH OF A FIXED SAMPLE
+def _s11_at_f0(evaluator, x):
+    result = evaluator.evaluate(x)
+    return result["s_receive"][:, int(np.argmin(abs(result["freq"] - F0))), 0, 0]
+
+
+def match_input(evaluator, x, floor_db=-100.0, steps=20):
+    """Lg and Ls of each candidate that null S11 at F0 in the two-port, by Newton steps from the given ones."""
+    x = np.array(np.atleast_2d(x), float)
+    for _ in range(steps):
+        s11 = _s11_at_f0(evaluator, x)
+        if np.all(rfnet.db(s11) < floor_db):
+            return x
+
+        # Jacobian of S11 over Lg and Ls, real and imaginary parts as two equations
+        slopes = []
+        for column in (2, 3):
+            moved = x.copy()
+            moved[:, column] *= 1 + 1e-4
+            slopes.append((_s11_at_f0(evaluator, moved) - s11) / (x[:, column] * 1e-4))
+        jacobian = np.stack([np.stack([slope.real for slope in slopes], -1),
+                             np.stack([slope.imag for slope in slopes], -1)], -2)
+        x[:, 2:4] -= np.linalg.solve(jacobian, np.stack([s11.real, s11.imag], -1)[..., None])[..., 0]
+    raise ValueError(f"input match did not reach {floor_db} dB in {steps} steps")
+
+
 # ANALYTICAL NOISE FACTOR
 # Abi and Benhala, "Low Noise Amplifier Design via Hybrid DE-ACO Optimization Algorithm", Section 4.1,
-# equations 9 to 11, with their noise parameters. gamma gd0 is the channel noise of the tables, P is 1
-# (no capacitor beside Cgs) and Rout is the parallel loss resistance of Ld.
-ANALYTIC_GAMMA = 1.05
-ANALYTIC_BETA = 3.8
-ANALYTIC_C = 0.2
-
-
+# equations 9 to 11, carried to the drawn stage. Every source is referred to the source behind the pin through
+# the input loop as drawn, with its losses, so neither resonance nor omega_T Ls = Rs is assumed. The tables
+# hold the channel's drain noise only and the two-port has no induced gate noise, so the beta and c terms of
+# equation 9 are left out.
 def analytical_noise_factor(tables, x, current=CORE_CURRENT):
     x = np.atleast_2d(np.asarray(x, float))
-    w1, ld = x[:, 0], x[:, 4]
-    scale = w1 * 1e6
-    finger, density = scale / (M1_INSTANCES * M1_FINGERS), current / scale
-    gm = tables.at("m1", finger, density, "gm") * scale
-    cgs = tables.at("m1", finger, density, "cgs") * scale
-    channel = tables.at("m1", finger, density, "sid") * scale / (4 * BOLTZMANN * (tables.temp_c + 273.15))
+    w1, w2, lg, ls, ld, r2 = x.T
     omega = 2 * np.pi * F0
-    gd0 = channel / ANALYTIC_GAMMA
-    quality = 1 / (2 * omega * Z0 * cgs)
-    share = 1.0
-    r_out = Q_INDUCTOR * omega * ld
-    numerator = (ANALYTIC_GAMMA * gd0 / 4 + gm ** 2 * share ** 2 * (quality ** 2 + 0.25) * ANALYTIC_BETA / (5 * gd0)
-                 + gm * ANALYTIC_C * share * np.sqrt(ANALYTIC_GAMMA * ANALYTIC_BETA / 20) + 1 / r_out)
-    return 1 + numerator / (gm ** 2 * Z0 * quality ** 2)
+    at_f0 = int(np.argmin(abs(tables.freq - F0)))
+    heat = (tables.temp_c + 273.15) / T0  # resistors at the corner, the source at 290 K
+    kt0 = 4 * BOLTZMANN * T0
+
+    # M1 AND M2 FROM THE TABLES
+    def device(group, width, instances, fingers):
+        scale = width * 1e6
+        finger, density = scale / (instances * fingers), current / scale
+        found = {key: tables.at(group, finger, density, key) * scale
+                 for key in ("gm", "gds", "cgs", "cgd", "cdb", "csb", "sid")}
+        found["y"] = tables.at(group, finger, density, "y")[:, at_f0] * scale[:, None, None]
+        found["rg"] = tables.rg_instance(group, finger) / instances
+        return found
+
+    m1 = device("m1", w1, M1_INSTANCES, M1_FINGERS)
+    m2 = device("m2", w2, M2_INSTANCES, M2_FINGERS)
+    gm, cgs, cgd = m1["gm"], m1["cgs"], m1["cgd"]
+
+    # SOURCE BEHIND THE PIN
+    z_source = 1 / (1 / Z0 + tables["pin_y"][at_f0] + 1j * omega * (C_PAD + C_WIRE_RFIN))
+    r_source = z_source.real
+
+    # Q = 10 SPIRALS AND THEIR WIRES
+    r_lg = omega * lg / Q_INDUCTOR + R_WIRE["lg"]
+    r_ls = omega * ls / Q_INDUCTOR + R_WIRE["ls"]
+    r_ld = omega * ld / Q_INDUCTOR + R_WIRE["ld"]
+
+    # INPUT LOOP
+    z_ahead = z_source + r_lg + 1j * omega * lg + 1 / (1j * omega * CIN)  # source to the node of R2
+    z_gate = z_ahead + m1["rg"]
+    z_degen = r_ls + 1j * omega * ls
+
+    # M1 WITH ITS DRAIN HELD
+    omega_t = gm / (cgs + cgd)
+    share = cgs / (cgs + cgd)  # P of equation 11, with Cgd as the capacitor beside Cgs
+    y_gs = gm + 1j * omega * cgs  # current into the source over vgs
+    swing = 1 + y_gs * z_degen  # gate voltage over vgs
+    c_in = cgs + cgd * swing  # Miller capacitance of Cgd at the gate's own swing
+    loop = swing + 1j * omega * z_gate * c_in
+    feedthrough = 1j * omega * cgd * swing / gm
+    g_short = gm * (1 - feedthrough) / loop  # gm Q of equation 9
+
+    # Drain noise swings M1's drain as the signal does, so its referral needs fT with Cgs + Cgd and not the
+    # Miller capacitance that the cascode node puts on the gate.
+    drain_referred = (1 / gm + 1j * omega / omega_t * (z_gate + share * z_degen)) / (1 - feedthrough)
+
+    # CASCODE NODE
+    # Cgd brings the node's swing to the gate, where the input loop returns it through gm
+    miller = 1j * omega * cgd * (1 + y_gs * (z_gate + z_degen)) / loop
+    y_mid = m1["gds"] + 1j * omega * (m1["cdb"] + m2["cgs"] + m2["csb"]) + miller
+    source_gm = -m2["y"][:, 1, 2].real  # gm + gmb + gds of M2
+    cascode_referred = np.abs(y_mid / (source_gm * g_short)) ** 2
+
+    # ADDED NOISE OVER THE SOURCE'S
+    series = heat * (r_lg + m1["rg"] + r_ls) / r_source  # Lg, M1's gate and Ls in the loop
+    bias = heat * np.abs(z_ahead) ** 2 / (r2 * r_source)  # R2
+    channel = m1["sid"] / kt0 * np.abs(drain_referred) ** 2 / r_source  # first term of equation 9
+    cascode = (m2["sid"] / kt0 + heat * m2["rg"] * m2["gm"] ** 2) * cascode_referred / r_source  # M2's channel and gate
+    load = (heat * r_ld / np.abs(r_ld + 1j * omega * ld) ** 2 * np.abs((1 + y_mid / source_gm) / g_short) ** 2
+            / r_source)  # Ld, the 1 / Rout of equation 9
+    return 1 + series + bias + channel + cascode + load

@@ -180,17 +180,18 @@ def test_lg_loss_share(evaluator, monkeypatch):
 
 
 # ANALYTICAL NOISE FACTOR AGAINST THE TWO-PORT
-# Eight candidates matched at 6.5 GHz by the two-port (S11 below -80 dB), W1 from 60 to 300 um with
-# W2 = 100 um, Ld = 2.5 nH and R2 = 18 kohm. The ranks must agree to a Spearman coefficient of 0.8.
+# Eight candidates with W1 from 60 to 300 um, W2 = 100 um, Ld = 2.5 nH and R2 = 18 kohm. Lg and Ls were
+# found by twoport.match_input from Lg = 2.5 nH and Ls = 0.3 nH, with the RF pin in place, and typed in to
+# six figures. The ranks must agree to a Spearman coefficient of 0.8.
 MATCHED = np.array([
-    [60e-6, 100e-6, 3.61796e-9, 0.289103e-9, 2.5e-9, 18e3],
-    [80e-6, 100e-6, 3.04582e-9, 0.324267e-9, 2.5e-9, 18e3],
-    [100e-6, 100e-6, 2.64472e-9, 0.357649e-9, 2.5e-9, 18e3],
-    [130e-6, 100e-6, 2.22878e-9, 0.406144e-9, 2.5e-9, 18e3],
-    [160e-6, 100e-6, 1.94429e-9, 0.452775e-9, 2.5e-9, 18e3],
-    [200e-6, 100e-6, 1.68359e-9, 0.511772e-9, 2.5e-9, 18e3],
-    [250e-6, 100e-6, 1.46726e-9, 0.580562e-9, 2.5e-9, 18e3],
-    [300e-6, 100e-6, 1.32181e-9, 0.643500e-9, 2.5e-9, 18e3],
+    [60e-6, 100e-6, 4.10070e-9, 0.204500e-9, 2.5e-9, 18e3],
+    [80e-6, 100e-6, 3.46645e-9, 0.241373e-9, 2.5e-9, 18e3],
+    [100e-6, 100e-6, 3.02530e-9, 0.274363e-9, 2.5e-9, 18e3],
+    [130e-6, 100e-6, 2.57036e-9, 0.320223e-9, 2.5e-9, 18e3],
+    [160e-6, 100e-6, 2.26114e-9, 0.363301e-9, 2.5e-9, 18e3],
+    [200e-6, 100e-6, 1.97781e-9, 0.416880e-9, 2.5e-9, 18e3],
+    [250e-6, 100e-6, 1.74284e-9, 0.478765e-9, 2.5e-9, 18e3],
+    [300e-6, 100e-6, 1.58435e-9, 0.535176e-9, 2.5e-9, 18e3],
 ])
 SPEARMAN_MIN = 0.8
 
@@ -201,11 +202,13 @@ def spearman(first, second):
     return 1 - 6 * np.sum((ranks[0] - ranks[1]) ** 2) / (count * (count ** 2 - 1))
 
 
-# Listed miss: the two-port, confirmed by transistor-level rf runs at three widths, ranks the sample
-# differently from the formula, which leaves out the loss of Lg, the cascode noise and Cgd. The sample
-# was matched without the RF pin, and with the pin in the two-port it reads S11 of -13 to -17 dB.
-@pytest.mark.xfail(reason="listed miss: the sample is no longer matched with the RF pin (S11 -13 to -17 dB), "
-                          "and the ranks agree to Spearman 0.52 against 0.8", strict=False)
+def test_matched_sample_is_reproduced(evaluator):
+    start = MATCHED.copy()
+    start[:, 2], start[:, 3] = 2.5e-9, 0.3e-9
+    matched = twoport.match_input(evaluator, start)
+    assert matched == pytest.approx(MATCHED, rel=1e-5)
+
+
 def test_analytical_ranking(evaluator):
     result = evaluator.evaluate(MATCHED)
     f0 = int(np.argmin(abs(result["freq"] - twoport.F0)))
