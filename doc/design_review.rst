@@ -265,10 +265,12 @@ or the plan.
        resistance and Cgd through the Miller effect, and ranks the fixed
        sample with Spearman 0.14.
      - low
-     - Extend the closed form with the series losses and the Miller-corrected
-       fT.
-     - The ranking test stays a listed miss until then.
-     - no
+     - The closed form carries the series losses and wiring, both gate
+       resistances, Cgd and the cascode node, and takes the input loop as
+       drawn. The sample is matched again with the RF pin.
+     - test_analytical_ranking in tests/test_search.py, Spearman 0.95
+       against 0.8.
+     - yes
    * - C8
      - The test path tapped the drain, so a part with a bad output match read
        good on the pad.

@@ -415,12 +415,42 @@ Search
   so the capacitance per um depends on the finger width, and the prediction was
   0.7 dB off in S21. The tables now carry the finger width as an axis, and the
   two-port uses the core's own arrangement.
-- **Analytical ranking, open.** The analytical noise factor ranks the fixed
-  sample of matched candidates with a Spearman coefficient of 0.14 against the
-  0.8 required. Transistor-level rf runs at 60, 130 and 300 um agree with the
+- **Analytical ranking.** The closed form of Abi and Benhala ("Low Noise
+  Amplifier Design via Hybrid DE-ACO Optimization Algorithm", Section 4.1,
+  equations 9 to 11) ranked the fixed sample of eight candidates with a
+  Spearman coefficient of 0.14 at first and 0.52 later, against the 0.8
+  required. Transistor-level rf runs at 60, 130 and 300 um agree with the
   two-port (2.20, 1.95 and 2.34 dB against 2.18, 1.92 and 2.24 dB), so the
-  formula is the outlier. It leaves out the loss of Lg, the cascode noise and
-  Cgd, which is about 60 % of Cgs here. The test stays in as a listed miss.
+  formula was the outlier. It left out the loss of Lg, both gate resistances,
+  Cgd and the cascode, and it assumed omega_T Ls = Rs, which does not hold
+  here. At the committed sizes omega_T Ls is 80 ohm with Cgs alone and 50 ohm
+  with Cgs + Cgd, against 47.7 ohm for the source behind the pin. The sample
+  had also been matched without the RF pin, and with the pin it read S11 of
+  -13 to -17 dB.
+
+  We matched the sample again with the pin in place (``twoport.match_input``,
+  S11 below -113 dB at 6.5 GHz on the typed values). The formula now refers
+  every source to the source behind the pin through the input loop as drawn,
+  so neither resonance nor the textbook match is assumed. It carries:
+
+  - the Q = 10 losses and wiring of Lg, Ls and Ld, M1's gate resistance and R2;
+  - M1's channel noise, referred with fT and P taken with Cgs + Cgd;
+  - M2's channel and gate noise through the cascode node, where Cgd and the
+    input loop add to M1's output admittance.
+
+  Drain noise moves M1's drain as the signal does, so its referral takes
+  Cgs + Cgd and not the Miller capacitance. With the Miller capacitance the M1
+  term read 3.5 times the two-port's at 300 um. Equation 9's induced gate noise
+  terms are left out, because neither the tables nor the two-port carry that
+  noise. Its beta term alone, added to the new form, fell from 0.66 to 0.39
+  across the sample and took the coefficient to 0.60.
+
+  The formula now ranks the sample with a Spearman coefficient of 0.95, with
+  F - 1 between 0.02 and 0.07 above the two-port's. At the committed sizes it
+  reads F - 1 = 0.625 against the two-port's 0.601. The two-port's shares of
+  F - 1 there are 36 % for Lg, 26 % for M1's channel, 18 % for M2's channel
+  and 10 % for M1's gate. ``python3 -m pytest -q tests/test_search.py`` passes
+  with the ranking test no longer expected to fail.
 
 Benches
 -------
