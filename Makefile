@@ -7,18 +7,18 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS   := typ slow_hot slow_cold fast_cold
 GMID_DEPS := spice/lna_bias.sp lna/gmid.py lna/fingers.py lna/floorplan.py lna/units.py lna/ngspice.py lna/raw.py signoff/lna.limits.toml
 BUFFER_DEPS := lna/buffer.py $(GMID_DEPS) spice/lna_buf.sp spice/lna_det.sp spice/lna_rf.sp
-BENCHES   := rf testpath power startup top_rx top_test
+BENCHES   := rf testpath power startup top_rx top_test model
 LAYOUTS   := $(patsubst %,build/layout/%.gds,lna_core lna_bias lna_buf lna_det lna_tmux)
 EXTRACTED := $(LAYOUTS:build/layout/%.gds=build/extracted/%_merged.spice)
 REGROUPED := build/extracted/lna_core_regrouped.spice build/extracted/lna_core_wiring_regrouped.sp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build tables sizing ctrl fingers layout extracted wiring plots rules typ test check crossings clean
+.PHONY: all build tables sizing ctrl model records fingers layout extracted wiring plots rules typ test check crossings clean
 
 all: build typ
 
-build: tables ctrl layout extracted
+build: tables ctrl model layout extracted
 
 # GM/ID TABLES
 tables: $(CORNERS:%=$(GMID)/%.npz) $(CORNERS:%=$(GMID)/%_buffer.npz)
@@ -80,6 +80,13 @@ plots: $(LAYOUTS:build/layout/%.gds=doc/%.png)
 doc/%.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
 
+# VERILOG-A MODEL
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # CONTROL LOGIC
 ctrl: $(CTRL)/lna_ctrl.sp $(CTRL)/lna_ctrl_cosim.vvp $(CTRL)/cells_icarus.v
 
@@ -111,6 +118,10 @@ check: test rules
 # CROSSINGS OF THE SPECIFICATION'S RANGES, outside CI, rewrites doc/crossings_table.rst
 crossings: build fingers
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# LONG RECORDS ON THE MODEL, outside CI, rewrite doc/records/model_*.csv
+records: build
+	$(PYTHON) scripts/model_records.py --jobs $(JOBS)
 
 # LATCH-UP AND WIDE-METAL SPACING OF THE DRAWN BLOCKS
 rules: layout

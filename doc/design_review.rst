@@ -325,9 +325,11 @@ or the plan.
        below model_s21's 0.5 dB.
      - medium
      - Choose an assembly-level slip that moves S21 by at least 1 dB at every
-       corner.
-     - Waits on the model and its bench.
-     - no
+       corner. The pad and both ESD diodes wired to the core side of Lg move
+       S21 by 2.2 to 2.6 dB.
+     - The fault tests/faults/pad_on_core_input.patch in signoff/lna.toml,
+       caught by model_s21 (2.03 to 2.25 dB at the four locked corners).
+     - yes
 
 Review of the drawn blocks
 --------------------------

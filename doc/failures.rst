@@ -590,3 +590,37 @@ Test path
   W2 = 81 um and Ld = 3.11 nH. The stopper went in with the drawing of lna_buf
   and one search pass (Layout, above), and with every block extracted the
   test-mode K is 2.26 or more at every corner.
+
+Model
+-----
+
+Each item was met while writing ``model/lna.va`` and its bench, at typ unless a
+corner is named (``signoff sim signoff/lna.toml model``, every block extracted).
+
+- **Inductors as branches.** Written as ``V(a, b) <+ L ddt(I(a, b))``, the
+  three inductors made ngspice take steps of about 20 fs in a two-tone
+  transient, 641,000 points for 12 ns and 110 s of CPU. Removing Ls alone
+  brought it to 8,000 points. Each inductor's current is now the voltage of a
+  node of its own, and the same run takes 12,000 points and under a second.
+- **Reverse path left out.** A core with M1, the cascode node and the
+  capacitances fitted every admittance entry within 1.6 % over 5.5 to 7.5 GHz,
+  yet its S21 in the assembly read 15.68 dB against 14.66 dB from the
+  measured admittance. The drain-to-gate entry (0.17 mS) was 75 % off, and
+  the drain swings about ten times the gate. The fit now weighs each entry by
+  its own size and the model has a reverse path from the drain into the gate
+  (g_rev, c_rev). The model's S21 is within 0.15 dB of the transistors at
+  every locked corner.
+- **Cascode node not identifiable.** With M2's gm free, the fit drifted to
+  1.36 S with 5.8 pF on the cascode node, the same pole as 68 mS with 289 fF,
+  because only that pole shows at the ports. M2 is now taken with M1's gm.
+- **Model at 27 C.** The model's decks first held only the card, so ngspice ran
+  them at its default 27 C, and the model's NF read 0.93 dB low at slow_hot and
+  0.75 dB high at fast_cold. The decks now include the corner's header, and
+  the model's NF is 0.11 to 0.20 dB below the transistors at every locked
+  corner.
+- **Core current of the tables, traced.** The core draws 4.67 mA with its
+  source and drain held at 0 V and vdd, as the gm/ID tables take it, and
+  4.41 mA in lna_rf. The Q = 10 loss of Ls is a series resistor that also
+  carries the DC current, so the source sits 5.9 mV above vss and M1's gate
+  drive falls by as much. The model's bench feeds the core through the loss of
+  Ls and Ld and reads 4.41 mA. The search's tables still leave the drop out.

@@ -24,18 +24,20 @@ def corner_lines(corner):
             f".temp {corner['temp']:g}"]
 
 
-def spiceinit(folder):
-    """Start-up file beside the deck: one thread and the kit's OSDI models, read from the kit's own."""
+def spiceinit(folder, osdi=()):
+    """Start-up file beside the deck: one thread, the kit's OSDI models, read from the kit's own,
+    and any more that are given."""
     source = kit() / "libs.tech" / "ngspice" / ".spiceinit"
     lines = ["set num_threads=1"]
     lines += [line.strip() for line in source.read_text().splitlines() if line.strip().startswith("osdi")]
+    lines += [f"osdi '{Path(path).resolve()}'" for path in osdi]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(folder, deck, log="run.log", minutes=20):
+def run(folder, deck, log="run.log", minutes=20, osdi=()):
     """Runs ngspice on deck in folder; any error line or a non-zero exit raises RuntimeError."""
     folder = Path(folder)
-    spiceinit(folder)
+    spiceinit(folder, osdi)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, stdout=handle,
