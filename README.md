@@ -14,7 +14,12 @@ noise figure at a core current of 4.5 mA with S11, S22, S12 and stability as
 penalties. Its two-port carries the RF pin, the floorplan's wires, the test
 buffer's input at rfout, and the one-device-per-finger form that extraction
 gives, on which S11 is centred too. The result is committed in
-`sizing/lna_sizes.json`.
+`sizing/lna_sizes.json`. The closed-form noise factor of the inductively
+degenerated stage (Abi and Benhala, "Low Noise Amplifier Design via Hybrid
+DE-ACO Optimization Algorithm", Section 4.1), carried to the drawn stage with
+its series losses, gate resistances, Cgd and cascode, ranks a fixed sample of
+eight matched candidates as the two-port does, with a Spearman coefficient of
+0.95 against the 0.8 required (`tests/test_search.py`).
 
 ```
    pad + ESD       Lg (Q 10)         lna_core              Ld (Q 10) to vdd
@@ -37,24 +42,30 @@ pins through the kit's sg13g2_buf_1 cells, which have no layout here; the
 project's five blocks are simulated from their extraction in every run. Least
 and greatest are taken over the four locked corners and, for the test rise,
 over the 8 fixed-seed mismatch samples at each. The schematic was not rerun
-for this design, and the behavioural model does not exist yet.
+for this design. The model column comes from the Verilog-A model
+(doc/model.rst), fitted to the extracted blocks at each corner by the bench
+`model` (`signoff sim signoff/lna.toml model` on 703da2d). The IIP3 row is met
+from the model alone, and model_s21 holds the model to the extracted
+transistors. Every other row is met on the extracted blocks.
 
-| Row | Limit | Extracted typ | Least, greatest over corners | Run |
-|---|---|---|---|---|
-| S21 at 6.5 GHz | >= 12 dB | 14.61 dB | 13.59 (slow_hot), 15.12 (fast_cold) | rf |
-| NF at 6.5 GHz, 290 K source | <= 4.0 dB | 2.07 dB | 1.60 (fast_cold), 2.60 (slow_hot) | rf |
-| S11, 6.25 to 6.75 GHz | <= -8 dB | -11.38 dB | -12.72 (slow_hot), -9.92 (fast_cold) | rf |
-| Rollett K, 0.1 to 20 GHz | > 1 | 2.51 | 2.38 (fast_cold), 2.76 (slow_cold) | rf |
-| abs(delta), 0.1 to 20 GHz | < 1 | 0.9931 | 0.9927 (fast_cold), 0.9940 (slow_cold) | rf |
-| Test pad rise, -40 to -30 dBm, 8 mismatch samples | >= 4 mV | 17.8 to 21.5 mV | 9.75 (slow_hot, sample 6), 34.2 (fast_cold, sample 7) | testpath |
-| Test pad offset, no tone, no mismatch (project row) | -5 to 5 mV | -0.0004 mV | -0.0007 (slow_hot), 0.0000 (slow_cold) | testpath |
-| Supply power, receive mode | <= 12 mW | 6.12 mW | typ only | power |
-| Gain of the whole circuit, logic acting | >= 12 dB | 14.49 dB | 13.42 (slow_hot), 15.06 (fast_cold) | top_rx |
-| Pad rise of the whole circuit, read at test_ready | >= 4 mV | 19.4 mV | 10.8 (slow_hot), 31.5 (fast_cold) | top_test |
-| Pad error at test_ready (project row) | <= 0.4 mV | 0.011 mV | 0.0008 (slow_hot), 0.013 (fast_cold) mV | top_test |
-| Core current within 5 % after pd release | <= 1000 ns | 222 ns | 167 (fast_cold), 328 (slow_cold) | startup |
-| Core current within 5 % after a 10 us ramp | <= 1000 ns | 0 ns | 0, 0 (every corner) | startup |
-| NF at typ (stretch) | <= 3.0 dB | 2.07 dB | typ only | rf |
+| Row | Limit | Extracted typ | Least, greatest over corners | Model typ; least, greatest | Run |
+|---|---|---|---|---|---|
+| S21 at 6.5 GHz | >= 12 dB | 14.61 dB | 13.59 (slow_hot), 15.12 (fast_cold) | 14.54 dB; 13.50 (slow_hot), 15.04 (fast_cold) | rf; model |
+| NF at 6.5 GHz, 290 K source | <= 4.0 dB | 2.07 dB | 1.60 (fast_cold), 2.60 (slow_hot) | 1.91 dB; 1.49 (fast_cold), 2.40 (slow_hot) | rf; model |
+| Model S21 against the extracted transistors | <= 0.5 dB | | | 0.07 dB; 0.07 (typ), 0.15 (slow_cold) | model |
+| IIP3 at 6.5 GHz, two tones (stretch) | >= -10 dBm | | | -7.27 dBm; -9.19 (fast_cold), -5.12 (slow_cold) | model |
+| S11, 6.25 to 6.75 GHz | <= -8 dB | -11.38 dB | -12.72 (slow_hot), -9.92 (fast_cold) | | rf |
+| Rollett K, 0.1 to 20 GHz | > 1 | 2.51 | 2.38 (fast_cold), 2.76 (slow_cold) | | rf |
+| abs(delta), 0.1 to 20 GHz | < 1 | 0.9931 | 0.9927 (fast_cold), 0.9940 (slow_cold) | | rf |
+| Test pad rise, -40 to -30 dBm, 8 mismatch samples | >= 4 mV | 17.8 to 21.5 mV | 9.75 (slow_hot, sample 6), 34.2 (fast_cold, sample 7) | | testpath |
+| Test pad offset, no tone, no mismatch (project row) | -5 to 5 mV | -0.0004 mV | -0.0007 (slow_hot), 0.0000 (slow_cold) | | testpath |
+| Supply power, receive mode | <= 12 mW | 6.12 mW | typ only | | power |
+| Gain of the whole circuit, logic acting | >= 12 dB | 14.49 dB | 13.42 (slow_hot), 15.06 (fast_cold) | | top_rx |
+| Pad rise of the whole circuit, read at test_ready | >= 4 mV | 19.4 mV | 10.8 (slow_hot), 31.5 (fast_cold) | | top_test |
+| Pad error at test_ready (project row) | <= 0.4 mV | 0.011 mV | 0.0008 (slow_hot), 0.013 (fast_cold) mV | | top_test |
+| Core current within 5 % after pd release | <= 1000 ns | 222 ns | 167 (fast_cold), 328 (slow_cold) | | startup |
+| Core current within 5 % after a 10 us ramp | <= 1000 ns | 0 ns | 0, 0 (every corner) | | startup |
+| NF at typ (stretch) | <= 3.0 dB | 2.07 dB | typ only | | rf |
 
 The no-tone offset with mismatch is recorded, not held to a row. The 8
 samples of the same run spread it as follows. The rise holds in every one of
@@ -144,7 +155,12 @@ slow_hot misses its 0.61 row after three recorded attempts, and the row is in
 fault, the replica's drain fingers lifted onto the detector's net
 (`tests/faults/det_strap_slip.patch`), is caught by lna_det's LVS, and the
 fault that removes the reference's start-up device is caught by
-`signoff/lna.toml` (startup_pd reads 1e6 ns).
+`signoff/lna.toml` (startup_pd reads 1e6 ns). The circuit fault that the
+model must see wires the pad and both ESD diodes to the core side of Lg
+(`tests/faults/pad_on_core_input.patch`). It lowers the transistors' S21 by
+2.2 to 2.6 dB while the block-fitted model does not move, and model_s21 reads
+2.03 to 2.25 dB at the four locked corners (`signoff run signoff/lna.toml
+--only faults` on 703da2d's tree).
 
 | lna_core | lna_bias | lna_buf | lna_det | lna_tmux |
 |---|---|---|---|---|
@@ -152,15 +168,18 @@ fault that removes the reference's start-up device is caught by
 
 ### Open
 
-- The model rows (model_s21, iip3), the logic's bench and reset test, the
-  flow's slack and violation rows, and the power-down without a clock have no
-  bench yet and stand in `signoff/pending` with every other part not built.
+- The logic's bench and reset test, the flow's slack and violation rows, the
+  logic fault and the power-down without a clock have no bench yet and stand
+  in `signoff/pending` with every other part not built.
 - The core current settles within 328 ns at slow_cold, under the 1000 ns row
   but over the 300 ns aimed at, because the searched R2 of 16.23 kohm lengthens
   the R2 Cin time constant.
 - The gm/ID tables carry ten times the current of M3 as the core current
-  (4.68 mA at typ), while the M1 array runs at 4.41 mA in lna_rf. The cause is
-  not traced yet, and the find is listed in `signoff/pending`.
+  (4.68 mA at typ), while the M1 array runs at 4.41 mA in lna_rf. The Q = 10
+  loss of Ls is a series resistor that carries the DC current too and lifts
+  the source by 5.9 mV, which the tables leave out. The find stays in
+  `signoff/pending`, because taking the drop into the tables would move the
+  search and the drawn core.
 - abs(delta) sits near 1 at 0.1 GHz, where both ports see the DC blocks and
   reflect almost fully, so that row has little margin.
 
@@ -205,6 +224,8 @@ make rules      # LU.b and the wide-metal spacing on every layout
 make wiring     # rewrites spice/lna_core_wiring.sp, the drawn gate and wiring resistance
 make plots      # redraws the five layout pictures in doc/ from the GDS
 make crossings  # rf, startup and testpath at the crossings, outside CI (JOBS=N)
+make model      # compiles model/lna.va into build/model/lna.osdi
+make records    # the model's long records into doc/records, outside CI (JOBS=N)
 ```
 
 `sizing/lna_sizes.json` is rebuilt byte for byte from the tables with its fixed
@@ -223,12 +244,13 @@ gives, and the test buffer's input admittance in both states. CI runs
 | ngspice 45 with XSPICE and d_cosim | every bench, the gm/ID and buffer characterisers and the reduction tests |
 | Icarus Verilog 13 (with libvvp) | the logic's sequence test and the gate netlist inside top_rx and top_test |
 | Yosys with read_slang | synthesis of `rtl/lna_ctrl.sv` to kit cells |
-| Python 3.11 with numpy, scikit-rf, matplotlib, pytest | pinned in `requirements.txt` |
+| OpenVAF | compiles the Verilog-A model for ngspice |
+| Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest | pinned in `requirements.txt` |
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, corners, ESD diodes, standard cells and the extraction figures behind the floorplan |
 
 gdstk and the KLayout Python module draw the layouts, and signoff runs
-KLayout, Magic and Netgen on them. OpenVAF and OpenROAD will be needed for the
-model and the logic's flow, which are not built yet.
+KLayout, Magic and Netgen on them. OpenROAD will be needed for the logic's
+flow, which is not built yet.
 
 ## Ports of lna_top
 
@@ -261,6 +283,7 @@ synchroniser flops, the sequencer and that break-before-make step.
 | startup | lna_rf, pd release and a 10 us supply ramp against a forced start through a kit device | core_ma pd_settle_ns ramp_settle_ns | 15 s | 48 s | 17 s |
 | top_rx | lna_top from reset and wake into receive, logic in Icarus through d_cosim | gain_db | 97 s | 295 s | 85 s |
 | top_test | lna_top from receive into test mode, tone from just before pd_test falls, pad read at test_ready | pad_rise_mv ready_error_mv | 376 s | 1160 s | 377 s |
+| model | the blocks alone, a fit of model/lna.va to them, the model, and lna_rf at 6.5 GHz | s21_err_db iip3_dbm, and the fit's figures | | | 64 s |
 
 The CPU times are user and system time of one ngspice run at slow_cold, taken
 with `/usr/bin/time` around `signoff sim`. The schematic and finger-split
@@ -286,11 +309,12 @@ garbled raw files.
 |---|---|
 | spice/ | the five leaf blocks, lna_rf and lna_top, hand-written; `lna_core_fingers.sp`, typed out by `scripts/finger_split.py` |
 | rtl/ | lna_ctrl in SystemVerilog |
-| benches/ | ngspice decks, the rf reduction, the d_cosim wrapper, and gm_m1 with its configuration for the gm spread |
+| model/ | the Verilog-A model of the LNA |
+| benches/ | ngspice decks, the rf reduction, the d_cosim wrapper, the model's fitting bench with its decks in benches/model, and gm_m1 with its configuration for the gm spread |
 | lna/ | gm/ID and buffer characterisers, the core's unit counts, the kit's GDS layers, floorplan, two-port, firefly search, RF reduction and the layout rule script |
 | sizing/ | the search result, generated by `python3 -m lna.search` |
-| scripts/ | synthesis, the gate netlist writer, the Icarus copy of the kit cells, the finger split, the M2 gate split, the finger merge and regrouping, and the crossings runner |
+| scripts/ | synthesis, the gate netlist writer, the Icarus copy of the kit cells, the finger split, the M2 gate split, the finger merge and regrouping, and the runners of the crossings and of the model's records |
 | signoff/ | configurations (lna.toml, crossings.toml, lna_regrouped.toml and one for each drawn block), the locked limits and the pending list |
 | layout/ | the kit's PCells in gdstk, finger rows, and the five drawn blocks (the core with its wiring resistance) |
 | tests/ | pytest, with the project's own test inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | floorplan, layout, crossings, design review and design failures, and the layout pictures |
+| doc/ | floorplan, layout, crossings, model, design review and design failures, the layout pictures, and the model's records in doc/records |
