@@ -624,3 +624,7 @@ corner is named (``signoff sim signoff/lna.toml model``, every block extracted).
   carries the DC current, so the source sits 5.9 mV above vss and M1's gate
   drive falls by as much. The model's bench feeds the core through the loss of
   Ls and Ld and reads 4.41 mA. The search's tables still leave the drop out.
+- **IIP3 across the band and P1dB, open.** The model meets the transistors'
+  intercept at 6.5 GHz, where it is fitted, but misses it by up to 3 dB at
+  the band edges, and its P1dB misses by up to 2 dB (the model note, Long
+  records, from ``make records`` on c2b616b). Neither figure is held to a row.

@@ -98,3 +98,131 @@ never by node, so a part wired to the wrong node shows as a difference between
 the model and the transistors. The planted fault
 ``tests/faults/pad_on_core_input.patch`` wires the pad and the ESD pair to the
 core side of Lg, and model_s21 reads 2.03 to 2.25 dB under it.
+
+Agreement with the transistors
+------------------------------
+
+From ``signoff sim signoff/lna.toml model --corner typ,slow_hot,slow_cold,fast_cold``
+on 703da2d, every block extracted. The blocks' intercept comes from
+``two_tone`` and the model's from ``model_two_tone`` with the fitted g_3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21, model
+     - S21, lna_rf
+     - s21_err_db
+     - NF, model
+     - NF, lna_rf
+     - IIP3, blocks
+     - IIP3, model
+     - IM3 slope
+   * - typ
+     - 14.54 dB
+     - 14.61 dB
+     - 0.07
+     - 1.91 dB
+     - 2.07 dB
+     - -7.25 dBm
+     - -7.27 dBm
+     - 3.14
+   * - slow_hot
+     - 13.50 dB
+     - 13.59 dB
+     - 0.09
+     - 2.40 dB
+     - 2.60 dB
+     - -5.93 dBm
+     - -5.93 dBm
+     - 3.06
+   * - slow_cold
+     - 14.00 dB
+     - 14.15 dB
+     - 0.15
+     - 1.64 dB
+     - 1.80 dB
+     - -5.12 dBm
+     - -5.12 dBm
+     - 3.04
+   * - fast_cold
+     - 15.04 dB
+     - 15.12 dB
+     - 0.08
+     - 1.49 dB
+     - 1.60 dB
+     - -9.11 dBm
+     - -9.19 dBm
+     - 3.26
+
+The core fit's largest entry error over 5.5 to 7.5 GHz is 6 to 8 % of that
+entry (``fit_error``), and gm reads 39.0 mS at typ, as the M1 array does in
+lna_rf (38.9 mS from benches/gm_m1.sp). The model's NF is 0.11 to 0.20 dB
+below the transistors. Its one channel source is sized on the shorted drain,
+and the model has no induced gate noise and no correlation between gate and
+drain noise, which a matched input sees. The difference was not traced
+further. NF is printed beside model_s21 and is held to no row.
+
+Long records
+------------
+
+``make records`` (``scripts/model_records.py``) fits the card at the four
+locked corners with the bench above and then runs the model for what is too
+long for CI. It writes three files in ``doc/records``, each naming its run in
+its first line:
+
+- ``model_linearity.csv``: small-signal gain, input P1dB and IIP3 from 6.0 to
+  7.0 GHz in 0.1 GHz steps at each corner. P1dB comes from a single tone
+  swept from -40 to -5 dBm in 1 dB steps, and IIP3 from two tones 100 MHz
+  apart at -40 and -35 dBm.
+- ``model_pad.csv``: the pad level in test mode against the input power from
+  -50 to -20 dBm at 6.5 GHz, at each corner, read 60 ns after the tone
+  starts.
+- ``model_against_transistors.csv``: the same figures from lna_rf with every
+  block extracted, at typ, at three points each.
+
+The comparison at typ, from the run on c2b616b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Point
+     - Model
+     - Transistors
+     - Difference
+   * - Gain
+     - 6.0, 6.5, 7.0 GHz
+     - 13.92, 14.53, 13.13 dB
+     - 13.94, 14.60, 13.18 dB
+     - -0.02, -0.07, -0.05 dB
+   * - Input P1dB
+     - 6.0, 6.5, 7.0 GHz
+     - -19.62, -17.46, -16.32 dBm
+     - -17.58, -19.47, -17.90 dBm
+     - -2.04, +2.01, +1.58 dB
+   * - IIP3
+     - 6.0, 6.5, 7.0 GHz
+     - -9.80, -7.27, -6.14 dBm
+     - -6.75, -7.25, -4.93 dBm
+     - -3.05, -0.02, -1.21 dB
+   * - Pad level
+     - -50, -35, -20 dBm
+     - 272.39, 279.06, 436.72 mV
+     - 272.54, 279.14, 433.00 mV
+     - -0.14, -0.08, +3.73 mV
+
+Gain and the pad level follow the transistors over the whole range. IIP3 is
+met at 6.5 GHz, where it is fitted, but not elsewhere in the band, and P1dB
+misses by up to 2 dB. Both are listed as failures of the model below, and
+neither is held to a row. The stretch row iip3 is taken at 6.5 GHz only.
+
+- **IIP3 across the band.** The model puts its whole third-order term on M1's
+  gate-source voltage, so its intercept follows the input match, rising from
+  -9.80 to -6.14 dBm across the band. The transistors' intercept moves
+  differently (-6.75, -7.25 and -4.93 dBm), so part of their third-order
+  product arises elsewhere in the stage. Where it arises was not traced.
+- **P1dB.** The saturation of the model's tanh is the core's DC current, a
+  physical limit and not a fit, because the fit takes no run above -35 dBm.
+  The transistors compress 2 dB earlier at 6.5 GHz and up to 2 dB later at
+  the band edges, so their compression is not the current limit alone.

@@ -45,8 +45,11 @@ over the 8 fixed-seed mismatch samples at each. The schematic was not rerun
 for this design. The model column comes from the Verilog-A model
 (doc/model.rst), fitted to the extracted blocks at each corner by the bench
 `model` (`signoff sim signoff/lna.toml model` on 703da2d). The IIP3 row is met
-from the model alone, and model_s21 holds the model to the extracted
-transistors. Every other row is met on the extracted blocks.
+from the model alone, at 6.5 GHz, and model_s21 holds the model to the
+extracted transistors. Every other row is met on the extracted blocks. The
+model's records against frequency and input power are in doc/records, with
+its P1dB and its IIP3 away from 6.5 GHz off the transistors by up to 2 and
+3 dB (doc/model.rst).
 
 | Row | Limit | Extracted typ | Least, greatest over corners | Model typ; least, greatest | Run |
 |---|---|---|---|---|---|
@@ -283,7 +286,7 @@ synchroniser flops, the sequencer and that break-before-make step.
 | startup | lna_rf, pd release and a 10 us supply ramp against a forced start through a kit device | core_ma pd_settle_ns ramp_settle_ns | 15 s | 48 s | 17 s |
 | top_rx | lna_top from reset and wake into receive, logic in Icarus through d_cosim | gain_db | 97 s | 295 s | 85 s |
 | top_test | lna_top from receive into test mode, tone from just before pd_test falls, pad read at test_ready | pad_rise_mv ready_error_mv | 376 s | 1160 s | 377 s |
-| model | the blocks alone, a fit of model/lna.va to them, the model, and lna_rf at 6.5 GHz | s21_err_db iip3_dbm, and the fit's figures | | | 64 s |
+| model | the blocks alone, a fit of model/lna.va to them, the model, and lna_rf at 6.5 GHz | s21_err_db iip3_dbm, and the fit's figures | | | 69 s (on c2b616b) |
 
 The CPU times are user and system time of one ngspice run at slow_cold, taken
 with `/usr/bin/time` around `signoff sim`. The schematic and finger-split
