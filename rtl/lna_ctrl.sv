@@ -27,18 +27,32 @@ module lna_ctrl #(
     LEAVE   = 3'd6
   } state_t;
 
+  // ASYNCHRONOUS POWER-DOWN
+  // pd clears every register at once, with or without clk. The detector's clear waits for sel_pad
+  // and test_ready to be low, so pd_test rises only after the pad has been isolated.
+  // always_comb rather than assign: it runs at time zero, so a clear held from power-on still gives
+  // the flops a falling edge in simulation.
+  logic clear_n;
+  logic detector_clear_n;
+
+  always_comb clear_n = rst_n & ~pd;
+  always_comb detector_clear_n = clear_n | sel_pad | test_ready;
+
   // SYNCHRONISERS
+  // The release of clear_n is asynchronous to clk. pd_meta takes it through two flops, and the
+  // sequence registers load their cleared values until pd_sync falls, so a release close to a clk
+  // edge cannot upset them.
   logic [1:0] pd_meta;
   logic [1:0] test_meta;
   logic       pd_sync;
   logic       test_sync;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       pd_meta   <= 2'b11;
       test_meta <= 2'b00;
     end else begin
-      pd_meta   <= {pd_meta[0], pd};
+      pd_meta   <= {pd_meta[0], 1'b0};
       test_meta <= {test_meta[0], test_mode};
     end
   end
@@ -67,19 +81,16 @@ module lna_ctrl #(
         end
       end
       WAKE: begin
-        if (pd_sync)         state_next = OFF;
-        else if (count_done) state_next = RECEIVE;
+        if (count_done) state_next = RECEIVE;
       end
       RECEIVE: begin
-        if (pd_sync) begin
-          state_next = OFF;
-        end else if (test_sync) begin
+        if (test_sync) begin
           state_next = SETTLE;
           count_next = COUNT_BITS'(SETTLE_CYCLES - 1);
         end
       end
       SETTLE: begin
-        if (pd_sync || !test_sync) begin
+        if (!test_sync) begin
           state_next = LEAVE;
         end else if (count_done) begin
           state_next = PAD;
@@ -87,37 +98,46 @@ module lna_ctrl #(
         end
       end
       PAD: begin
-        if (pd_sync || !test_sync) state_next = LEAVE;
-        else if (count_done)       state_next = READY;
+        if (!test_sync)      state_next = LEAVE;
+        else if (count_done) state_next = READY;
       end
       READY: begin
-        if (pd_sync || !test_sync) state_next = LEAVE;
+        if (!test_sync) state_next = LEAVE;
       end
       LEAVE: begin
-        if (pd_sync) state_next = OFF;
-        else         state_next = RECEIVE;
+        state_next = RECEIVE;
       end
       default: state_next = OFF;
     endcase
   end
 
   // Outputs are registered from the next state so that no decode glitch reaches the analog pins.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state      <= OFF;
-      count      <= '0;
-      pd_core    <= 1'b1;
-      pd_test    <= 1'b1;
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      state   <= OFF;
+      count   <= '0;
+      pd_core <= 1'b1;
+    end else begin
+      state   <= state_next;
+      count   <= count_next;
+      pd_core <= (state_next == OFF);
+    end
+  end
+
+  // PAD AND DETECTOR
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       sel_pad    <= 1'b0;
       test_ready <= 1'b0;
     end else begin
-      state      <= state_next;
-      count      <= count_next;
-      pd_core    <= (state_next == OFF);
-      pd_test    <= !((state_next == SETTLE) || (state_next == PAD) || (state_next == READY) || (state_next == LEAVE));
       sel_pad    <= (state_next == PAD) || (state_next == READY);
       test_ready <= (state_next == READY);
     end
+  end
+
+  always_ff @(posedge clk or negedge detector_clear_n) begin
+    if (!detector_clear_n) pd_test <= 1'b1;
+    else                   pd_test <= !((state_next == SETTLE) || (state_next == PAD) || (state_next == READY) || (state_next == LEAVE));
   end
 
 endmodule

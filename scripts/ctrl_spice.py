@@ -51,6 +51,10 @@ def write(json_path, spice_path, out_path, top="lna_ctrl"):
                 nodes.append(SUPPLIES[pin])
                 continue
             if pin not in cell["connections"]:
+                # An output left open by synthesis (Q_N of a two-output flop) gets a net of its own.
+                if cell.get("port_directions", {}).get(pin) == "output":
+                    nodes.append(f"open{number}_{pin.lower()}")
+                    continue
                 raise SystemExit(f"ctrl_spice.py: pin {pin} of {cell_name} ({kind}) is unconnected")
             bits = cell["connections"][pin]
             if len(bits) != 1:

@@ -1,11 +1,10 @@
-// Sequence test of lna_ctrl: counts, break-before-make and the clock needed after pd.
+// Sequence test of lna_ctrl: counts, break-before-make and power-down with the clock stopped.
 `timescale 1ns/1ps
 module lna_ctrl_seq_tb;
 
   localparam int WAKE   = 16;
   localparam int SETTLE = 8;
   localparam int PAD    = 16;
-  localparam int PD_STOP_CYCLES = 4;  // rising clk edges needed after pd rises before clk may stop
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -16,7 +15,11 @@ module lna_ctrl_seq_tb;
 
   lna_ctrl dut (.*);
 
-  always #13.0208 clk = ~clk;
+  logic clk_run = 1'b1;
+  int   edges = 0;
+
+  always #13.0208 if (clk_run) clk = ~clk;
+  always @(posedge clk) edges++;
 
   task automatic check(input logic condition, input string what);
     if (condition !== 1'b1) begin
@@ -72,17 +75,19 @@ module lna_ctrl_seq_tb;
     check(pd_test, "pd_test rises one cycle after the pad opens");
     check(!pd_core, "core stays on after test exit");
 
-    // POWER-DOWN FROM TEST MODE, CLOCK STOPPED AFTER THE STATED COUNT
+    // POWER-DOWN FROM TEST MODE WITH THE CLOCK STOPPED
     test_mode = 1'b1;
     waited = 0;
     while (!test_ready && waited < 100) begin cycles(1); waited++; end
     check(test_ready, "test mode entered again");
     @(negedge clk);
-    pd = 1'b1;
-    repeat (PD_STOP_CYCLES) @(posedge clk);
-    #1;
-    check(pd_core && pd_test && !sel_pad && !test_ready,
-           $sformatf("everything off %0d clk edges after pd rises", PD_STOP_CYCLES));
+    #1 clk_run = 1'b0;
+    waited = edges;
+    #5 pd = 1'b1;
+    #2;
+    check(pd_core && pd_test && !sel_pad && !test_ready, "everything off without a clk edge after pd rises");
+    check(edges == waited, "no clk edge while stopped");
+    clk_run = 1'b1;
 
     // POWER-DOWN HELD THROUGH RESET, THEN RELEASED WITH test_mode HIGH
     rst_n = 1'b0;
