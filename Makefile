@@ -7,7 +7,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS   := typ slow_hot slow_cold fast_cold
 GMID_DEPS := spice/lna_bias.sp lna/gmid.py lna/fingers.py lna/floorplan.py lna/units.py lna/ngspice.py lna/raw.py signoff/lna.limits.toml
 BUFFER_DEPS := lna/buffer.py $(GMID_DEPS) spice/lna_buf.sp spice/lna_det.sp spice/lna_rf.sp
-BENCHES   := rf testpath power startup top_rx top_test model
+BENCHES   := rf testpath power startup top_rx top_test model ctrl
 LAYOUTS   := $(patsubst %,build/layout/%.gds,lna_core lna_bias lna_buf lna_det lna_tmux)
 EXTRACTED := $(LAYOUTS:build/layout/%.gds=build/extracted/%_merged.spice)
 REGROUPED := build/extracted/lna_core_regrouped.spice build/extracted/lna_core_wiring_regrouped.sp

@@ -42,3 +42,10 @@ def test_sequence_catches_short_settle_count(tmp_path):
     broken.write_text(rtl.replace("SETTLE_CYCLES = 8", "SETTLE_CYCLES = 7"))
     output = run_sequence(tmp_path, [BENCH, broken])
     assert "FAILED lna_ctrl sequence" in output, output
+
+
+def test_ctrl_bench():
+    result = subprocess.run(["python3", str(ROOT / "benches" / "ctrl.py")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "failures = 0" in result.stdout.splitlines(), result.stdout
+    assert "reset_unknown = 0" in result.stdout.splitlines(), result.stdout
