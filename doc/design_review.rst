@@ -59,9 +59,13 @@ test or run that covers a finding exists in the project yet.
        end before the bias has started.
      - high
      - A wake count after pd_core falls, before the settle count.
-     - Sequence test with test_mode high through reset and power-down
-       (tests/test_ctrl.py); the self-checking ctrl bench is not built yet.
-     - partly
+     - The ctrl bench (row ctrl_bench) holds test_mode high through reset and
+       through power-down and compares every output with its reference
+       model, on the RTL and on the gate netlist; tests/test_ctrl.py runs the
+       sequence test as well. The bias start that the wake count covers is
+       measured by startup (328 ns at slow_cold against 417 ns); top_test
+       enters test mode from receive and not from power-down.
+     - yes
    * - L2
      - Ld at its 0.5 nH clamp leaves no positive Cout, so the match solve gives
        NaN and a NaN firefly never moves.
@@ -393,7 +397,7 @@ Review of the drawn design
 
 The extracted netlists were read against the specification and run, and the
 noise, the linearity and the finger forms were measured term by term. E5
-belongs to the control logic, whose asynchronous power-down is not built yet.
+belongs to the control logic.
 
 .. list-table::
    :header-rows: 1
@@ -456,11 +460,17 @@ belongs to the control logic, whose asynchronous power-down is not built yet.
      - Power-down needs a running clock, so a host that stops clk with pd
        leaves the core on and, in test mode, the pad connected.
      - low
-     - pd acts without the clock, in break-before-make order, and is
-       released through the synchroniser.
-     - The logic bench with the clock stopped at pd in every state. Not built
-       yet, and listed in signoff/pending.
-     - no
+     - pd clears every register of lna_ctrl at once. pd_core rises and
+       sel_pad and test_ready fall without the clock, and the clear of the
+       pd_test flop waits for sel_pad and test_ready to be low. The release
+       passes the two-flop synchroniser and the wake count.
+     - The ctrl bench (row ctrl_bench) raises pd in every state of the
+       sequence with the clock running, stopped low and stopped high, counts
+       every instant at which pd_test is high while sel_pad or test_ready is
+       not low, and releases pd before the clock restarts. The planted fault
+       tests/faults/ctrl_pad_after_detector.patch reverses the order and
+       must fail ctrl_bench.
+     - yes
    * - E6
      - The extracted core runs as one device a finger, where the RF card
        keeps its gate and substrate terms once a device, and Lg and Ld were

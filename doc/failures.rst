@@ -628,3 +628,25 @@ corner is named (``signoff sim signoff/lna.toml model``, every block extracted).
   intercept at 6.5 GHz, where it is fitted, but misses it by up to 3 dB at
   the band edges, and its P1dB misses by up to 2 dB (the model note, Long
   records, from ``make records`` on c2b616b). Neither figure is held to a row.
+
+Control logic
+-------------
+
+Each item was met while adding the asynchronous power-down to lna_ctrl and
+writing its bench (``python3 benches/ctrl.py``, Icarus 13, RTL and gate
+netlist).
+
+- **Clear with no edge in simulation.** The flops of the RTL stayed unknown in
+  Icarus when their clear was already low as the simulation started (rst_n
+  low from time zero, or pd held high from time zero with rst_n pulsed
+  later), because an edge-triggered clear that never falls is never seen. The
+  RTL before the power-down change had the same hole for rst_n low from time
+  zero, and the first cut of the change, with the clears made by continuous
+  assignments, failed the sequence test in tests/test_ctrl.py that way. The
+  gate netlist never had it, since the kit's flop primitives act on the level
+  of their reset. The clears are now made in always_comb, which runs once at
+  time zero, and the reset test covers all three starts on both netlists.
+- **$isunknown in a generate block.** Under Icarus 13, ``$isunknown`` read 1
+  for known values inside the reset test's generate loop, so every check
+  counted as unknown. The test takes the reduction XOR of the outputs instead
+  and compares it with x.

@@ -163,17 +163,56 @@ model must see wires the pad and both ESD diodes to the core side of Lg
 (`tests/faults/pad_on_core_input.patch`). It lowers the transistors' S21 by
 2.2 to 2.6 dB while the block-fitted model does not move, and model_s21 reads
 2.03 to 2.25 dB at the four locked corners (`signoff run signoff/lna.toml
---only faults` on 703da2d's tree).
+--only faults` on 703da2d's tree). The logic fault wires the break-before-make
+chain of the power-down the wrong way round, so that pd raises pd_test before
+the pad is isolated (`tests/faults/ctrl_pad_after_detector.patch`). On a
+patched copy after `make ctrl`, `python3 benches/ctrl.py` reads failures = 189
+(95 on the RTL, 94 on the gate netlist) against 0 on the clean copy, on
+1de5887. The fault was not run through signoff's own fault run.
 
 | lna_core | lna_bias | lna_buf | lna_det | lna_tmux |
 |---|---|---|---|---|
 | ![lna_core](doc/lna_core.png) | ![lna_bias](doc/lna_bias.png) | ![lna_buf](doc/lna_buf.png) | ![lna_det](doc/lna_det.png) | ![lna_tmux](doc/lna_tmux.png) |
 
+### Control logic
+
+lna_ctrl synthesises to 80 kit cells, 20 of them sg13g2_dfrbpq_1 flops on
+one asynchronous clear made of pd and rst_n (`make ctrl` on a2cd7b7). The ctrl
+bench runs the logic bench and the reset test in Icarus on the RTL and on the
+gate netlist. It needs no transistor corner and runs once.
+
+| Row | Limit | RTL | Gate netlist | Checks on each |
+|---|---|---|---|---|
+| Logic bench failures (ctrl_bench) | 0 | 0 | 0 | 15253 |
+| Unknown outputs after reset (ctrl_reset) | 0 | 0 | 0 | 14400 |
+
+The logic bench compares every output with a reference model of the
+sequence at every falling clock edge and after every asynchronous event. pd
+is raised in each of the seven states of the sequence with the clock running,
+stopped low and stopped high, and released again before the clock restarts.
+test_mode is held high through reset and through power-down, and 600 steps of
+random inputs follow from a fixed seed. Every instant at which pd_test is high
+while sel_pad or test_ready is not low counts as a failure. The reset test
+starts 36 copies of the logic from unknown flops, over pd, test_mode, three
+clock states and three ways of applying reset. Both figures are from
+`signoff sim signoff/lna.toml ctrl --corner typ` on 1de5887.
+
+The three benches of the whole circuit were run again at typ on a2cd7b7 with
+`signoff sim signoff/lna.toml BENCH --corner typ`, every block extracted. The
+new gate netlist runs in Icarus in top_rx and top_test and as kit cells at
+transistor level in power. No other corner was run after the change.
+
+| Bench | Figure | Before the change (90fc506) | a2cd7b7 |
+|---|---|---|---|
+| top_rx | gain_db | 14.49 | 14.488 |
+| top_test | pad_rise_mv | 19.4 | 19.431 |
+| top_test | ready_error_mv | 0.011 | 0.0113 |
+| power | power_mw | 6.12 | 6.1236 |
+
 ### Open
 
-- The logic's bench and reset test, the flow's slack and violation rows, the
-  logic fault and the power-down without a clock have no bench yet and stand
-  in `signoff/pending` with every other part not built.
+- The logic's flow, with its slack and violation rows, is not built yet and
+  stands in `signoff/pending` with every other part not built.
 - The core current settles within 328 ns at slow_cold, under the 1000 ns row
   but over the 300 ns aimed at, because the searched R2 of 16.23 kohm lengthens
   the R2 Cin time constant.
@@ -247,7 +286,7 @@ gives, and the test buffer's input admittance in both states. CI runs
 |---|---|
 | signoff | the project's sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is listed in `signoff/pending` |
 | ngspice 45 with XSPICE and d_cosim | every bench, the gm/ID and buffer characterisers and the reduction tests |
-| Icarus Verilog 13 (with libvvp) | the logic's sequence test and the gate netlist inside top_rx and top_test |
+| Icarus Verilog 13 (with libvvp) | the logic bench, the reset test and the sequence test, and the gate netlist inside top_rx and top_test |
 | Yosys with read_slang | synthesis of `rtl/lna_ctrl.sv` to kit cells |
 | OpenVAF | compiles the Verilog-A model for ngspice |
 | Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest | pinned in `requirements.txt` |
@@ -266,17 +305,24 @@ flow, which is not built yet.
 | atp | inout | analog test pad, shared with other macros, isolated unless test_ready is high |
 | clk | in | 38.4 MHz reference clock of the control logic |
 | rst_n | in | asynchronous reset, active low; everything is powered down and the pad isolated |
-| pd | in | power-down request, active high. clk must run for 4 rising edges after pd rises before it may stop |
+| pd | in | power-down request, active high. It acts without clk, and clk may stop while pd is high |
 | test_mode | in | test-mode request, active high |
 | test_ready | out | the detector has settled and the pad has settled onto it |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-pd and test_mode pass a two-flop synchroniser. After pd_core falls, a wake
-count of 16 cycles lets the bias start before a test request is served. In
-test mode pd_test falls, sel_pad rises 8 cycles later, and test_ready rises 16
-cycles after that. On test exit, power-down or reset, sel_pad and test_ready
-fall first and pd_test rises one cycle later. The 4 edges after pd are the two
-synchroniser flops, the sequencer and that break-before-make step.
+pd and rst_n clear every register of lna_ctrl at once, without the clock.
+pd_core rises and sel_pad and test_ready fall, and pd_test rises just after
+them, because the clear of its flop waits for sel_pad and test_ready to be
+low. The shared pad is therefore isolated before the detector powers down.
+Releasing pd while clk is stopped brings no old output back, since every
+register holds its cleared value until the clock runs.
+
+The release of pd, and test_mode, pass a two-flop synchroniser. After pd_core
+falls, a wake count of 16 cycles lets the bias start before a test request is
+served. In test mode pd_test falls, sel_pad rises 8 cycles later, and
+test_ready rises 16 cycles after that. On test exit sel_pad and test_ready
+fall first and pd_test rises one cycle later. The counts are parameters of
+`rtl/lna_ctrl.sv`.
 
 ## Benches
 
@@ -289,6 +335,7 @@ synchroniser flops, the sequencer and that break-before-make step.
 | top_rx | lna_top from reset and wake into receive, logic in Icarus through d_cosim | gain_db | 97 s | 295 s | 85 s |
 | top_test | lna_top from receive into test mode, tone from just before pd_test falls, pad read at test_ready | pad_rise_mv ready_error_mv | 376 s | 1160 s | 377 s |
 | model | the blocks alone, a fit of model/lna.va to them, the model, and lna_rf at 6.5 GHz | s21_err_db iip3_dbm, and the fit's figures | | | 69 s (on c2b616b) |
+| ctrl | lna_ctrl in Icarus, RTL and gate netlist: the logic bench against its reference model and the reset test | failures reset_unknown | | | about 1 s, no corner |
 
 The CPU times are user and system time of one ngspice run at slow_cold, taken
 with `/usr/bin/time` around `signoff sim`. The schematic and finger-split
@@ -315,7 +362,7 @@ garbled raw files.
 | spice/ | the five leaf blocks, lna_rf and lna_top, hand-written; `lna_core_fingers.sp`, typed out by `scripts/finger_split.py` |
 | rtl/ | lna_ctrl in SystemVerilog |
 | model/ | the Verilog-A model of the LNA |
-| benches/ | ngspice decks, the rf reduction, the d_cosim wrapper, the model's fitting bench with its decks in benches/model, and gm_m1 with its configuration for the gm spread |
+| benches/ | ngspice decks, the rf reduction, the d_cosim wrapper, the model's fitting bench with its decks in benches/model, gm_m1 with its configuration for the gm spread, and the logic bench and reset test of lna_ctrl with their runner `ctrl.py` |
 | lna/ | gm/ID and buffer characterisers, the core's unit counts, the kit's GDS layers, floorplan, two-port, firefly search, RF reduction and the layout rule script |
 | sizing/ | the search result, generated by `python3 -m lna.search` |
 | scripts/ | synthesis, the gate netlist writer, the Icarus copy of the kit cells, the finger split, the M2 gate split, the finger merge and regrouping, and the runners of the crossings and of the model's records |
