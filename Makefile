@@ -14,7 +14,7 @@ REGROUPED := build/extracted/lna_core_regrouped.spice build/extracted/lna_core_w
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build tables sizing ctrl model records fingers layout extracted wiring plots rules typ test check crossings clean
+.PHONY: all build tables sizing ctrl flow model records fingers layout extracted wiring plots rules typ test check crossings clean
 
 all: build typ
 
@@ -103,6 +103,10 @@ $(CTRL)/cells_icarus.v: scripts/icarus_cells.py
 
 $(CTRL)/lna_ctrl_cosim.vvp: benches/ctrl_cosim.v $(CTRL)/lna_ctrl_syn.v $(CTRL)/cells_icarus.v
 	iverilog -g2012 -s lna_ctrl_cosim -o $@ $^ $(STDCELL)/verilog/sg13g2_udp.v
+
+# STOCK OPENROAD FLOW OF THE LOGIC, work in build/flow
+flow:
+	bash scripts/flow_ctrl.sh
 
 # TYPICAL RESULTS
 typ: build
