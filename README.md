@@ -169,11 +169,51 @@ model must see wires the pad and both ESD diodes to the core side of Lg
 |---|---|---|---|---|
 | ![lna_core](doc/lna_core.png) | ![lna_bias](doc/lna_bias.png) | ![lna_buf](doc/lna_buf.png) | ![lna_det](doc/lna_det.png) | ![lna_tmux](doc/lna_tmux.png) |
 
+### Control logic flow
+
+`make flow` runs the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`) on
+lna_ctrl with the design configuration and SDC in `flow/lna_ctrl`, on one core
+and with all its work in build/flow. Synthesis is the flow's own, from
+`rtl/lna_ctrl.sv` through read_slang. The flow repairs the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners together, with a hold margin
+of 0.1 ns, and routes the block on a 108 um square die. After routing, the
+final database is timed in OpenROAD once for each corner, with the project's
+SDC, its 5% early and late derate and the flow's OpenRCX extraction. The
+slacks include recovery and removal. The violations are the detailed router's
+DRC count plus the antenna checker's count on the routed layout. The flow's
+`make lvs` fails as installed, so the flow stops at its finish stage and LVS
+of the logic is not run. The same script is the bench `flow` of
+`signoff/lna.toml`, and the figures below come from `signoff sim
+signoff/lna.toml flow --corner typ` on 6ecd768, from the routed layout of the
+RTL at that commit.
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Worst setup slack | 19.812 ns | 20.290 ns | >= 0 |
+| Worst hold slack | 0.434 ns | 0.152 ns | >= 0 |
+
+The routed layout has no routing DRC or antenna violation (violations = 0,
+with a limit of 0).
+
+The SDC times clk at 38.4 MHz (26.04 ns). rst_n, pd and test_mode have input
+delays of 1.0 to 5.2 ns against clk, and the outputs have output delays of 0
+to 5.2 ns. pd and test_mode come from a host that clk does not time, but they
+are timed against it, so that the recovery and removal of every asynchronous
+pin that pd or rst_n reaches are checked. Every path from pd to an output is
+held by a set_max_delay to half a cycle (13.02 ns, the external delays
+included), because a host may stop clk as soon as pd rises. No path is false.
+In the RTL of 6ecd768, pd reaches the outputs only through the registers of
+its synchroniser, so the bound has no path to hold yet and the setup slack is
+set by the clocked paths.
+
+One run takes 76 s of CPU time (user and system, `/usr/bin/time make flow` on
+6ecd768) and 72 s of wall time, and the bench has 4 minutes.
+
 ### Open
 
-- The logic's bench and reset test, the flow's slack and violation rows, the
-  logic fault and the power-down without a clock have no bench yet and stand
-  in `signoff/pending` with every other part not built.
+- The logic's bench and reset test, the logic fault and the power-down without
+  a clock have no bench yet and stand in `signoff/pending` with every other
+  part not built.
 - The core current settles within 328 ns at slow_cold, under the 1000 ns row
   but over the 300 ns aimed at, because the searched R2 of 16.23 kohm lengthens
   the R2 Cin time constant.
@@ -231,6 +271,7 @@ make plots      # redraws the five layout pictures in doc/ from the GDS
 make crossings  # rf, startup and testpath at the crossings, outside CI (JOBS=N)
 make model      # compiles model/lna.va into build/model/lna.osdi
 make records    # the model's long records into doc/records, outside CI (JOBS=N)
+make flow       # the stock OpenROAD flow of lna_ctrl in build/flow, its slacks and violations (no LVS)
 ```
 
 `sizing/lna_sizes.json` is rebuilt byte for byte from the tables with its fixed
@@ -249,13 +290,13 @@ gives, and the test buffer's input admittance in both states. CI runs
 | ngspice 45 with XSPICE and d_cosim | every bench, the gm/ID and buffer characterisers and the reduction tests |
 | Icarus Verilog 13 (with libvvp) | the logic's sequence test and the gate netlist inside top_rx and top_test |
 | Yosys with read_slang | synthesis of `rtl/lna_ctrl.sv` to kit cells |
+| OpenROAD with ORFS | the stock flow of lna_ctrl and its timing at the slow and fast corners; the flow's `make lvs` fails as installed and is not run |
 | OpenVAF | compiles the Verilog-A model for ngspice |
 | Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest | pinned in `requirements.txt` |
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, corners, ESD diodes, standard cells and the extraction figures behind the floorplan |
 
 gdstk and the KLayout Python module draw the layouts, and signoff runs
-KLayout, Magic and Netgen on them. OpenROAD will be needed for the logic's
-flow, which is not built yet.
+KLayout, Magic and Netgen on them.
 
 ## Ports of lna_top
 
@@ -314,11 +355,12 @@ garbled raw files.
 |---|---|
 | spice/ | the five leaf blocks, lna_rf and lna_top, hand-written; `lna_core_fingers.sp`, typed out by `scripts/finger_split.py` |
 | rtl/ | lna_ctrl in SystemVerilog |
+| flow/ | the design configuration, SDC, tracks and slack script of lna_ctrl for the stock OpenROAD flow |
 | model/ | the Verilog-A model of the LNA |
 | benches/ | ngspice decks, the rf reduction, the d_cosim wrapper, the model's fitting bench with its decks in benches/model, and gm_m1 with its configuration for the gm spread |
 | lna/ | gm/ID and buffer characterisers, the core's unit counts, the kit's GDS layers, floorplan, two-port, firefly search, RF reduction and the layout rule script |
 | sizing/ | the search result, generated by `python3 -m lna.search` |
-| scripts/ | synthesis, the gate netlist writer, the Icarus copy of the kit cells, the finger split, the M2 gate split, the finger merge and regrouping, and the runners of the crossings and of the model's records |
+| scripts/ | synthesis, the gate netlist writer, the Icarus copy of the kit cells, the finger split, the M2 gate split, the finger merge and regrouping, the runners of the crossings and of the model's records, and the flow script of the logic |
 | signoff/ | configurations (lna.toml, crossings.toml, lna_regrouped.toml and one for each drawn block), the locked limits and the pending list |
 | layout/ | the kit's PCells in gdstk, finger rows, and the five drawn blocks (the core with its wiring resistance) |
 | tests/ | pytest, with the project's own test inputs in tests/cases and the planted faults in tests/faults |
