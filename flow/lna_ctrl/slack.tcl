@@ -5,6 +5,10 @@ read_sdc $::env(FLOW_SDC)
 read_spef $::env(FLOW_RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
 
+# OpenSTA leaves the clear-to-Q arcs of the flops out by default, and pd reaches every output
+# through them, so without this the max_delay from pd would hold no path.
+set sta_preset_clear_arcs_enabled 1
+
 # REPORTS
 check_setup -verbose
 report_checks -path_delay max -group_path_count 3

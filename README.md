@@ -224,13 +224,14 @@ DRC count plus the antenna checker's count on the routed layout. The flow's
 `make lvs` fails as installed, so the flow stops at its finish stage and LVS
 of the logic is not run. The same script is the bench `flow` of
 `signoff/lna.toml`, and the figures below come from `signoff sim
-signoff/lna.toml flow --corner typ` on 6ecd768, from the routed layout of the
-RTL at that commit.
+signoff/lna.toml flow --corner typ` on the merge of the asynchronous
+power-down (e552ccc with the timing script's clear arcs enabled, committed
+next), from the routed layout of that RTL.
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
-| Worst setup slack | 19.812 ns | 20.290 ns | >= 0 |
-| Worst hold slack | 0.434 ns | 0.152 ns | >= 0 |
+| Worst setup slack | 0.454 ns | 1.595 ns | >= 0 |
+| Worst hold slack | 0.354 ns | 0.117 ns | >= 0 |
 
 The routed layout has no routing DRC or antenna violation (violations = 0,
 with a limit of 0).
@@ -242,9 +243,9 @@ are timed against it, so that the recovery and removal of every asynchronous
 pin that pd or rst_n reaches are checked. Every path from pd to an output is
 held by a set_max_delay to half a cycle (13.02 ns, the external delays
 included), because a host may stop clk as soon as pd rises. No path is false.
-In the RTL of 6ecd768, pd reaches the outputs only through the registers of
-its synchroniser, so the bound has no path to hold yet and the setup slack is
-set by the clocked paths.
+pd reaches every output through the clear-to-Q arcs of the flops, which
+OpenSTA leaves out by default, so the timing script enables them. The worst
+setup slack at both corners is that bound, from pd to pd_test.
 
 One run takes 76 s of CPU time (user and system, `/usr/bin/time make flow` on
 6ecd768) and 72 s of wall time, and the bench has 4 minutes.
