@@ -46,7 +46,12 @@ for this design. The model column comes from the Verilog-A model
 (doc/model.rst), fitted to the extracted blocks at each corner by the bench
 `model` (`signoff sim signoff/lna.toml model` on 703da2d). The IIP3 row is met
 from the model alone, at 6.5 GHz, and model_s21 holds the model to the
-extracted transistors. Every other row is met on the extracted blocks. The
+extracted transistors. The logic's rows come from the ctrl bench (`signoff sim
+signoff/lna.toml ctrl` on 1de5887) and from the routed logic of the stock
+flow (`signoff sim signoff/lna.toml flow` on c72b596). Every other row is met
+on the extracted blocks. Every row of the specification is met, and the one
+row still open is the project's own buffer gain in `signoff/lna_buf.toml`
+(Blocks and faults, below). The
 model's records against frequency and input power are in doc/records, with
 its P1dB and its IIP3 away from 6.5 GHz off the transistors by up to 2 and
 3 dB (doc/model.rst).
@@ -69,6 +74,11 @@ its P1dB and its IIP3 away from 6.5 GHz off the transistors by up to 2 and
 | Core current within 5 % after pd release | <= 1000 ns | 222 ns | 167 (fast_cold), 328 (slow_cold) | | startup |
 | Core current within 5 % after a 10 us ramp | <= 1000 ns | 0 ns | 0, 0 (every corner) | | startup |
 | NF at typ (stretch) | <= 3.0 dB | 2.07 dB | typ only | | rf |
+| Logic bench mismatches against its reference model | 0 | 0 | RTL and gate netlist, no transistor corner | | ctrl |
+| Outputs unknown after reset, Icarus | 0 | 0 | RTL and gate netlist, no transistor corner | | ctrl |
+| Setup slack of the routed logic, 5% derate | >= 0 | | 0.454 ns (slow), 1.595 ns (fast) | | flow |
+| Hold slack of the routed logic, 5% derate | >= 0 | | 0.117 ns (fast), 0.354 ns (slow) | | flow |
+| Routing and antenna violations of the logic | 0 | | 0 | | flow |
 
 The no-tone offset with mismatch is recorded, not held to a row. The 8
 samples of the same run spread it as follows. The rise holds in every one of
