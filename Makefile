@@ -14,7 +14,7 @@ REGROUPED := build/extracted/lna_core_regrouped.spice build/extracted/lna_core_w
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build tables sizing ctrl model records fingers layout extracted wiring plots rules typ test check crossings clean
+.PHONY: all build tables sizing ctrl model records datasheet-records fingers layout extracted wiring plots rules typ test check crossings clean
 
 all: build typ
 
@@ -122,6 +122,10 @@ crossings: build fingers
 # LONG RECORDS ON THE MODEL, outside CI, rewrite doc/records/model_*.csv
 records: build
 	$(PYTHON) scripts/model_records.py --jobs $(JOBS)
+
+# CURVES OF THE DATASHEET, outside CI, rewrite doc/records/datasheet_*.csv
+datasheet-records: build
+	$(PYTHON) scripts/datasheet_records.py --jobs $(JOBS)
 
 # LATCH-UP AND WIDE-METAL SPACING OF THE DRAWN BLOCKS
 rules: layout
