@@ -31,16 +31,18 @@ SIGNOFF = ROOT / "build" / "signoff"
 WORK = ROOT / "build" / "datasheet"
 
 # RUNS
-# Figures are read from each run's own folder, which a run at other conditions leaves alone.
-STEPS = (
-    ("benches/datasheet.toml", "sweep", CORNERS, []),
-    ("benches/datasheet.toml", "sweep", TESTER, TESTER_AT),
-    ("benches/datasheet.toml", "release", CORNERS, []),
-    ("signoff/lna.toml", "model", ("typ",), TESTER_AT),
-    ("signoff/lna.toml", "rf", CORNERS, ["--samples", str(SAMPLES)]),
-    ("signoff/lna.toml", "testpath", TESTER, TESTER_AT),
-    ("signoff/lna.toml", "testpath", CORNERS, ["--samples", str(SAMPLES)]),
-)
+# signoff sim empties a bench's folder before it runs, so each step's runs are copied to a folder
+# of their own under build/datasheet. testpath runs the 8 samples of its row at the tester's
+# conditions as well.
+STEPS = {
+    "sweep": ("benches/datasheet.toml", "sweep", CORNERS, []),
+    "sweep_tester": ("benches/datasheet.toml", "sweep", TESTER, TESTER_AT),
+    "release": ("benches/datasheet.toml", "release", CORNERS, []),
+    "model_tester": ("signoff/lna.toml", "model", ("typ",), TESTER_AT),
+    "rf": ("signoff/lna.toml", "rf", CORNERS, ["--samples", str(SAMPLES)]),
+    "testpath_tester": ("signoff/lna.toml", "testpath", TESTER, TESTER_AT + ["--samples", str(SAMPLES)]),
+    "testpath": ("signoff/lna.toml", "testpath", CORNERS, ["--samples", str(SAMPLES)]),
+}
 
 # MODEL DECKS
 # The ports of the rf bench for S21, and the tone of the testpath bench for the pad.
@@ -93,13 +95,15 @@ def simulate(jobs):
     commit = git("rev-parse", "--short", "HEAD")
     dirty = git("status", "--porcelain", "--untracked-files=no")
     (WORK / "run.txt").write_text(f"{commit}{' with local changes' if dirty else ''}\n")
-    for config, bench, corners, extra in STEPS:
+    for step, (config, bench, corners, extra) in STEPS.items():
         subprocess.run(["signoff", "sim", config, bench, "--corner", ",".join(corners), "-j", str(jobs), *extra],
                        cwd=ROOT, check=True)
+        shutil.rmtree(WORK / step, ignore_errors=True)
+        shutil.copytree(SIGNOFF / f"{Path(config).stem}.sim.{bench}" / "spec" / bench, WORK / step)
 
 
-def run_folder(config, bench, place):
-    folder = SIGNOFF / f"{config}.sim.{bench}" / "spec" / bench / place
+def run_folder(step, place):
+    folder = WORK / step / place
     if not folder.is_dir():
         raise RuntimeError(f"{folder} is missing")
     return folder
@@ -180,7 +184,7 @@ def scaled_card(text, scale):
 
 
 def low_gain_part():
-    fit = run_folder("lna", "model", "typ" + TESTER_SUFFIX)
+    fit = run_folder("model_tester", "typ" + TESTER_SUFFIX)
     folder = WORK / "model"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(fit / "header.spice", folder / "header.spice")
@@ -213,7 +217,10 @@ def main(argv=None):
 
     if not args.reduce_only:
         simulate(args.jobs)
-    run = f"scripts/datasheet_records.py on {(WORK / 'run.txt').read_text().strip()}"
+    commit = git("rev-parse", "--short", "HEAD")
+    dirty = git("status", "--porcelain", "--untracked-files=no")
+    run = (f"scripts/datasheet_records.py, runs on {(WORK / 'run.txt').read_text().strip()}, reduced on {commit}"
+           f"{' with local changes' if dirty else ''}")
 
     # S21, S11, S22 AND NF AGAINST FREQUENCY
     with open(out / "datasheet_sweep.csv", "w", newline="") as handle:
@@ -222,7 +229,7 @@ def main(argv=None):
                          "extracted, receive mode"])
         writer.writerow(["corner", "frequency_ghz", "s21_db", "s11_db", "s22_db", "s12_db", "nf_db"])
         for corner in CORNERS:
-            frequency, s_db, nf = sweep(run_folder("datasheet", "sweep", corner))
+            frequency, s_db, nf = sweep(run_folder("sweep", corner))
             for index, point in enumerate(frequency):
                 writer.writerow([corner, f"{point / 1e9:.3f}", f"{s_db[index, 1, 0]:.3f}", f"{s_db[index, 0, 0]:.3f}",
                                  f"{s_db[index, 1, 1]:.3f}", f"{s_db[index, 0, 1]:.3f}", f"{nf[index]:.3f}"])
@@ -236,12 +243,12 @@ def main(argv=None):
         for corner in CORNERS:
             for sample in range(SAMPLES + 1):
                 place = f"{corner}_sample_{sample}" if sample else corner
-                s21 = s21_at(run_folder("lna", "rf", place), "rf_rx_")
-                rise = printed(run_folder("lna", "testpath", place), "rise_mv")
+                s21 = s21_at(run_folder("rf", place), "rf_rx_")
+                rise = printed(run_folder("testpath", place), "rise_mv")
                 writer.writerow([corner, sample, f"{s21:.3f}", f"{rise:.3f}"])
 
     # CORE CURRENT AFTER PD RELEASE
-    currents = {corner: release(run_folder("datasheet", "release", corner)) for corner in CORNERS}
+    currents = {corner: release(run_folder("release", corner)) for corner in CORNERS}
     with open(out / "datasheet_release.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow([f"# written by {run}, from signoff sim benches/datasheet.toml release, every drawn block "
@@ -254,19 +261,23 @@ def main(argv=None):
     parts = low_gain_part()
     with open(out / "datasheet_tester.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow([f"# written by {run}, at 25 C and 1.2 V without mismatch; transistors from signoff sim "
-                         "signoff/lna.toml testpath and benches/datasheet.toml sweep, every drawn block extracted; "
+        writer.writerow([f"# written by {run}, at 25 C and 1.2 V; transistors from signoff sim "
+                         "signoff/lna.toml testpath and benches/datasheet.toml sweep, every drawn block extracted, "
+                         "sample 0 without mismatch and 1 to 8 with it; "
                          "model from the card of signoff sim signoff/lna.toml model --corner typ, the 12 dB part being "
                          "that card with g_m scaled, from the model alone"])
-        writer.writerow(["part", "source", "process", "s21_db", "pad_40_mv", "pad_30_mv", "rise_mv", "g_m_ms"])
+        writer.writerow(["part", "source", "process", "sample", "s21_db", "pad_40_mv", "pad_30_mv", "rise_mv",
+                         "g_m_ms"])
         for corner in TESTER:
             place = corner + TESTER_SUFFIX
-            s21 = s21_at(run_folder("datasheet", "sweep", place), "sweep_")
-            rise = printed(run_folder("lna", "testpath", place), "rise_mv")
-            writer.writerow(["nominal", "extracted", TESTER_NAMES[corner], f"{s21:.3f}", "", "", f"{rise:.3f}", ""])
+            s21 = s21_at(run_folder("sweep_tester", place), "sweep_")
+            for sample in range(SAMPLES + 1):
+                rise = printed(run_folder("testpath_tester", f"{place}_sample_{sample}" if sample else place), "rise_mv")
+                writer.writerow(["nominal", "extracted", TESTER_NAMES[corner], sample, "" if sample else f"{s21:.3f}",
+                                 "", "", f"{rise:.3f}", ""])
         for part, label in (("nominal", "nominal"), ("low_gain", "12 dB")):
             s21, pads, g_m = parts[part]
-            writer.writerow([label, "model", "tt", f"{s21:.3f}", f"{pads[0] * 1e3:.3f}", f"{pads[1] * 1e3:.3f}",
+            writer.writerow([label, "model", "tt", 0, f"{s21:.3f}", f"{pads[0] * 1e3:.3f}", f"{pads[1] * 1e3:.3f}",
                              f"{(pads[1] - pads[0]) * 1e3:.3f}", f"{g_m * 1e3:.3f}"])
     return 0
 
