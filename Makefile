@@ -74,8 +74,15 @@ wiring: spice/lna_core_wiring.sp
 spice/lna_core_wiring.sp: layout/lna_core.py layout/kit.py layout/mos.py lna/floorplan.py
 	$(PYTHON) layout/lna_core.py --wiring $@
 
-# LAYOUT PLOTS, committed
-plots: $(LAYOUTS:build/layout/%.gds=doc/%.png)
+# LAYOUT AND DATASHEET PLOTS, committed
+# The datasheet's curves are drawn from the committed records alone; make datasheet-records reruns them.
+DATASHEET_PLOTS := $(patsubst %,doc/datasheet_%.png,s21 s11 nf pad rise release)
+DATASHEET_RECORDS := $(patsubst %,doc/records/%.csv,datasheet_sweep datasheet_rise datasheet_release model_pad)
+
+plots: $(LAYOUTS:build/layout/%.gds=doc/%.png) $(DATASHEET_PLOTS)
+
+$(DATASHEET_PLOTS) &: $(DATASHEET_RECORDS) scripts/plot_datasheet.py
+	$(PYTHON) scripts/plot_datasheet.py --out doc
 
 doc/%.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
