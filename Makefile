@@ -14,7 +14,7 @@ REGROUPED := build/extracted/lna_core_regrouped.spice build/extracted/lna_core_w
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build tables sizing ctrl flow model records fingers layout extracted wiring plots rules typ test check crossings clean
+.PHONY: all build tables sizing ctrl flow model records datasheet-records fingers layout extracted wiring plots rules typ test check crossings clean
 
 all: build typ
 
@@ -74,8 +74,15 @@ wiring: spice/lna_core_wiring.sp
 spice/lna_core_wiring.sp: layout/lna_core.py layout/kit.py layout/mos.py lna/floorplan.py
 	$(PYTHON) layout/lna_core.py --wiring $@
 
-# LAYOUT PLOTS, committed
-plots: $(LAYOUTS:build/layout/%.gds=doc/%.png)
+# LAYOUT AND DATASHEET PLOTS, committed
+# The datasheet's curves are drawn from the committed records alone; make datasheet-records reruns them.
+DATASHEET_PLOTS := $(patsubst %,doc/datasheet_%.png,s21 s11 nf pad rise release)
+DATASHEET_RECORDS := $(patsubst %,doc/records/%.csv,datasheet_sweep datasheet_rise datasheet_release model_pad)
+
+plots: $(LAYOUTS:build/layout/%.gds=doc/%.png) $(DATASHEET_PLOTS)
+
+$(DATASHEET_PLOTS) &: $(DATASHEET_RECORDS) scripts/plot_datasheet.py
+	$(PYTHON) scripts/plot_datasheet.py --out doc
 
 doc/%.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
@@ -126,6 +133,10 @@ crossings: build fingers
 # LONG RECORDS ON THE MODEL, outside CI, rewrite doc/records/model_*.csv
 records: build
 	$(PYTHON) scripts/model_records.py --jobs $(JOBS)
+
+# CURVES OF THE DATASHEET, outside CI, rewrite doc/records/datasheet_*.csv
+datasheet-records: build
+	$(PYTHON) scripts/datasheet_records.py --jobs $(JOBS)
 
 # LATCH-UP AND WIDE-METAL SPACING OF THE DRAWN BLOCKS
 rules: layout
