@@ -111,10 +111,7 @@ def main():
     tran = raw.plot(folder / "detector_tran.raw")
     time, pad = np.real(tran.scale), np.real(tran.vector("v(atp)"))
     start = float(np.real(pad[0]))
-    readings = []
-    for stop in (60e-9, 120e-9):
-        window = (time >= stop - PERIODS / model.F0) & (time <= stop)
-        readings.append(float(np.trapezoid(pad[window], time[window]) / np.ptp(time[window])))
+    readings = [model.mean_level(time, pad, stop, PERIODS) for stop in (60e-9, 120e-9)]
     rises = [reading - start for reading in readings]
     k_det, a_sat = model.detector_law(amplitudes, rises)
     settling = model.settling_time(time, pad, 60e-9, readings[0], readings[1])

@@ -247,6 +247,14 @@ def detector_law(amplitudes, rises):
     return 1 / intercept, np.sqrt(intercept / slope)
 
 
+def mean_level(time, values, stop, periods=20):
+    """Time average of values over the given number of 6.5 GHz periods before stop."""
+    window = (time >= stop - periods / F0) & (time <= stop)
+    if window.sum() < 2:
+        raise ModelError(f"no samples in the {periods} periods before {stop:g} s")
+    return float(np.trapezoid(values[window], time[window]) / np.ptp(time[window]))
+
+
 def settling_time(time, values, start, low, high, share=1 - np.exp(-1)):
     """Time from start until values, averaged over one 6.5 GHz period, first pass the given share
     of the way from low to high."""

@@ -165,8 +165,7 @@ def model_pads(folder, card):
     for level in TONES_DBM:
         plot = raw.plot(folder / f"{name}_{-level}.raw")
         time, pad = np.real(plot.scale), np.real(plot.vector("v(atp)"))
-        window = time >= PAD_STOP - PERIODS / model.F0
-        levels.append(float(np.trapezoid(pad[window], time[window]) / np.ptp(time[window])))
+        levels.append(model.mean_level(time, pad, PAD_STOP, PERIODS))
     return levels
 
 

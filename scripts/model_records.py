@@ -136,8 +136,7 @@ def pad_levels(kind, corner, levels):
     for level in levels:
         plot = raw.plot(folder / f"pad_{level:+d}.raw")
         time, pad = np.real(plot.scale), np.real(plot.vector("v(atp)"))
-        window = time >= PAD_STOP - PERIODS / model.F0
-        readings.append(float(np.trapezoid(pad[window], time[window]) / np.ptp(time[window])))
+        readings.append(model.mean_level(time, pad, PAD_STOP, PERIODS))
     return np.array(readings)
 
 

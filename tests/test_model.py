@@ -191,3 +191,11 @@ def test_card_reads_back():
     path.parent.mkdir(exist_ok=True)
     path.write_text(model.card(params, "typ", "a test"))
     assert model.read_card(path) == pytest.approx(params)
+
+
+def test_mean_level_over_whole_periods():
+    time = np.arange(0, 60e-9, 10e-12)
+    values = 0.3 + 0.01 * np.sin(2 * np.pi * 6.5e9 * time) + np.where(time > 50e-9, 0.02, 0.0)
+    assert model.mean_level(time, values, 60e-9 - 10e-12) == pytest.approx(0.32, abs=2e-4)
+    with pytest.raises(model.ModelError):
+        model.mean_level(time, values, -1e-9)
