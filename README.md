@@ -286,12 +286,12 @@ crossing that no locked corner covers, now on the extracted blocks.
 
 ## CI time by stage
 
-| Stage | Every block extracted, clean clone on 339b6f6 | Every block extracted, both core forms, clean clone on 7be4df9 | The same, clean clone on bae0ea5 | With the model bench and its fault, clean clone on 85bd78a |
-|---|---|---|---|---|
-| install | 3 s | 1 s | 3 s | 3 s |
-| build (tables, buffer characterisation, logic, model, layouts, extraction, the core's second form) | 199 s | 184 s | 376 s | 227 s |
-| check (pytest, rules, and signoff run of every configuration with its fault reruns) | 796 s | 691 s | 1197 s | 885 s |
-| whole run on 8 cores | 998 s (16.6 min) | 876 s (14.6 min) | 1576 s (26.3 min) | 1115 s (18.6 min) |
+| Stage | Every block extracted, clean clone on 339b6f6 | Every block extracted, both core forms, clean clone on 7be4df9 | The same, clean clone on bae0ea5 | With the model bench and its fault, clean clone on 85bd78a | With the logic's bench, flow and fault, clean clone on 82fe909 |
+|---|---|---|---|---|---|
+| install | 3 s | 1 s | 3 s | 3 s | 2 s |
+| build (tables, buffer characterisation, logic, model, layouts, extraction, the core's second form) | 199 s | 184 s | 376 s | 227 s | 225 s |
+| check (pytest, rules, and signoff run of every configuration with its fault reruns) | 796 s | 691 s | 1197 s | 885 s | 973 s |
+| whole run on 8 cores | 998 s (16.6 min) | 876 s (14.6 min) | 1576 s (26.3 min) | 1115 s (18.6 min) | 1200 s (20.0 min) |
 
 In the run on 7be4df9, pytest took 51 s, the spec of lna.toml 520 s and its
 fault rerun 16 s. The spec of crossings.toml, now on the extracted blocks,
@@ -302,7 +302,10 @@ pytest 103 s and the spec of lna.toml 887 s. No other process of ours was
 running, so we read it as a slower machine, and it leaves under 4 minutes of
 the 30 minutes aimed at. In the run on 85bd78a, which adds the model bench at
 four corners and its fault, pytest took 64 s, the spec of lna.toml 632 s and
-its two fault reruns 62 s. The schematic-only and two-block columns of earlier runs are in the
+its two fault reruns 62 s. In the run on 82fe909 every configuration but
+lna_buf ended SIGNOFF PASS, lna.toml with all 23 of its rows, the spec in
+660 s and its three fault reruns in 124 s, and lna_buf ended SIGNOFF OPEN on
+its buffer gain alone, recorded as out of reach. The schematic-only and two-block columns of earlier runs are in the
 history of this file.
 
 ## Use
