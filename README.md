@@ -166,7 +166,8 @@ Each drawn block has an analog configuration of its own with its rows on a
 short bench of the block alone. lna_core, lna_bias, lna_det and lna_tmux end
 SIGNOFF PASS. lna_buf passes DRC, LVS and extraction, but its gain of 0.586 at
 slow_hot misses its 0.61 row after three recorded attempts, and the row is in
-`signoff/pending`; the detector carries the margin instead. The planted layout
+`signoff/pending` and carries the three records as out of reach
+(doc/attempts); the detector carries the margin instead. The planted layout
 fault, the replica's drain fingers lifted onto the detector's net
 (`tests/faults/det_strap_slip.patch`), is caught by lna_det's LVS, and the
 fault that removes the reference's start-up device is caught by
