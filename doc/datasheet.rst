@@ -58,7 +58,8 @@ Ports
      - high once the detector has settled and the pad has settled onto it
    * - vdd, vss
      - supply
-     - 1.08 to 1.32 V, one domain for the analog blocks and the logic
+     - 1.08 to 1.32 V, one domain for the analog blocks and the logic, held at AC ground at the
+       macro by the host's decoupling (`Application conditions`_)
 
 Modes
 -----
@@ -327,6 +328,12 @@ Every figure above assumes the following at the pins.
      - 0.2 pF of pad, the tester's 2 pF probe and 10 Mohm input
    * - clk, rst_n, pd, test_mode
      - driven through kit buffer cells (sg13g2_buf_1) with real edges
+   * - vdd, vss
+     - held at AC ground at the macro from 0.1 to 20 GHz by the host's decoupling. The macro holds no
+       decoupling capacitor of its own, and Ld, the ESD diode at rfin and the bias return their RF
+       current through vdd, so a supply impedance joins the load. Every figure was run with vdd from
+       an ideal source. A supply inductance without enough decoupling lowers S21 and can bring Rollett
+       K below 1.
 
 Test path
 ---------

@@ -484,3 +484,10 @@ belongs to the control logic.
        signoff/lna_regrouped.toml the regrouped form at all five, in CI.
        doc/crossings.rst records the centring.
      - yes
+   * - E7
+     - Benches feed vdd ideally, yet Ld returns through vdd, so a host's
+       supply inductance lowers S21 and Rollett K.
+     - medium
+     - The datasheet asks for vdd at AC ground at the macro.
+     - None, the condition is the host's.
+     - n/a
