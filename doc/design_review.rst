@@ -485,9 +485,10 @@ belongs to the control logic.
        doc/crossings.rst records the centring.
      - yes
    * - E7
-     - Benches feed vdd ideally, yet Ld returns through vdd, so a host's
-       supply inductance lowers S21 and Rollett K.
+     - A host feeds vdd through an undecoupled supply inductance. Ld returns
+       through vdd, so S21 and Rollett K fall, and no document named the
+       condition.
      - medium
-     - The datasheet asks for vdd at AC ground at the macro.
-     - None, the condition is the host's.
+     - The datasheet asks for vdd at AC ground.
+     - None, a host condition.
      - n/a

@@ -365,7 +365,7 @@ KLayout, Magic and Netgen on them.
 | pd | in | power-down request, active high. It acts without clk, and clk may stop while pd is high |
 | test_mode | in | test-mode request, active high |
 | test_ready | out | the detector has settled and the pad has settled onto it |
-| vdd, vss | supply | 1.08 to 1.32 V, held at AC ground at the macro from 0.1 to 20 GHz by the host's decoupling (datasheet, Application conditions) |
+| vdd, vss | supply | 1.08 to 1.32 V, held at AC ground at the macro by the host's decoupling (datasheet, Application conditions) |
 
 pd and rst_n clear every register of lna_ctrl at once, without the clock.
 pd_core rises and sel_pad and test_ready fall, and pd_test rises just after
